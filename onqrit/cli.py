@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# cli.py  Command line of the study and the signoff benches
+# ----------------------------------------------------------------------------
+import argparse
+import hashlib
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from onqrit import __version__, cell, devices, pending, report, runner, strike, study, supplies, tables
+from onqrit.errors import OnqritError
+
+DEFAULT_STUDY = "studies/sky130_bitcell.toml"
+
+
+# ----------------------------------------------------------------------------
+# Run naming
+# ----------------------------------------------------------------------------
+def kit_fingerprint(loaded):
+    """Hash of every model file the study reaches, the macro netlist and Liberty."""
+    files = runner.included_files(strike.models_line(loaded), ".")
+    files += [loaded.macro_netlist, loaded.liberty]
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(f"{path}\n".encode())
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def code_digest():
+    """Hash of the package's modules, deck templates and schemas."""
+    package = Path(__file__).parent
+    digest = hashlib.sha256(__version__.encode())
+    for path in sorted(package.rglob("*")):
+        if path.suffix in (".py", ".sp", ".json"):
+            digest.update(f"{path.relative_to(package)}\n".encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def run_name(loaded, fingerprint, code):
+    digest = hashlib.sha256(f"{loaded.digest} {code} {fingerprint}".encode()).hexdigest()[:8]
+    return f"{loaded.name}-{digest}"
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+def nominal_stage(loaded, drawn, netlist, supply_rows, root, overrides=None):
+    """Stage 5: one strike deck per supply point; returns table rows and outcomes."""
+    points = {row["point"]: row["vdd_v"] for row in supply_rows}
+    overrides = strike.length_overrides(drawn) if overrides is None else overrides
+    case_list = strike.cases(drawn.nodes)
+    decks = []
+    for point in loaded.supplies:
+        decks.append(strike.render(
+            drawn, models=strike.models_line(loaded), netlist=netlist, vdd=points[point],
+            temp_c=loaded.temp_c, reltol=loaded.reltol, timing=strike.timing(loaded),
+            write_wordline=loaded.write_wordline, case_list=case_list, overrides=overrides,
+            label=f"nominal {point}"))
+    results = runner.run_all(decks, root, "nominal")
+
+    table, found = [], {}
+    for point, result in zip(loaded.supplies, results):
+        if not result.ok:
+            raise OnqritError(f"nominal deck at {point} failed: {result.reason} (see {result.folder})")
+        strike.check_lengths(result.values, drawn, overrides)
+        found[point] = strike.outcomes(result.values, case_list)
+        table += strike.rows(found[point], point=point, vdd=points[point], study=loaded, run_key=result.key)
+    return table, found, results
+
+
+def run_study(path, build):
+    started = time.monotonic()
+    loaded = study.load(path)
+    version = runner.ngspice_version()
+    fingerprint = kit_fingerprint(loaded)
+    code = code_digest()
+    name = run_name(loaded, fingerprint, code)
+    results_dir = build / "results" / name
+    root = build / "runs"
+    manifest = {"run": name, "study": str(loaded.path), "study_digest": loaded.digest,
+                "onqrit": __version__, "code_digest": code, "ngspice": version, "kit_fingerprint": fingerprint,
+                "seeds": [], "decks": {}, "stages": {}}
+    print(f"onqrit: study {loaded.name}, run {name}", file=sys.stderr)
+
+    # Stage 1, cell
+    drawn = cell.stage(loaded, build)
+    netlist = (build / "cell" / f"{drawn.name}.sp").resolve()
+    manifest["stages"]["cell"] = "ok"
+
+    # Stages 2 and 3, Vth and supplies
+    v_nom = supplies.nominal_voltage(loaded.liberty)
+    vth_rows = devices.vth_table(loaded, drawn, v_nom, root)
+    devices.write_vth_table(vth_rows, results_dir / "device_vth.csv")
+    _, supply_rows = supplies.stage(loaded, vth_rows, results_dir)
+    manifest["stages"]["devices"] = manifest["stages"]["supplies"] = "ok"
+
+    # Stage 5, nominal critical charge
+    table, found, results = nominal_stage(loaded, drawn, str(netlist), supply_rows, root)
+    tables.write(table, "qcrit_nominal", results_dir / "qcrit_nominal.csv")
+    manifest["decks"].update({result.label: result.key for result in results})
+    failed = [row["case"] for row in table if row["status"] != "ok"]
+    manifest["stages"]["nominal"] = "ok" if not failed else f"failed cases: {', '.join(failed)}"
+
+    manifest["seconds"] = round(time.monotonic() - started, 1)
+    (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    written = report.write(name, manifest, supply_rows, table, results, Path("reports"))
+    print(f"onqrit: tables in {results_dir}, report {written}", file=sys.stderr)
+    return 0 if not failed else 1
+
+
+# ----------------------------------------------------------------------------
+# signoff bench
+# ----------------------------------------------------------------------------
+def _environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise OnqritError(f"{name} is not set: benches run under signoff")
+    return value
+
+
+def run_bench(name, path):
+    if name != "nominal":
+        raise OnqritError(f"unknown bench {name}; benches: nominal")
+    loaded = study.load(path)
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    folder = Path(_environment("SIGNOFF_DIR"))
+    try:
+        vdd = float(_environment("SIGNOFF_VDD"))
+        temp_c = float(_environment("SIGNOFF_TEMP"))
+    except ValueError:
+        raise OnqritError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+
+    # Roles come from the netlist that stage 1 wrote, which signoff includes
+    text = (Path("build") / "cell" / f"{loaded.cell}.sp").read_text()
+    drawn = cell.parse(text[text.lower().index(".subckt"):], loaded.cell, loaded.supply_net,
+                       loaded.ground_net, loaded.nodes, loaded.role_counts)
+    overrides = strike.length_overrides(drawn)
+    case_list = strike.cases(drawn.nodes)
+    deck = strike.render(drawn, models=f'.include "{header}"', netlist=netlist, vdd=vdd, temp_c=temp_c,
+                         reltol=loaded.reltol, timing=strike.timing(loaded),
+                         write_wordline=loaded.write_wordline, case_list=case_list,
+                         overrides=overrides, label="bench nominal")
+    result = runner.run_all([deck], folder / "runs", "bench nominal")[0]
+    if not result.ok:
+        raise OnqritError(f"bench nominal: {result.reason} (see {result.folder})")
+    strike.check_lengths(result.values, drawn, overrides)
+    found = strike.outcomes(result.values, case_list)
+
+    for outcome in found:
+        if not outcome.ok:
+            print(f"# case {outcome.case.name} failed: {outcome.status}")
+    for figure, value in strike.bench_figures(found).items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="onqrit", description="Critical charge of SRAM bitcells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("study", help="run a study")
+    run.add_argument("study", nargs="?", default=DEFAULT_STUDY)
+    run.add_argument("--build", default="build")
+    bench = commands.add_parser("bench", help="run a signoff bench")
+    bench.add_argument("name")
+    bench.add_argument("--study", default=DEFAULT_STUDY)
+    stage1 = commands.add_parser("cell", help="stage 1 only: extract the cell")
+    stage1.add_argument("study", nargs="?", default=DEFAULT_STUDY)
+    stage1.add_argument("--build", default="build")
+    listed = commands.add_parser("pending", help="print the pending list and fail on an accuracy gate")
+    listed.add_argument("path", nargs="?", default="signoff/pending")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "study":
+            return run_study(arguments.study, Path(arguments.build))
+        if arguments.command == "bench":
+            return run_bench(arguments.name, arguments.study)
+        if arguments.command == "pending":
+            return 1 if pending.check(arguments.path) else 0
+        cell.stage(study.load(arguments.study), Path(arguments.build))
+        return 0
+    except OnqritError as error:
+        print(f"onqrit: error: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------------
+# runner.py  ngspice batch runs, run folders and the result cache
+# ----------------------------------------------------------------------------
+import concurrent.futures
+import hashlib
+import json
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from onqrit.errors import OnqritError
+
+RUNNER_VERSION = "1"
+NGSPICE_MIN = 45
+HANG_GUARD_S = 30 * 60
+
+RESULT_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
+ERROR_LINE = re.compile(r"(^|\s)(error|fatal)\b|PPerror|\bfailed!|\baborted\b|timestep too small"
+                        r"|is not available or has zero length", re.IGNORECASE)
+NO_MODEL_LINE = re.compile(r"^Error: no model available for w=\s*\S+ l=\s*\S+\.?\s*$")
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
+
+
+@dataclass
+class Deck:
+    """One ngspice batch run.
+
+    outputs are the names that the deck must print as 'name = value'.
+    alters_length allows ngspice's 'no model available' line, which follows
+    an accepted alter of a length; the caller reads the length back.
+    """
+
+    label: str
+    text: str
+    outputs: tuple
+    alters_length: bool = False
+
+
+@dataclass
+class Result:
+    label: str
+    key: str
+    status: str
+    values: dict = field(default_factory=dict)
+    reason: str = ""
+    folder: str = ""
+    cached: bool = False
+    seconds: float = 0.0
+
+    @property
+    def ok(self):
+        return self.status == "ok"
+
+
+# ----------------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------------
+def ngspice_command():
+    return os.environ.get("ONQRIT_NGSPICE", "ngspice")
+
+
+def ngspice_version():
+    """The ngspice release number; fails if absent or older than NGSPICE_MIN."""
+    return _version(ngspice_command())
+
+
+@lru_cache(maxsize=None)
+def _version(command):
+    if shutil.which(command) is None:
+        raise OnqritError(f"ngspice ({command}) not found on PATH; ngspice {NGSPICE_MIN} or newer is needed")
+    try:
+        shown = subprocess.run([command, "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise OnqritError(f"ngspice -v failed: {error}") from None
+    match = re.search(r"ngspice-(\d+)", shown.stdout + shown.stderr)
+    if not match:
+        raise OnqritError(f"cannot read the ngspice version from '{command} -v'")
+    release = int(match.group(1))
+    if release < NGSPICE_MIN:
+        raise OnqritError(f"ngspice {release} found; ngspice {NGSPICE_MIN} or newer is needed")
+    return release
+
+
+# ----------------------------------------------------------------------------
+# Included files
+# ----------------------------------------------------------------------------
+def _unquote(text):
+    text = text.strip()
+    if text[:1] in "\"'":
+        quote = text[0]
+        end = text.find(quote, 1)
+        return text[1:end] if end > 0 else text[1:], text[end + 1:] if end > 0 else ""
+    parts = text.split(None, 1)
+    return parts[0], parts[1] if len(parts) > 1 else ""
+
+
+def included_files(text, folder):
+    """Every file that the deck text reaches through .include and .lib, recursively."""
+    seen = {}
+
+    def walk(body, base, section):
+        active = section is None
+        for raw in body.splitlines():
+            stripped = raw.strip()
+            lowered = stripped.lower()
+            if section is not None:
+                words = lowered.split()
+                if words[:1] == [".lib"] and len(words) == 2:
+                    active = words[1] == section.lower()
+                    continue
+                if words[:1] == [".endl"]:
+                    if active:
+                        return
+                    continue
+            if not active:
+                continue
+            match = INCLUDE_LINE.match(stripped)
+            if not match:
+                continue
+            kind = match.group(1).lower()
+            name, rest = _unquote(os.path.expandvars(match.group(2)))
+            if kind == "lib" and not rest.strip():
+                continue
+            path = (base / name).resolve()
+            if not path.is_file():
+                raise OnqritError(f"deck includes {name}, which is not a file (from {base})")
+            wanted = rest.split()[0] if kind == "lib" else None
+            key = (str(path), wanted)
+            if key in seen:
+                continue
+            seen[key] = path
+            walk(path.read_text(errors="replace"), path.parent, wanted)
+
+    walk(text, Path(folder), None)
+    return sorted({path for path in seen.values()})
+
+
+@lru_cache(maxsize=4096)
+def _file_digest(path, size, mtime):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def run_key(deck, folder="."):
+    """Cache key: deck text, every included file, ngspice version, runner version."""
+    digest = hashlib.sha256()
+    digest.update(f"runner {RUNNER_VERSION}\nngspice {ngspice_version()}\n".encode())
+    digest.update(deck.text.encode())
+    digest.update(" ".join(deck.outputs).encode())
+    digest.update(str(deck.alters_length).encode())
+    for path in included_files(deck.text, folder):
+        stat = path.stat()
+        digest.update(f"\n{path}\n{_file_digest(str(path), stat.st_size, stat.st_mtime_ns)}".encode())
+    return digest.hexdigest()[:20]
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+def parse_output(log, outputs, alters_length=False):
+    """Values of the named outputs; raises ValueError on any fault in the log."""
+    values = {}
+    wanted = set(outputs)
+    for line in log.splitlines():
+        if NO_MODEL_LINE.match(line.strip()):
+            if not alters_length:
+                raise ValueError(f"ngspice error: {line.strip()}")
+            continue
+        if ERROR_LINE.search(line):
+            raise ValueError(f"ngspice error: {line.strip()}")
+        match = RESULT_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"unparsable value for {name}: {text!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {text}")
+        if name in values and values[name] != value:
+            raise ValueError(f"{name} printed twice with different values")
+        values[name] = value
+    missing = [name for name in outputs if name not in values]
+    if missing:
+        raise ValueError(f"missing output {', '.join(missing)}")
+    return values
+
+
+# ----------------------------------------------------------------------------
+# One run
+# ----------------------------------------------------------------------------
+def _load_cached(folder):
+    result_file = folder / "result.json"
+    if not result_file.is_file():
+        return None
+    try:
+        data = json.loads(result_file.read_text())
+    except json.JSONDecodeError:
+        return None
+    if data.get("status") != "ok":
+        return None
+    return data
+
+
+def run_one(deck, root, key=None):
+    """Run a deck in root/KEY, or take its cached ok result."""
+    key = key or run_key(deck)
+    folder = Path(root) / key
+    cached = _load_cached(folder)
+    if cached is not None:
+        return Result(deck.label, key, "ok", cached["values"], "", str(folder), True, cached.get("seconds", 0.0))
+
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck.text)
+    stale = folder / "result.json"
+    if stale.exists():
+        stale.unlink()
+    command = [ngspice_command(), "-b", "deck.sp"]
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              timeout=HANG_GUARD_S, env=environment)
+        log = done.stdout + done.stderr
+        code = done.returncode
+    except subprocess.TimeoutExpired:
+        log, code = "", None
+    seconds = time.monotonic() - start
+    (folder / "ngspice.log").write_text(log)
+
+    if code is None:
+        status, values, reason = "failed", {}, f"hung: no end after {HANG_GUARD_S} s"
+    elif code != 0:
+        status, values, reason = "failed", {}, f"ngspice exit {code}"
+    else:
+        try:
+            values = parse_output(log, deck.outputs, deck.alters_length)
+            status, reason = "ok", ""
+        except ValueError as error:
+            status, values, reason = "failed", {}, str(error)
+    record = {"label": deck.label, "status": status, "values": values, "reason": reason,
+              "seconds": round(seconds, 3), "command": shlex.join(command)}
+    (folder / "result.json").write_text(json.dumps(record, indent=1))
+    return Result(deck.label, key, status, values, reason, str(folder), False, seconds)
+
+
+# ----------------------------------------------------------------------------
+# Worker pool
+# ----------------------------------------------------------------------------
+def workers():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_all(decks, root, stage, stream=sys.stderr):
+    """Run decks on one worker per available core; results in deck order."""
+    ngspice_version()
+    root = Path(root)
+    keys = [run_key(deck) for deck in decks]
+    if len(set(keys)) != len(keys):
+        raise OnqritError(f"stage {stage}: two decks render the same text")
+    results = [None] * len(decks)
+    counts = {"done": 0, "cached": 0, "failed": 0}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {pool.submit(run_one, deck, root, key): index
+                   for index, (deck, key) in enumerate(zip(decks, keys))}
+        for future in concurrent.futures.as_completed(futures):
+            result = future.result()
+            results[futures[future]] = result
+            counts["done"] += 1
+            counts["cached"] += result.cached
+            counts["failed"] += not result.ok
+            print(f"onqrit: {stage}: {counts['done']}/{len(decks)} runs done, "
+                  f"{counts['cached']} cached, {counts['failed']} failed"
+                  + ("" if result.ok else f" ({result.label}: {result.reason})"),
+                  file=stream, flush=True)
+    return results

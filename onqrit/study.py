@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# study.py  Study file reader and its checks
+# ----------------------------------------------------------------------------
+import hashlib
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from onqrit.errors import OnqritError
+
+TEMP_RANGE_C = (-40.0, 125.0)
+TEMP_REASON = "temperature outside -40 to 125 C"
+SUPPLY_POINTS = ("nt", "mid", "nom")
+ROLES = ("pull_down", "pull_up", "access")
+
+
+@dataclass(frozen=True)
+class Study:
+    path: Path
+    name: str
+    digest: str
+    pdk_root: Path
+    pdk: str
+    models: Path
+    section: str
+    macro_netlist: Path
+    liberty: Path
+    cell: str
+    supply_net: str
+    ground_net: str
+    nodes: tuple
+    write_wordline: str
+    role_counts: dict
+    temp_c: float
+    tau_a: float
+    tau_b: float
+    reltol: float
+    supplies: tuple
+    settle_allowance: float
+    write_window: float
+
+    @property
+    def extrapolated(self):
+        low, high = TEMP_RANGE_C
+        return not low <= self.temp_c <= high
+
+    @property
+    def flag_reason(self):
+        return TEMP_REASON if self.extrapolated else ""
+
+
+# ----------------------------------------------------------------------------
+# Field access
+# ----------------------------------------------------------------------------
+def _get(table, key, kind, where):
+    if key not in table:
+        raise OnqritError(f"{where}: missing key '{key}'")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise OnqritError(f"{where}: '{key}' must be {kind.__name__}, got {value!r}")
+    return value
+
+
+def _section(data, key, where):
+    table = data.get(key)
+    if not isinstance(table, dict):
+        raise OnqritError(f"{where}: missing table [{key}]")
+    return table
+
+
+def pdk_root():
+    """The kit root from $PDK_ROOT, which must be set and exist."""
+    value = os.environ.get("PDK_ROOT", "")
+    if not value:
+        raise OnqritError("PDK_ROOT is not set: point it at the folder that holds sky130A")
+    root = Path(value)
+    if not root.is_dir():
+        raise OnqritError(f"PDK_ROOT={value} is not a folder")
+    return root
+
+
+# ----------------------------------------------------------------------------
+# Study file
+# ----------------------------------------------------------------------------
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise OnqritError(f"study file {path} not found")
+    raw = path.read_bytes()
+    try:
+        data = tomllib.loads(raw.decode("utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise OnqritError(f"{path}: not a TOML file ({error})") from None
+    where = str(path)
+
+    kit = _section(data, "kit", where)
+    macro = _section(data, "macro", where)
+    cell = _section(data, "cell", where)
+    strike = _section(data, "strike", where)
+    method = _section(data, "method", where)
+    conditions = _section(data, "conditions", where)
+
+    root = pdk_root()
+    pdk = _get(kit, "pdk", str, where)
+    kit_dir = root / pdk
+    if not kit_dir.is_dir():
+        raise OnqritError(f"PDK_ROOT={root} has no kit folder {pdk}")
+    models = kit_dir / _get(kit, "models", str, where)
+    netlist = kit_dir / _get(macro, "netlist", str, where)
+    liberty = kit_dir / _get(macro, "liberty", str, where)
+    for label, file in (("model library", models), ("macro netlist", netlist), ("macro Liberty file", liberty)):
+        if not file.is_file():
+            raise OnqritError(f"{label} {file} not found (check PDK_ROOT={root})")
+
+    nodes = _get(cell, "nodes", list, where)
+    if len(nodes) != 2 or not all(isinstance(node, str) for node in nodes):
+        raise OnqritError(f"{where}: [cell] nodes must name the two storage nodes")
+    roles = _section(cell, "roles", where)
+    counts = {role: _get(roles, role, int, where + " [cell.roles]") for role in ROLES}
+
+    tau_a = _get(strike, "tau_a_ps", float, where) * 1e-12
+    tau_b = _get(strike, "tau_b_ps", float, where) * 1e-12
+    if tau_a <= 0 or tau_b <= 0:
+        raise OnqritError(f"{where}: tau_a_ps and tau_b_ps must be positive")
+    if tau_b >= tau_a:
+        raise OnqritError(f"{where}: tau_b_ps ({tau_b * 1e12:g}) must be below tau_a_ps ({tau_a * 1e12:g})")
+
+    supplies = tuple(_get(method, "supplies", list, where))
+    unknown = [point for point in supplies if point not in SUPPLY_POINTS]
+    if not supplies or unknown:
+        raise OnqritError(f"{where}: supplies must be taken from {SUPPLY_POINTS}, got {list(supplies)}")
+
+    reltol = _get(method, "reltol", float, where)
+    if not 0 < reltol < 1e-2:
+        raise OnqritError(f"{where}: reltol {reltol} out of range")
+    settle = _get(method, "settle_allowance_ps", float, where) * 1e-12
+    window = _get(method, "write_window_ps", float, where) * 1e-12
+    if settle <= 0 or window <= 0:
+        raise OnqritError(f"{where}: settle_allowance_ps and write_window_ps must be positive")
+
+    return Study(
+        path=path,
+        name=_get(data, "name", str, where),
+        digest=hashlib.sha256(raw).hexdigest()[:12],
+        pdk_root=root,
+        pdk=pdk,
+        models=models,
+        section=_get(kit, "section", str, where),
+        macro_netlist=netlist,
+        liberty=liberty,
+        cell=_get(cell, "name", str, where),
+        supply_net=_get(cell, "supply", str, where),
+        ground_net=_get(cell, "ground", str, where),
+        nodes=tuple(nodes),
+        write_wordline=_get(cell, "write_wordline", str, where),
+        role_counts=counts,
+        temp_c=_get(conditions, "temp_c", float, where),
+        tau_a=tau_a,
+        tau_b=tau_b,
+        reltol=reltol,
+        supplies=supplies,
+        settle_allowance=settle,
+        write_window=window,
+    )

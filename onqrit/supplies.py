@@ -1,0 +1,192 @@
+# ----------------------------------------------------------------------------
+# supplies.py  Supply points from the Vth table and Liberty
+# ----------------------------------------------------------------------------
+import re
+from dataclasses import dataclass
+from decimal import ROUND_HALF_UP, Decimal, InvalidOperation
+from pathlib import Path
+
+from onqrit import study as studies
+from onqrit import tables
+from onqrit.errors import OnqritError
+
+NT_MARGIN_V  = Decimal("0.10")
+STEP_V       = Decimal("0.01")
+VTH_METHOD   = "constant_current"
+VTH_ROLES    = ("pull_down", "pull_up")
+RULES = {
+    "nt":  "Vth_max + 0.10 V, rounded to 10 mV",
+    "mid": "(V_NT + V_NOM) / 2, rounded to 10 mV",
+    "nom": "Liberty nom_voltage",
+}
+
+_COMMENT = re.compile(r"/\*.*?\*/", re.DOTALL)
+_TOKEN = re.compile(
+    r"(?P<name>[A-Za-z_]\w*)\s*:\s*(?P<value>\"[^\"\n]*\"|[^;{}\"\n]*)"
+    r"|\"[^\"\n]*\""
+    r"|(?P<open>\{)|(?P<close>\})"
+)
+
+
+@dataclass(frozen=True)
+class Points:
+    vth_max: Decimal
+    nt: Decimal
+    mid: Decimal
+    nom: Decimal
+
+    def voltage(self, point):
+        return {"nt": self.nt, "mid": self.mid, "nom": self.nom}[point]
+
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+def nominal_voltage(liberty_path):
+    """nom_voltage of the Liberty library group, as an exact Decimal."""
+    path = Path(liberty_path)
+    if not path.is_file():
+        raise OnqritError(f"Liberty file {path} not found")
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise OnqritError(f"Liberty file {path}: not a text file ({error})") from None
+    text = _COMMENT.sub(" ", text)
+    if not re.match(r"\s*library\s*\(", text):
+        raise OnqritError(f"Liberty file {path}: does not begin with a library group")
+
+    depth = 0
+    found = []
+    for match in _TOKEN.finditer(text):
+        if match.group("open"):
+            depth += 1
+        elif match.group("close"):
+            depth -= 1
+            if depth < 0:
+                raise OnqritError(f"Liberty file {path}: unbalanced braces")
+        elif depth == 1 and match.group("name") == "nom_voltage":
+            found.append(match.group("value").strip())
+
+    if not found:
+        raise OnqritError(f"Liberty file {path}: the library group has no nom_voltage")
+    if len(found) > 1:
+        raise OnqritError(f"Liberty file {path}: nom_voltage is given {len(found)} times")
+    text = found[0].strip('"').strip()
+    try:
+        value = Decimal(text)
+    except InvalidOperation:
+        value = None
+    if value is None or not value.is_finite() or value <= 0:
+        raise OnqritError(f"Liberty file {path}: nom_voltage {found[0]!r} is not a positive number")
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+def _decimal(value, what):
+    if isinstance(value, bool) or value is None:
+        raise OnqritError(f"{what} {value!r} is not a number")
+    try:
+        number = Decimal(str(value))
+    except InvalidOperation:
+        raise OnqritError(f"{what} {value!r} is not a number") from None
+    if not number.is_finite():
+        raise OnqritError(f"{what} {value!r} is not finite")
+    return number
+
+
+def round_step(value):
+    """Nearest 10 mV, ties away from zero."""
+    return value.quantize(STEP_V, rounding=ROUND_HALF_UP)
+
+
+def _vth_rows(vth_rows, nominal):
+    chosen = [row for row in vth_rows if row.get("method") == VTH_METHOD]
+    roles = {row.get("role") for row in chosen}
+    missing = [role for role in VTH_ROLES if role not in roles]
+    if missing:
+        raise OnqritError(f"Vth table: no {VTH_METHOD} row for {' or '.join(missing)}")
+    chosen = [row for row in chosen if row.get("role") in VTH_ROLES]
+    for row in chosen:
+        where = f"Vth table row {row.get('model')} ({row.get('role')})"
+        vds = abs(_decimal(row.get("vds_v"), f"{where}: vds_v"))
+        if vds != nominal:
+            raise OnqritError(f"{where}: |Vds| = {vds} V, but the rule needs V_NOM = {nominal} V")
+    return chosen
+
+
+def check_order(vth_max, nt, mid, nom):
+    if nt <= vth_max:
+        raise OnqritError(f"supply points: V_NT {nt} V is at or below Vth_max {vth_max} V")
+    if nt >= mid:
+        raise OnqritError(
+            f"supply points: V_NT {nt} V is not below V_MID {mid} V (Vth_max {vth_max} V, V_NOM {nom} V)"
+        )
+    if mid >= nom:
+        raise OnqritError(
+            f"supply points: V_MID {mid} V is not below V_NOM {nom} V (Vth_max {vth_max} V, V_NT {nt} V)"
+        )
+
+
+def points(vth_rows, v_nom):
+    """V_NT, V_MID and V_NOM by the rules, on exact decimal arithmetic."""
+    nominal = _decimal(v_nom, "V_NOM")
+    if nominal <= 0:
+        raise OnqritError(f"V_NOM {v_nom!r} must be positive")
+    chosen = _vth_rows(vth_rows, nominal)
+    vth_max = max(abs(_decimal(row.get("vth_v"), f"Vth table row {row.get('model')}: vth_v"))
+                  for row in chosen)
+    nt = round_step(vth_max + NT_MARGIN_V)
+    mid = round_step((nt + nominal) / 2)
+    check_order(vth_max, nt, mid, nominal)
+    return Points(vth_max, nt, mid, nominal)
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+def table_rows(found, vth_rows, liberty_path, temp_c, simulated):
+    """One supplies.csv row per point, in the order nt, mid, nom."""
+    low, high = studies.TEMP_RANGE_C
+    extrapolated = not low <= temp_c <= high
+    chosen = [row for row in vth_rows if row.get("method") == VTH_METHOD and row.get("role") in VTH_ROLES]
+    vth_source = "device_vth " + ", ".join(
+        f"{row['model']} {row['role']} {row['vth_v']:.6g} V" for row in chosen
+    )
+    liberty_source = f"{Path(liberty_path).name} nom_voltage {found.nom}"
+    sources = {
+        "nt": vth_source,
+        "mid": f"{vth_source}, {liberty_source}",
+        "nom": liberty_source,
+    }
+    return [
+        {
+            "point": point,
+            "vdd_v": float(found.voltage(point)),
+            "rule": RULES[point],
+            "source": sources[point],
+            "vth_max_v": float(found.vth_max),
+            "temp_c": float(temp_c),
+            "simulated": point in simulated,
+            "extrapolated": extrapolated,
+            "flag": studies.TEMP_REASON if extrapolated else "",
+        }
+        for point in ("nt", "mid", "nom")
+    ]
+
+
+def write_table(rows, path):
+    return tables.write(rows, "supplies", path)
+
+
+def stage(study, vth_rows, folder):
+    """Supply points of a study from its Vth rows, written as supplies.csv."""
+    nominal = nominal_voltage(study.liberty)
+    temps = {_decimal(row.get("temp_c"), "Vth table temp_c") for row in vth_rows}
+    if temps != {_decimal(study.temp_c, "study temperature")}:
+        raise OnqritError(f"Vth table temperatures {sorted(temps)} C do not match the study's {study.temp_c} C")
+    found = points(vth_rows, nominal)
+    rows = table_rows(found, vth_rows, study.liberty, study.temp_c, study.supplies)
+    write_table(rows, Path(folder) / "supplies.csv")
+    return found, rows

@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# tables.py  CSV tables validated against their JSON schemas
+# ----------------------------------------------------------------------------
+import csv
+import io
+import json
+from importlib import resources
+from pathlib import Path
+
+import jsonschema
+
+from onqrit.errors import OnqritError
+
+
+def schema(name):
+    text = resources.files("onqrit").joinpath("schemas", f"{name}.json").read_text()
+    return json.loads(text)
+
+
+def _columns(table_schema):
+    return list(table_schema["items"]["properties"])
+
+
+def validate(rows, name):
+    """Check rows against the schema NAME; raise OnqritError on the first fault."""
+    table_schema = schema(name)
+    validator = jsonschema.Draft202012Validator(table_schema)
+    errors = sorted(validator.iter_errors(rows), key=lambda error: list(error.path))
+    if errors:
+        first = errors[0]
+        where = "/".join(str(part) for part in first.path) or "table"
+        raise OnqritError(f"table {name}: {where}: {first.message}")
+    return table_schema
+
+
+def write(rows, name, path):
+    """Validate rows, then write them as CSV. A table that fails is not written."""
+    rows = [dict(row) for row in rows]
+    table_schema = validate(rows, name)
+    columns = _columns(table_schema)
+    buffer = io.StringIO()
+    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: _cell(row.get(key)) for key in columns})
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(buffer.getvalue())
+    return path
+
+
+def read(path, name):
+    """Read a table written by write() and convert its columns by the schema."""
+    path = Path(path)
+    if not path.is_file():
+        raise OnqritError(f"table {path} not found")
+    table_schema = schema(name)
+    types = {key: spec.get("type") for key, spec in table_schema["items"]["properties"].items()}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != _columns(table_schema):
+            raise OnqritError(f"table {path}: columns {reader.fieldnames} do not match schema {name}")
+        rows = [{key: _parse(value, types[key], path) for key, value in row.items()} for row in reader]
+    validate(rows, name)
+    return rows
+
+
+def _cell(value):
+    if value is None:
+        return ""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, float):
+        return repr(value)
+    return value
+
+
+def _parse(text, kind, path):
+    kinds = kind if isinstance(kind, list) else [kind]
+    if text == "" and "null" in kinds:
+        return None
+    try:
+        if "boolean" in kinds:
+            if text not in ("true", "false"):
+                raise ValueError(text)
+            return text == "true"
+        if "integer" in kinds:
+            return int(text)
+        if "number" in kinds:
+            return float(text)
+    except ValueError:
+        raise OnqritError(f"table {path}: cannot read {text!r} as {kind}") from None
+    return text

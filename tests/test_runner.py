@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# test_runner.py  Runner output rules, cache key and failures
+# ----------------------------------------------------------------------------
+import json
+import os
+import stat
+
+import pytest
+
+from onqrit import runner
+from onqrit.errors import OnqritError
+
+DIVIDER = """* Onqrit runner test deck
+.include "{include}"
+V1 in 0 1
+Xdiv in out divider
+.control
+op
+let ratio = v(out)
+print ratio
+.endc
+.end
+"""
+
+HALF = """.subckt divider in out
+R1 in out 1k
+R2 out 0 1k
+.ends
+"""
+
+
+def divider_deck(tmp_path, body=HALF):
+    include = tmp_path / "divider.sp"
+    include.write_text(body)
+    return runner.Deck("divider", DIVIDER.format(include=include), ("ratio",))
+
+
+# ----------------------------------------------------------------------------
+# Output lines
+# ----------------------------------------------------------------------------
+def test_values_are_read_from_name_value_lines():
+    log = "Circuit: test\nratio = 5.000000e-01\nnoise = not a figure\n"
+    assert runner.parse_output(log, ("ratio",)) == {"ratio": 0.5}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("other = 1\n", "missing output ratio"),
+    ("ratio = 0.5V\n", "unparsable"),
+    ("ratio = nan\n", "not finite"),
+    ("ratio = 0.5\nratio = 0.6\n", "twice"),
+    ("ratio = 0.5\nError: singular matrix\n", "ngspice error"),
+    ("ratio = 0.5\n meas tran x when v(a)=2 rise=1 failed!\n", "ngspice error"),
+    ("ratio = 0.5\ntran simulation(s) aborted\n", "ngspice error"),
+    ("Warning from checkvalid: vector x is not available or has zero length.\nratio = 1\n", "ngspice error"),
+])
+def test_faulty_logs_fail(log, message):
+    with pytest.raises(ValueError, match=message):
+        runner.parse_output(log, ("ratio",))
+
+
+def test_no_model_line_only_after_a_length_alter():
+    log = "Error: no model available for w=  2.1000000e-07 l=  1.4000000e-01.\nratio = 0.5\n"
+    assert runner.parse_output(log, ("ratio",), alters_length=True) == {"ratio": 0.5}
+    with pytest.raises(ValueError, match="ngspice error"):
+        runner.parse_output(log, ("ratio",), alters_length=False)
+    other = "Error: no such vector l\nratio = 0.5\n"
+    with pytest.raises(ValueError, match="ngspice error"):
+        runner.parse_output(other, ("ratio",), alters_length=True)
+
+
+# ----------------------------------------------------------------------------
+# Runs and the cache
+# ----------------------------------------------------------------------------
+def test_run_and_cache(tmp_path):
+    deck = divider_deck(tmp_path)
+    first = runner.run_one(deck, tmp_path / "runs")
+    assert first.ok and not first.cached
+    assert first.values["ratio"] == pytest.approx(0.5)
+    second = runner.run_one(deck, tmp_path / "runs")
+    assert second.ok and second.cached and second.values == first.values
+
+
+def test_changed_include_reruns_the_deck(tmp_path):
+    deck = divider_deck(tmp_path)
+    first = runner.run_one(deck, tmp_path / "runs")
+    (tmp_path / "divider.sp").write_text(HALF.replace("R2 out 0 1k", "R2 out 0 3k"))
+    second = runner.run_one(deck, tmp_path / "runs")
+    assert second.key != first.key and not second.cached
+    assert second.values["ratio"] == pytest.approx(0.75)
+
+
+def test_key_covers_lib_sections(tmp_path):
+    library = tmp_path / "models.lib"
+    used, unused = tmp_path / "used.sp", tmp_path / "unused.sp"
+    used.write_text("* used\n")
+    unused.write_text("* unused\n")
+    library.write_text(f'.lib fast\n.include "{unused}"\n.endl fast\n.lib typical\n.include "used.sp"\n.endl typical\n')
+    found = runner.included_files(f'.lib "{library}" typical\n', tmp_path)
+    assert found == sorted([library.resolve(), used.resolve()])
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(OnqritError, match="not a file"):
+        runner.included_files('.include "nowhere.sp"\n', tmp_path)
+
+
+def test_failed_run_is_not_cached_as_ok(tmp_path):
+    deck = runner.Deck("bad", DIVIDER.format(include=tmp_path / "divider.sp"), ("missing_name",))
+    (tmp_path / "divider.sp").write_text(HALF)
+    first = runner.run_one(deck, tmp_path / "runs")
+    assert first.status == "failed" and "missing output" in first.reason
+    record = json.loads((tmp_path / "runs" / first.key / "result.json").read_text())
+    assert record["status"] == "failed" and record["values"] == {}
+    second = runner.run_one(deck, tmp_path / "runs")
+    assert not second.cached and second.status == "failed"
+
+
+def test_nonzero_exit_fails(tmp_path):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\nif [ \"$1\" = -v ]; then echo 'ngspice-45'; exit 0; fi\necho 'ratio = 0.5'\nexit 3\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    os.environ["ONQRIT_NGSPICE"] = str(fake)
+    try:
+        result = runner.run_one(divider_deck(tmp_path), tmp_path / "runs")
+    finally:
+        del os.environ["ONQRIT_NGSPICE"]
+    assert result.status == "failed" and result.reason == "ngspice exit 3"
+
+
+@pytest.mark.parametrize("script, message", [
+    (None, "not found"),
+    ("#!/bin/sh\necho 'ngspice-44 : Circuit level simulation program'\n", "ngspice 44 found"),
+    ("#!/bin/sh\necho 'no version here'\n", "cannot read"),
+])
+def test_ngspice_missing_or_old_fails(script, message, tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice_fake"
+    if script is not None:
+        fake.write_text(script)
+        fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("ONQRIT_NGSPICE", str(fake))
+    with pytest.raises(OnqritError, match=message):
+        runner.ngspice_version()

@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# test_strike.py  Strike deck, bisection and charge check
+# ----------------------------------------------------------------------------
+import dataclasses
+
+import pytest
+
+from onqrit import runner, strike, tables
+from onqrit.errors import OnqritError
+
+from conftest import behavioural_cell
+
+VDD = 1.8
+CAPACITANCE = 2e-15
+HAND_QCRIT = 0.9 * CAPACITANCE * VDD
+
+
+def run(cell_name, timing, tmp_path, case_names, models="", **options):
+    drawn, path = behavioural_cell(cell_name)
+    case_list = [case for case in strike.cases(drawn.nodes) if case.name in case_names]
+    deck = strike.render(drawn, models=models, netlist=str(path), vdd=VDD, temp_c=25, reltol=1e-4,
+                         timing=timing, write_wordline="WL0", case_list=case_list, **options)
+    result = runner.run_one(deck, tmp_path)
+    assert result.ok, result.reason
+    return {outcome.case.name: outcome for outcome in strike.outcomes(result.values, case_list)}
+
+
+# ----------------------------------------------------------------------------
+# Bisection against the hand value 0.9 C VDD
+# ----------------------------------------------------------------------------
+def test_capacitor_cell_gives_hand_qcrit(timing, tmp_path):
+    found = run("capacitor_cell", timing, tmp_path, {"nmos_q", "pmos_q"})
+    for outcome in found.values():
+        assert outcome.ok
+        assert outcome.qcrit == pytest.approx(HAND_QCRIT, rel=0.01)
+        assert outcome.q_lo < HAND_QCRIT < outcome.q_hi
+        assert outcome.q_hi - outcome.q_lo < strike.RESOLUTION_REL * outcome.q_hi
+
+
+def test_node_that_never_flips_fails_with_ceiling(timing, tmp_path):
+    # Q_bar of the test cell is an ideal source, so no charge can upset it
+    found = run("capacitor_cell", timing, tmp_path, {"pmos_q_bar"})
+    outcome = found["pmos_q_bar"]
+    assert outcome.status == "ceiling"
+    assert outcome.q_hi == pytest.approx(strike.START_HI * 2 ** strike.NOMINAL_MOVE_LIMIT)
+    study = type("Study", (), {"temp_c": 25.0, "tau_a": 2e-10, "tau_b": 5e-11,
+                               "extrapolated": False, "flag_reason": ""})()
+    rows = strike.rows([outcome], point="nom", vdd=VDD, study=study, run_key="0" * 20)
+    assert rows[0]["status"] == "ceiling" and rows[0]["qcrit_fc"] is None
+    tables.validate(rows, "qcrit_nominal")
+
+
+def test_pair_still_moving_is_unsettled(timing, tmp_path):
+    found = run("drift_cell", timing, tmp_path, {"nmos_q"})
+    assert found["nmos_q"].status == "unsettled"
+
+
+# ----------------------------------------------------------------------------
+# Charge check against the requested charge
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("scale, status", [(1.011, "charge"), (0.989, "charge"),
+                                           (1.009, "ok"), (0.991, "ok")])
+def test_charge_check_compares_with_requested_charge(scale, status, timing, tmp_path, monkeypatch):
+    exact = strike.peak_current
+    monkeypatch.setattr(strike, "peak_current", lambda charge, a, b: scale * exact(charge, a, b))
+    found = run("capacitor_cell", timing, tmp_path, {"nmos_q"})
+    outcome = found["nmos_q"]
+    assert outcome.status == status
+    assert outcome.charge_error_pct == pytest.approx(100 * abs(scale - 1), abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Timestep check with its margin e
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("shift, status", [(0.004, "ok"), (-0.004, "ok"),
+                                           (0.008, "timestep"), (-0.008, "timestep")])
+def test_timestep_check_margin(shift, status, timing, tmp_path):
+    # The test cell takes extra_gain x 1 fF x 1 V from Q per breakpoint edge,
+    # two edges per pulse. The check runs twice the pulses, so halving the
+    # step limits lowers Qcrit by the shift.
+    edges = 2 * strike.break_count(timing)
+    gain = shift * HAND_QCRIT / (edges * (1 + shift)) / 1e-15
+    found = run("timestep_cell", timing, tmp_path, {"nmos_q"}, models=f".param extra_gain={gain:.9g}")
+    outcome = found["nmos_q"]
+    assert outcome.status == status
+    assert outcome.qcrit == pytest.approx(HAND_QCRIT / (1 + shift), rel=0.003)
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+def _outcome(name, qcrit, status="ok"):
+    node, polarity = ("Q_bar", name[:4]) if name.endswith("bar") else ("Q", name[:4])
+    return strike.Outcome(strike.Case(name, node, polarity), status, qcrit, qcrit, qcrit, 10, 0.0)
+
+
+@pytest.mark.parametrize("first, second", [(10.0, 10.2), (10.2, 10.0)])
+def test_symmetry_takes_worst_polarity_in_either_order(first, second):
+    found = [_outcome("nmos_q", first), _outcome("nmos_q_bar", second),
+             _outcome("pmos_q", 50.0), _outcome("pmos_q_bar", 50.1)]
+    figures = strike.symmetry_pct(found)
+    assert figures["nmos"] == pytest.approx(2.0)
+    assert figures["pmos"] == pytest.approx(0.2)
+
+
+def test_symmetry_leaves_out_a_polarity_with_a_failed_case():
+    found = [_outcome("nmos_q", 10.0), _outcome("nmos_q_bar", 10.3),
+             _outcome("pmos_q", 50.0), _outcome("pmos_q_bar", 50.0, status="ceiling")]
+    assert strike.symmetry_pct(found) == {"nmos": pytest.approx(3.0)}
+
+
+@pytest.mark.parametrize("errors", [(0.2, 0.7), (0.7, 0.2)])
+def test_bench_takes_worst_charge_error_in_either_order(errors):
+    found = [dataclasses.replace(_outcome("nmos_q", 10.0), charge_error_pct=errors[0]),
+             dataclasses.replace(_outcome("nmos_q_bar", 10.0), charge_error_pct=errors[1]),
+             _outcome("pmos_q", 50.0, status="ceiling"), _outcome("pmos_q_bar", 50.0, status="charge")]
+    figures = strike.bench_figures(found)
+    assert figures["charge_error_pct"] == 0.7
+    assert figures["failed_cases"] == 1
+    assert figures["symmetry_pct"] == 0.0 and "symmetry_pmos_pct" not in figures
+    assert set(figures) == {"charge_error_pct", "failed_cases", "qcrit_nmos_q_fc", "qcrit_nmos_q_bar_fc",
+                            "symmetry_nmos_pct", "symmetry_pct"}
+
+
+def test_unknown_status_code_fails():
+    case = strike.Case("nmos_q", "Q", "nmos")
+    values = {"status_nmos_q": 9, "qcrit_nmos_q": 1e-15, "q_lo_nmos_q": 1e-15, "q_hi_nmos_q": 1e-15,
+              "transients_nmos_q": 3, "charge_error_nmos_q": 0.0}
+    with pytest.raises(OnqritError, match="status code 9"):
+        strike.outcomes(values, [case])
+
+
+def test_missing_case_output_fails():
+    with pytest.raises(KeyError):
+        strike.outcomes({}, [strike.Case("nmos_q", "Q", "nmos")])
+
+
+def test_length_read_back_must_match(timing):
+    device = type("Device", (), {"name": "X1", "model": "sky130_fd_pr__special_nfet_latch"})()
+    drawn = type("Cell", (), {"name": "c", "devices": (device,)})()
+    strike.check_lengths({"length_x1": 0.3e-6}, drawn, {"X1": 0.3})
+    with pytest.raises(OnqritError, match="read back"):
+        strike.check_lengths({"length_x1": 0.3e-12}, drawn, {"X1": 0.3})
+    with pytest.raises(OnqritError, match="not a device"):
+        strike.length_lines(drawn, {"X7": 0.3})

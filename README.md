@@ -1,0 +1,38 @@
+# Onqrit
+
+Onqrit measures the critical charge (Qcrit) of the sky130 SRAM bitcell with ngspice on the kit's own models, for soft-error tools that must trace every value to the run that made it. A study, described by a TOML file under `studies/`, extracts the dual-port cell `sky130_fd_bd_sram__openram_dp_cell` from the macro netlist, places the supply points, and bisects the charge of a double-exponential strike on each storage node for both hit polarities. Tables are written as CSV files with JSON schemas under `build/results/RUN/`, and a short report of each run goes to `reports/RUN.md`.
+
+## 1. Set-up
+
+Two commands serve a fresh machine. Both create a virtual environment in `.venv` and install what they need into it.
+
+| Command | Does |
+|---|---|
+| `make study` | installs the package and runs the default study, `studies/sky130_bitcell.toml` |
+| `make test` | installs the test dependencies and runs the tests |
+
+## 2. Requirements
+
+The tools below must be on the machine. `.ci/run` checks them and fails with a message when one is missing.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 or newer, first on PATH | every simulation (Debian's package is older) |
+| the sky130A kit under `$PDK_ROOT` | models, the macro netlist and its TT Liberty file |
+| Python 3.11 | the package (numpy and jsonschema, installed by `make`) |
+| `signoff` | the project's sign-off, `signoff run signoff/bitcell.toml` |
+
+Only a run of `signoff run signoff/bitcell.toml` whose last line is SIGNOFF PASS is signed off. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
+
+## 3. Commands
+
+The package runs as `python -m onqrit` inside the environment.
+
+| Command | Does |
+|---|---|
+| `python -m onqrit study STUDY` | runs a study (stage 1 cell, Vth and supplies, nominal Qcrit) |
+| `python -m onqrit cell STUDY` | stage 1 only, writing `build/cell/` |
+| `python -m onqrit bench nominal --study STUDY` | the strike bench that signoff runs at each corner |
+| `python -m onqrit pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
+
+The method, its limits and its checks are described in `doc/method.rst`, and the review of the design in `doc/design_review.rst`.
