@@ -92,7 +92,7 @@ The table gives the figures and the runs that made them.
 ======================================== ============ ===========================================
 Figure                                   Value        Run
 ======================================== ============ ===========================================
-``.ci/run`` whole                        CITIME       clean clone of CICOMMIT
+``.ci/run`` whole                        110 s        clean clone of commit b942921, HOME empty
 parse of the nominal deck                4.4 s        deck of run ``sky130_bitcell_ci-4a6f1872``, control block
                                                       empty, mean of 3 runs on one core (4.2 to 4.7 s)
 mean transient of the nominal deck       0.083 s      the same deck whole, 66 transients in 9.9 s (mean of
