@@ -22,15 +22,18 @@ DR-01  high     charge checked against I0 (tau_a - tau_b)     the deck gets the 
                                                                                                           fails spec row ``charge`` in ``signoff run``
 DR-02  high     a Vth design at +/-3 sigma pushes the         +/-1 sigma design, curvature sweep over     not built: ``onqrit:sensitivity:stage``
                 pull-up into weak inversion at V_NT           +/-3 sigma                                  and ``onqrit:spec:playback``
-DR-03  medium   a write from the wrong start state gave no    the write transient writes the opposite     not built: ``onqrit:write:stage`` and
-                edge or a short delay                         state first; a write stage feeds the rest   ``onqrit:write:cross_check``
+DR-03  medium   a write from the wrong start state gave no    the write transient writes the opposite     ``test_write.py::test_write_deck_against_strike``
+                edge or a short delay                         state first; a write stage feeds the rest   ``_deck`` (2%, write-1 above write-0) and
+                                                                                                          ``test_write_from_the_wrong_state_fails``
 DR-04  medium   the capacitor hand check expected C VDD / 2   the test cell mirrors Q_bar = VDD - V(Q),   ``test_strike.py::test_capacitor_cell_gives_``
                 while the predicate asks for 0.8 VDD          so Qcrit = 0.9 C VDD; a stopped pair is     ``hand_qcrit`` on ``tests/cases/capacitor_cell``
                                                               not upset                                   ``.sp`` (3.2406 fC against 3.24 fC, both hits)
 DR-05  medium   the leakage cross-check left out the four     the 0.08 um devices are swept and summed    not built: ``onqrit:leakage:cross_check`` and
                 port 1 taps                                                                               ``onqrit:devices:sweeps``
-DR-06  high     every V_NT case ended unsettled in a          tau_r per supply sizes the window           not built: ``onqrit:window:tau_r``,
-                window of a few ns                                                                        ``onqrit:write:stage`` and ``onqrit:cases:nt``
+DR-06  high     every V_NT case ended unsettled in a          tau_r per supply sizes the window           spec row ``converged`` at the V_NT corner;
+                window of a few ns                                                                        ``test_nominal.py`` (window doubled, probes
+                                                                                                          within 0.002% of Qcrit decided);
+                                                                                                          ``test_strike.py::test_window_doubling_limits``
 DR-07  high     the role rule found no pull-down on           unordered source and drain, rails from the  ``test_cell.py::test_kit_roles`` (2, 1, 2 per
                 ``X1 GND Q_bar Q GND``                        study file, counts asserted                 node), ``test_mixed_orientation``,
                                                                                                           ``test_wrong_count``; fault ``pulldown_length``
@@ -43,7 +46,7 @@ DR-09  high     the timestep check without a margin failed    reruns at (1 - e) 
 DR-10  medium   pull-up lengths in the bin gap were           flags from the bound bin, either side       ``test_devices.py::test_kit_bins`` (0.1275 um
                 unflagged extrapolation                                                                   below), ``test_pull_up_outside_bin_runs``,
                                                                                                           ``test_alter_matches_netlist_length``
-DR-11  medium   the CI budget undercounted the bisection      direct counts in the sample deck, CI        the CI time measured on 2 cores, section 3;
+DR-11  medium   the CI budget undercounted the bisection      direct counts in the sample deck, CI        the CI time measured on 2 cores, section 4;
                 and the signoff samples                       subset sized by a measured run              the Monte Carlo subset is ``onqrit:ci:profile``
 DR-12  high     default gmin gave 49.8 pW of leakage where    gmin 1e-18 with a rerun at 1e-19            not built: ``onqrit:leakage:stage``
                 the converged figure was 1.19 pW
@@ -52,16 +55,16 @@ DR-12  high     default gmin gave 49.8 pW of leakage where    gmin 1e-18 with a 
 2. Findings of the project's own review
 =======================================
 
-The first project run of the strike deck changed the plan in one place, the ceiling of the nominal
-bracket, and fixed the details of the window and the predicate for the nominal supply. One fresh
-reading of the architecture and the changed plan worked concrete cases through it, with its own
-ngspice runs at 0.94 V, 1.37 V and 1.8 V, and reported five faults. The table gives them beside
-the finding that started the review.
+Two fresh readings of the architecture and of the project's changes worked concrete cases through
+them with their own ngspice runs. The first (P-01 to P-06) followed the nominal strike bench, the
+second (P-07 to P-10) the write stage, the tau_r window and the three supply corners. The table
+gives each finding with its fix and the test or run that covers it. Figures from run
+``sky130_bitcell_ci-9fe71d06`` are named so.
 
 ====== ======== ============================================= =========================================== ===============================================
 No.    Severity Failing case                                  Fix                                         Covered by
 ====== ======== ============================================= =========================================== ===============================================
-P-01   high     at 1.8 V the PMOS-hit Qcrit of Q and Q_bar    the nominal run moves its upper end at      run ``sky130_bitcell_ci-4a6f1872``: both PMOS cases ok at 56.15 fC
+P-01   high     at 1.8 V the PMOS-hit Qcrit of Q and Q_bar    the nominal run moves its upper end at      run ``sky130_bitcell_ci-9fe71d06``: both PMOS cases ok at 56.15 fC
                 is 56.15 fC, above the nominal ceiling of     most 8 times (409.6 fC); sample brackets    after 6 moves; ``test_node_that_never_flips_``
                 1.6 fC x 2^5 = 51.2 fC, so both cases failed  keep 5 moves                                ``fails_with_ceiling``; fault
                 ``ceiling`` on a correct build                                                            ``strike_polarity`` still fails every case
@@ -69,21 +72,73 @@ P-02   high     ``@dev[l]`` reads 0 before the first          the read-back foll
                 analysis, so every length override failed                                                 in ``signoff run``; ``test_devices.py::``
                 its read-back and the bench exited non-zero                                               ``test_read_back_run``
 P-03   medium   at 0.94 V, 1.550 fC, the pair moved from      a pair counts as stopped only within        ``test_strike.py::test_pair_still_moving_is_``
-                -18.2 mV to -20.1 mV over the last S/4,       1e-4 VDD over the last S/4; any other       ``unsettled`` on ``tests/cases/drift_cell.sp``
-                under the band of 0.01 VDD, so a latch still  undecided pair is unsettled
-                heading for an upset was read as a hold
-P-04   medium   the bench runs the fixed nominal window at    the corner file and the tau_r window land   one corner (1.8 V) in ``signoff/bitcell.toml``;
-                every corner, and at 0.94 V all four cases    together                                    ``onqrit:window:tau_r`` and
-                end unsettled                                                                             ``onqrit:supplies:corner_file``
-P-05   low      a write window of 500 ps is 11 times the      write window 1000 ps, above 20 times the    run ``sky130_bitcell_ci-4a6f1872`` (Qcrit unchanged from the 500 ps
-                write-1 delay of 43.8 ps at 1.8 V, short of   delay, until the write stage sets it        window)
-                the rule of 20 times
+                -18.2 mV to -20.1 mV over the last quarter    1e-4 VDD over the last quarter of the time  ``unsettled`` on ``tests/cases/drift_cell.sp``
+                of the window, under the band of 0.01 VDD,    after the strike; any other undecided pair
+                so a latch still heading for an upset was     is rerun with a doubled window
+                read as a hold
+P-04   medium   the bench ran the fixed nominal window at     the corner file and the tau_r window        ``signoff run`` at the three corners, 0 cases
+                every corner, and at 0.94 V all four cases    landed together; the bench measures tau_r   failed; ``test_nominal.py``
+                ended unsettled                               at its own corner
+P-05   low      a write window of 500 ps is 11 times the      the write window is 20 times the slower     ``write_nominal.csv`` of run ``sky130_bitcell_ci-9fe71d06``
+                write-1 delay of 43.8 ps at 1.8 V             write delay of the write table
 P-06   low      the symmetry figure was withheld when any     a figure per polarity whose two cases       ``test_strike.py::test_symmetry_leaves_out_a_``
                 case failed, so a fault aimed at symmetry     passed; failed cases stay the converged     ``polarity_with_a_failed_case``
                 could be credited by another failure          row's
+P-07   high     the write transient of the strike deck        the write transient runs at a 1 ps step;    ``test_write.py::test_write_transient_of_``
+                aborted with "timestep too small" at the      over 32 tt_mm seeds and 16 delvto points    ``mismatch_samples`` (seeds 4, 9, 12 and 13 at
+                second wordline rise in 4 of 16 tt_mm         at +/-1 sigma at each supply, all 144       1.8 V)
+                samples at 1.8 V with its 2 ps step, and the  write transients completed
+                runner then lost every case of the deck
+P-08   medium   at -40 C and 1.40, 1.43 and 1.50 V the        the operating point ties Q and Q_bar        ``test_write.py::test_cold_balance_point``
+                operating point of the write deck landed on   through a closed switch; the capacitance    (tau_r 2.26 ns at 1.43 V); ``test_balance_``
+                a stored state, so the balance point, the     is taken with both nodes held there; a      ``point_must_be_found``
+                node capacitance and tau_r were wrong or      point more than 0.1 mV apart or outside
+                the stage failed                              the rails fails
+P-09   medium   tau_r was fitted to V(Q) - V(Q_bar), not to   the fit takes the magnitude of the pair     ``test_write.py::test_fit_recovers_tau_r`` and
+                its offset from the balance point, which      less its balance offset                     ``test_fit_refuses_growth_that_is_not_``
+                fails or misleads on an asymmetric cell                                                   ``exponential``; the sample stage is
+                                                                                                          ``onqrit:montecarlo:stage``
+P-10   low      the budget gave the cost of a V_NT transient  the report gives loading time and the       run ``sky130_bitcell_ci-9fe71d06``, section 6 of its report;
+                only, while a V_NOM transient with the        time per transient of each strike deck      section 4 below
+                tau_r / 20 step ceiling costs about twice
 ====== ======== ============================================= =========================================== ===============================================
 
-3. Measured CI time
+3. Cases of the second review of the plan
+==========================================
+
+A second review of the plan, made by reading alone, gave three cases. Each was run in the shortest
+simulation that could show it. The table gives the outcome.
+
+====== ================================================= ================================================ =====================
+No.    Case                                              Run and finding                                  Status
+====== ================================================= ================================================ =====================
+1      a plus shift of a pull-up's Vth through           pfet latch at |Vgs| = |Vds| = 0.94 V: delvto     fixed: dVth is the
+       ``delvto`` makes it stronger, so b_i of the       +38 mV raised |Id| from 313 nA to 494 nA, so     change of |Vth| and
+       pull-ups would ship with the wrong sense          the case holds                                   ``devices.delvto``
+                                                                                                          turns its sign for a
+                                                                                                          pfet
+                                                                                                          (``test_positive_``
+                                                                                                          ``dvth_weakens_either_``
+                                                                                                          ``kind``); the b_i fit
+                                                                                                          is
+                                                                                                          ``onqrit:sensitivity``
+                                                                                                          ``:stage``
+2      no check compares the Monte Carlo sigma or the    no run can show a missing check; the plan        not built:
+       Leff-only sigma with anything independent         holds no such check                              ``onqrit:montecarlo:``
+                                                                                                          ``sigma_check`` and
+                                                                                                          ``onqrit:variance:``
+                                                                                                          ``leff_sigma_check``
+3      100 samples of the four V_NT cases at 1 s per     tt_mm sample decks at 0.94 V (seeds 1 and 2,     wrong: 100 samples
+       transient take 6,200 core-seconds, so CI cannot   two cases each) took 6.3 to 6.7 s on one core,   cost about 400
+       end within 60 minutes                             4.5 s of it loading, so 0.074 s per transient    core-seconds of V_NT
+                                                         with the tau_r window, not 1 s                   transients; the
+                                                                                                          sample stage is to be
+                                                                                                          timed first
+                                                                                                          (``onqrit:montecarlo:``
+                                                                                                          ``stage``)
+====== ================================================= ================================================ =====================
+
+4. Measured CI time
 ===================
 
 The CI time of DR-11 was measured with ``taskset -c 0,1`` on a clean clone with an empty HOME.
@@ -92,9 +147,13 @@ The table gives the figures and the runs that made them.
 ======================================== ============ ===========================================
 Figure                                   Value        Run
 ======================================== ============ ===========================================
-``.ci/run`` whole                        110 s        clean clone of commit b942921, HOME empty
-parse of the nominal deck                4.4 s        deck of run ``sky130_bitcell_ci-4a6f1872``, control block
-                                                      empty, mean of 3 runs on one core (4.2 to 4.7 s)
-mean transient of the nominal deck       0.083 s      the same deck whole, 66 transients in 9.9 s (mean of
-                                                      3 runs, 9.2 to 10.4 s)
+``.ci/run`` whole                        CITIME       clean clone of commit CICOMMIT, HOME empty
+loading of a strike deck                 4.9 to 5.1 s run ``sky130_bitcell_ci-9fe71d06`` on 2 cores,
+                                                      ``rusage netloadtime``
+transient at V_NT                        0.081 s      the same run, 58 transients
+transient at V_MID                       0.082 s      the same run, 62 transients
+transient at V_NOM                       0.132 s      the same run, 66 transients
 ======================================== ============ ===========================================
+
+The first release's measurement, on commit b942921 with the nominal supply alone, was 110 s. Its
+nominal deck loaded in 4.4 s and ran 66 transients at 0.083 s each.

@@ -48,8 +48,15 @@ sky130_fd_pr__special_nfet_latch (0.21/0.15) pull_down       0.5738
 sky130_fd_pr__special_pfet_latch (0.14/0.15) pull_up         -0.8444
 =========================================== ================ ==========
 
-This gives V_NT = 0.94 V and V_MID = 1.37 V. The present release simulates the nominal point
-only.
+This gives V_NT = 0.94 V and V_MID = 1.37 V. Stage 3 writes them to ``supplies.csv`` and to
+``signoff/bitcell.corners.toml``, a generated file whose header names the run and the Vth values
+that placed the points. A supply at or below the Vth of a latch device fails the stage, because the
+Vth sweep then never reaches its current.
+
+A threshold shift dVth is a change of |Vth| for both kinds and goes into ngspice as ``delvto``,
+which adds to the signed ``vth0``. A pfet therefore takes delvto = -dVth. On the pfet latch at
+|Vgs| = |Vds| = 0.94 V a delvto of +38 mV raised |Id| from 313 nA to 494 nA, so the opposite
+sign would ship a pull-up sensitivity of the wrong sense.
 
 Lengths are changed through ``alter`` after parsing, given in micrometres without a unit suffix
 (the kit sets ``.option scale=1e-6``) and read back after the first analysis, because ``@dev[l]``
@@ -84,49 +91,97 @@ The strike code computes the peak current per coulomb, 1 / (tau_a - tau_b), and 
 the deck. Each transient multiplies its requested charge by it to set I0, integrates the sensed
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
-itself.
+itself. The tail of the strike current after the end of the transient is not delivered, at most
+0.08% of the charge in run ``sky130_bitcell_ci-9fe71d06``.
 
-4. Transient
+4. Write and regeneration
+=========================
+
+Stage 4 runs the write deck ``write.sp`` on the nominal cell at each supply before any strike, and
+writes ``write_nominal.csv``. The table gives its measurements.
+
+======================= ===================================================================
+Figure                  Measurement
+======================= ===================================================================
+balance point           ``op`` with port 0 off and Q tied to Q_bar through a closed switch
+node capacitance        1 A of AC current at 1 THz into Q, both nodes held at the balance
+                        point, Im(1 / V(Q)) / (2 pi f)
+write-0, write-1 delay  wordline of port 0 through VDD/2 on its rise to Q through VDD/2,
+                        in one transient at a 1 ps step that writes 1, 0 and 1 in 5 ns
+                        pulses
+tau_r                   both nodes held 1 mV apart at balance and released, the times at which
+                        the pair reaches 2, 4, 8, 16 and 32 mV fitted as ln(level) in time
+======================= ===================================================================
+
+A write whose node finds no crossing fails its run, so a wrong start state gives no value. The tie
+keeps the operating point off the stored states, which it reached at -40 C near 1.4 V without it.
+A balance point more than 0.1 mV from Q to Q_bar or outside the rails fails the stage. The tau_r
+fit takes the magnitude of the pair less its offset at balance, and fails when a point lies more
+than 0.05 off the line in ln. Because tau_r is not known before
+the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
+until the pair has passed 48 mV, at most four times. The table gives the figures of run
+``sky130_bitcell_ci-9fe71d06``.
+
+======== ========= ============ ============ ========== =========== ============
+Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
+======== ========= ============ ============ ========== =========== ============
+nt       0.94      64.1         802.0        78.7 ns    0.632       0.356
+mid      1.37      24.3         81.2         652 ps     0.692       0.548
+nom      1.80      18.0         44.0         38.5 ps    0.781       0.715
+======== ========= ============ ============ ========== =========== ============
+
+The balance point at V_NT lies below the Vth of both devices, which is why tau_r is three orders
+longer there than at V_NOM.
+
+5. Transient
 ============
 
 Every strike transient first writes the wanted state on port 0. The wordline rises from 50 ps in
 10 ps, stays high for the write window W, and falls in 10 ps. The bitlines of port 0 hold the
 state, port 1 holds its bitlines at the supply and its wordline at 0. The strike starts after a
-settling time of W. The transient ends a settling allowance S after the strike current has flowed
-for 7 tau_a. The table gives the times at the nominal supply.
+settling time of W, so t0 = 70 ps + 2 W, where W is 20 times the slower write delay at that supply.
 
-=============================== ========== ========================
-Quantity                        Value      Note
-=============================== ========== ========================
-write window W                  1000 ps    study file
-strike start t0                 2.07 ns    70 ps + 2 W
-settling allowance S            2 ns       study file
-transient end                   5.47 ns    t0 + 7 tau_a + S
-fine step, t0 to t0 + 7 tau_a   5 ps       tau_b / 10, breakpoints
-step ceiling after the strike   20 ps      S / 100
-relative tolerance              1e-4       study file
-=============================== ========== ========================
+The window follows from tau_r. A probe one resolution step r from Qcrit leaves about
+dV = r / C on the node, and regeneration takes ln(0.8 VDD / dV) tau_r to grow it to the flip level.
+The transient therefore ends at
+
+    t0 + (7 tau_a + 1.5 tau_r max(1, ln(0.8 VDD C / r))) x 2^k
+
+where r belongs to the present upper end and k counts the doublings of this probe. The floor of 1
+on the logarithm keeps 1.5 tau_r after the strike for a coarse probe far from Qcrit, where the
+formula would leave none. The table gives the step limits.
+
+================================ ====================== =================================
+Quantity                         Value                  Note
+================================ ====================== =================================
+fine step, t0 to t0 + 7 tau_a    tau_b / 10 (5 ps)      breakpoints of a pulse source
+step ceiling                     tau_r / 20             whole transient
+window doublings                 at most 2              a probe still moving, else
+                                                        ``unsettled``
+relative tolerance               1e-4                   study file
+================================ ====================== =================================
 
 The fine step is forced by a breakpoint source, a pulse whose rise, width and fall are each
-tau_b / 10, repeated over 7 tau_a with ngspice's pulse count. Doubling S to 4 ns left every final
-bracket unchanged (7.9625 to 7.975 fC for the NMOS hits, 56.1 to 56.2 fC for the PMOS hits), in
-the run of ``tests/test_nominal.py::test_doubled_settling_allowance_changes_no_qcrit``.
+tau_b / 10, repeated over 7 tau_a with ngspice's pulse count.
 
-5. Upset predicate
+6. Upset predicate
 ==================
 
 With sign +1 when the struck node stores 1 and -1 when it stores 0, the pair is
 sign (V(struck) - V(other)), positive in the stored state. A transient upsets the cell when the
 struck node has crossed VDD/2 at or after t0 and the pair ends at or below -0.8 VDD. It holds when
 the pair ends at or above 0.8 VDD, or when the pair has stopped moving, which is a change of at
-most 0.01 VDD over the last S/4. A transient that is neither ends the case with the reason
+most 1e-4 VDD over the last quarter of the time after the strike. A transient that is neither is
+run again with its window doubled, and after two doublings it ends the case with the reason
 ``unsettled``.
 
-6. Bisection
+7. Bisection
 ============
 
 All cases of one supply run in one ngspice session, which parses the netlist once and runs every
-transient through ``alter`` in its ``.control`` block. The table gives the limits.
+transient through ``alter`` in its ``.control`` block. The session also measures the write delays
+with its strike branches in place, for the cross-check against the write deck. The table gives
+the limits.
 
 =========================== ===============================================================
 Limit                       Value
@@ -145,7 +200,7 @@ The first must hold and the second must upset, else the case fails with the reas
 The reported Qcrit is the middle of the final bracket, and its uncertainty is the half bracket
 plus e times Qcrit. A failed case is written with its reason and no value.
 
-7. Runs
+8. Runs
 =======
 
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
@@ -156,7 +211,7 @@ lines. A missing name, an unparsable or non-finite value, an ngspice error line,
 ``meas`` or a non-zero exit fails the run, which is recorded as failed and run again next time.
 A wall-clock guard of 30 minutes stops a hung process and fails the run.
 
-8. Checks
+9. Checks
 =========
 
 Each figure that signoff does not simulate again is compared once with a hand value or a second
@@ -171,18 +226,31 @@ Timestep check           test cell whose Qcrit moves with the step limits, 0.4% 
                          0.8% on either side
 Constant-current Vth     level-1 nfet and pfet, closed form VTO + sqrt(2 x 100 nA / KP) 5 mV
 Length through alter     nfet at 0.14 um by alter against a netlist length of 0.14 um  1e-5
-Supply points            recomputed from a Vth table in ``tests/test_supplies.py``     exact
+Supply points            recomputed from the Vth values in the corner file's header     exact
+Write delays             write deck against the strike deck's own write at 1.8 V        2%, write-1
+                                                                                        above write-0
+tau_r fit                exact exponential crossings, and bends just inside and past    0.05 in ln
+                         the residual bound
+Window and doublings     stall cell whose pair moves until a set time, just inside and  0, 1, 2
+                         just past each second reading                                  doublings
+Window at V_NT           Qcrit with the window doubled, and probes within 0.002% of     resolution
+                         Qcrit decided with the normal window                           plus e
+Sign of dVth             +38 mV and -38 mV on both latch models at 0.94 V               current falls
+                                                                                        with dVth
 ======================== ============================================================ ===========
 
-The signoff rows ``charge``, ``converged`` and ``symmetry`` judge the strike bench at each corner,
-and three planted faults (reversed strike polarity, peak current scaled by 1000, the pull-downs of
-Q at twice their length) must each fail their row.
+The signoff rows ``charge``, ``converged`` and ``symmetry`` judge the strike bench at each of the
+three corners of ``signoff/bitcell.corners.toml``. The bench measures the write figures and tau_r
+at its corner with the write deck before the strike deck, so that a copy of the project with a
+planted fault needs no study run. Three planted faults (reversed strike polarity, peak current
+scaled by 1000, the pull-downs of Q at twice their length) must each fail their row.
 
-9. Hazards
-==========
+10. Hazards
+===========
 
-Three ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that
+Four ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that
 analysis's plot, so the run state is declared before the first transient, in the const plot.
 ``ddt()`` in a B source acted in the first transient of a session only, so the timestep test cell
 senses its edge current through a capacitor. A ``meas`` result carries 7 significant digits,
-which bounds the resolution of the charge check at about 1e-6.
+which bounds the resolution of the charge check at about 1e-6. A ``meas ... at=`` on the last point
+of a transient fails as out of interval, which the floor on the window's logarithm avoids.

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from onqrit import tables
-from onqrit.errors import OnqritError
+from onqrit.errors import OnqritError, read_text
 
 COUNTED_ROLES = ("pull_down", "pull_up", "access")
 ROLES = COUNTED_ROLES + ("tap", "dummy")
@@ -79,12 +79,7 @@ def _keyword(line):
 
 def extract(netlist_path, cell_name):
     path = Path(netlist_path)
-    if not path.is_file():
-        raise OnqritError(f"netlist {path} not found")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except UnicodeDecodeError as error:
-        raise OnqritError(f"netlist {path}: not a text file ({error})") from None
+    text = read_text(path, "netlist")
 
     lines = text.splitlines(keepends=True)
     found = []

@@ -9,10 +9,11 @@ import sys
 import time
 from pathlib import Path
 
-from onqrit import __version__, cell, devices, pending, report, runner, strike, study, supplies, tables
+from onqrit import __version__, cell, devices, pending, report, runner, strike, study, supplies, tables, write
 from onqrit.errors import OnqritError
 
 DEFAULT_STUDY = "studies/sky130_bitcell.toml"
+CORNER_FILE = Path("signoff/bitcell.corners.toml")
 
 
 # ----------------------------------------------------------------------------
@@ -48,27 +49,29 @@ def run_name(loaded, fingerprint, code):
 # ----------------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------------
-def nominal_stage(loaded, drawn, netlist, supply_rows, root, overrides=None):
-    """Stage 5: one strike deck per supply point; returns table rows and outcomes."""
-    points = {row["point"]: row["vdd_v"] for row in supply_rows}
+def nominal_stage(loaded, drawn, netlist, write_rows, root, overrides=None, window_scale=1.0):
+    """Stage 5: one strike deck per supply point; returns table rows, outcomes and results."""
     overrides = strike.length_overrides(drawn) if overrides is None else overrides
     case_list = strike.cases(drawn.nodes)
-    decks = []
-    for point in loaded.supplies:
-        decks.append(strike.render(
-            drawn, models=strike.models_line(loaded), netlist=netlist, vdd=points[point],
-            temp_c=loaded.temp_c, reltol=loaded.reltol, timing=strike.timing(loaded),
-            write_wordline=loaded.write_wordline, case_list=case_list, overrides=overrides,
-            label=f"nominal {point}"))
+    points = [point for point in ("nt", "mid", "nom") if point in loaded.supplies]
+    missing = [point for point in points if point not in write_rows]
+    if missing:
+        raise OnqritError(f"write table has no row for {', '.join(missing)}: run stage 4 (write) first")
+    decks = [strike.render(drawn, models=strike.models_line(loaded), netlist=netlist,
+                           timing=strike.timing_from(write_rows[point], loaded, window_scale),
+                           temp_c=loaded.temp_c, reltol=loaded.reltol, write_wordline=loaded.write_wordline,
+                           case_list=case_list, overrides=overrides, label=f"nominal {point}")
+             for point in points]
     results = runner.run_all(decks, root, "nominal")
 
     table, found = [], {}
-    for point, result in zip(loaded.supplies, results):
+    for point, result in zip(points, results):
         if not result.ok:
             raise OnqritError(f"nominal deck at {point} failed: {result.reason} (see {result.folder})")
         strike.check_lengths(result.values, drawn, overrides)
         found[point] = strike.outcomes(result.values, case_list)
-        table += strike.rows(found[point], point=point, vdd=points[point], study=loaded, run_key=result.key)
+        table += strike.rows(found[point], point=point, vdd=write_rows[point]["vdd_v"], study=loaded,
+                             run_key=result.key)
     return table, found, results
 
 
@@ -96,18 +99,27 @@ def run_study(path, build):
     vth_rows = devices.vth_table(loaded, drawn, v_nom, root)
     devices.write_vth_table(vth_rows, results_dir / "device_vth.csv")
     _, supply_rows = supplies.stage(loaded, vth_rows, results_dir)
+    supplies.write_corners(supply_rows, vth_rows, name, CORNER_FILE)
     manifest["stages"]["devices"] = manifest["stages"]["supplies"] = "ok"
 
+    # Stage 4, write delays and tau_r
+    write_rows, write_results = write.stage(loaded, drawn, models=strike.models_line(loaded), netlist=str(netlist),
+                                            supply_rows=supply_rows, root=root)
+    write.write_table(write_rows, results_dir / "write_nominal.csv")
+    manifest["decks"].update({result.label: result.key for result in write_results})
+    manifest["stages"]["write"] = "ok"
+
     # Stage 5, nominal critical charge
-    table, found, results = nominal_stage(loaded, drawn, str(netlist), supply_rows, root)
+    table, found, results = nominal_stage(loaded, drawn, str(netlist),
+                                          write.read_table(results_dir / "write_nominal.csv"), root)
     tables.write(table, "qcrit_nominal", results_dir / "qcrit_nominal.csv")
     manifest["decks"].update({result.label: result.key for result in results})
-    failed = [row["case"] for row in table if row["status"] != "ok"]
+    failed = [f"{row['point']} {row['case']}" for row in table if row["status"] != "ok"]
     manifest["stages"]["nominal"] = "ok" if not failed else f"failed cases: {', '.join(failed)}"
 
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
-    written = report.write(name, manifest, supply_rows, table, results, Path("reports"))
+    written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, Path("reports"))
     print(f"onqrit: tables in {results_dir}, report {written}", file=sys.stderr)
     return 0 if not failed else 1
 
@@ -139,11 +151,20 @@ def run_bench(name, path):
     text = (Path("build") / "cell" / f"{loaded.cell}.sp").read_text()
     drawn = cell.parse(text[text.lower().index(".subckt"):], loaded.cell, loaded.supply_net,
                        loaded.ground_net, loaded.nodes, loaded.role_counts)
+    models = f'.include "{header}"'
+
+    # Write deck at this corner, for the window, then the strike deck
+    probe = write.render(drawn, models=models, netlist=netlist, vdd=vdd, temp_c=temp_c, reltol=loaded.reltol,
+                         write_wordline=loaded.write_wordline, label="bench write")
+    measured = runner.run_all([probe], folder / "runs", "bench write")[0]
+    if not measured.ok:
+        raise OnqritError(f"bench write: {measured.reason} (see {measured.folder})")
+    timing = strike.timing_measured(write.figures(measured.values, "bench write", vdd), vdd, loaded)
+
     overrides = strike.length_overrides(drawn)
     case_list = strike.cases(drawn.nodes)
-    deck = strike.render(drawn, models=f'.include "{header}"', netlist=netlist, vdd=vdd, temp_c=temp_c,
-                         reltol=loaded.reltol, timing=strike.timing(loaded),
-                         write_wordline=loaded.write_wordline, case_list=case_list,
+    deck = strike.render(drawn, models=models, netlist=netlist, timing=timing, temp_c=temp_c,
+                         reltol=loaded.reltol, write_wordline=loaded.write_wordline, case_list=case_list,
                          overrides=overrides, label="bench nominal")
     result = runner.run_all([deck], folder / "runs", "bench nominal")[0]
     if not result.ok:

@@ -32,8 +32,9 @@ class Sweep:
 
     Voltages are magnitudes, and lengths and widths are in um. l_um is the
     netlist length. length_um, when given, is applied by alter after parsing,
-    and the Vth current then uses it. points are (name, |Vgs|) pairs at which
-    |Id| is printed as id_<name>_a.
+    and the Vth current then uses it. dvth_v is a change of |Vth|, applied
+    through delvto. points are (name, |Vgs|) pairs at which |Id| is printed
+    as id_<name>_a.
     """
 
     subckt: str
@@ -47,6 +48,7 @@ class Sweep:
     length_um: float | None = None
     points: tuple = ()
     label: str = "device"
+    dvth_v: float = 0.0
 
     @property
     def run_length_um(self):
@@ -70,6 +72,17 @@ class Bin:
     lmax_um: float
     wmin_um: float
     wmax_um: float
+
+
+def delvto(kind, dvth_v):
+    """delvto that changes |Vth| by dvth_v.
+
+    delvto adds to the signed vth0, which is negative for a pfet, so a pfet
+    takes the opposite sign. A positive dvth_v weakens either kind.
+    """
+    if kind not in KINDS:
+        raise OnqritError(f"kind {kind!r} is neither nfet nor pfet")
+    return dvth_v if kind == "nfet" else -dvth_v
 
 
 # ----------------------------------------------------------------------------
@@ -136,6 +149,8 @@ def render(sweep):
     alter = ""
     if sweep.length_um is not None:
         alter = f"\n* Length change\nalter @{path}[l] = {_spice(sweep.length_um)}\n"
+    if sweep.dvth_v:
+        alter += f"\n* Threshold shift\nalter @{path}[delvto] = {_spice(delvto(sweep.kind, sweep.dvth_v))}\n"
 
     lines = ["", "* Current at named points"] if sweep.points else []
     for name, vgs in sweep.points:
@@ -152,8 +167,8 @@ def render(sweep):
         target_current=_spice(sweep.target_a),
         points="\n".join(lines + [""]) if lines else "", device=path,
     )
-    outputs = ("vth_v", *(point_output(name) for name, _ in sweep.points), "length_dut")
-    return Deck(sweep.label, text, outputs, alters_length=sweep.length_um is not None)
+    outputs = ("id_top", *(point_output(name) for name, _ in sweep.points), "length_dut")
+    return Deck(sweep.label, text, outputs, alters_length=sweep.length_um is not None, optional=("vth_v",))
 
 
 # ----------------------------------------------------------------------------
@@ -180,6 +195,11 @@ def checked(sweep, result):
     if not result.ok:
         raise OnqritError(f"device sweep {result.label} failed: {result.reason} (run folder {result.folder})")
     check_length(result.values, sweep.run_length_um, result.label)
+    if "vth_v" not in result.values:
+        raise OnqritError(
+            f"device sweep {result.label}: |Id| reaches {result.values['id_top']:.4g} A at |Vgs| = "
+            f"{sweep.vgs_stop_v:g} V, below {sweep.target_a:.4g} A, so the supply is at or below the "
+            f"constant-current Vth")
     return dict(result.values)
 
 

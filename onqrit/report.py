@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
+from onqrit import runner
+
 
 def _number(value, digits=4):
     return "" if value is None else f"{value:.{digits}g}"
 
 
-def text(name, manifest, supply_rows, qcrit_rows, results):
+def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -29,25 +31,55 @@ def text(name, manifest, supply_rows, qcrit_rows, results):
 
     lines += [
         "",
-        "## 2. Nominal critical charge",
+        "## 2. Write and regeneration",
+        "",
+        "Each write delay runs from the wordline crossing VDD/2 to Q crossing VDD/2, after the opposite "
+        "state was written. tau_r is fitted to the growth of the pair released 1 mV from the balance point.",
+        "",
+        "| Point | VDD (V) | Write 0 (ps) | Write 1 (ps) | Write window (ps) | tau_r (ps) | Node C (fF) | Run |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in write_rows:
+        lines.append(f"| {row['point']} | {row['vdd_v']:.2f} | {row['write0_delay_ps']:.4g} | "
+                     f"{row['write1_delay_ps']:.4g} | {row['write_window_ps']:.4g} | {row['tau_r_ps']:.4g} | "
+                     f"{row['node_cap_ff']:.4g} | {row['run']} |")
+
+    lines += [
+        "",
+        "## 3. Nominal critical charge",
         "",
         "Each value below is the middle of the final bisection bracket. The uncertainty is the half "
         "bracket plus the timestep margin.",
         "",
-        "| Point | VDD (V) | Temp (C) | Case | Status | Qcrit (fC) | Uncertainty (fC) | Transients | "
-        "Charge error (%) | Run |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Point | VDD (V) | Temp (C) | Case | Status | Qcrit (fC) | Uncertainty (fC) | Charge error (%) | Run |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for row in qcrit_rows:
         lines.append(
             f"| {row['point']} | {row['vdd_v']:.2f} | {row['temp_c']:g} | {row['case']} | {row['status']} | "
-            f"{_number(row['qcrit_fc'], 5)} | {_number(row['uncertainty_fc'], 2)} | {row['transients']} | "
+            f"{_number(row['qcrit_fc'], 5)} | {_number(row['uncertainty_fc'], 2)} | "
             f"{_number(row['charge_error_pct'], 2)} | {row['run']} |")
         if row["flag"]:
-            lines.append(f"| | | | | flag: {row['flag']} | | | | | |")
+            lines.append(f"| | | | | flag: {row['flag']} | | | | |")
+
+    lines += [
+        "",
+        "## 4. Transients per case",
+        "",
+        "Each case costs its bracket moves, its halvings, two timestep reruns and any window doublings. "
+        "The floor is the halvings that the bracket at the start of halving needs, log2(span / resolution), "
+        "after the one parse that the deck shares among its cases.",
+        "",
+        "| Point | Case | Transients | Moves | Halvings | Floor | Reruns |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in qcrit_rows:
+        lines.append(f"| {row['point']} | {row['case']} | {row['transients']} | {row['moves']} | "
+                     f"{row['halvings']} | {'' if row['floor_halvings'] is None else row['floor_halvings']} | "
+                     f"{row['reruns']} |")
 
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 3. Misses", ""]
+    lines += ["", "## 5. Misses", ""]
     if misses:
         lines.append("The cases below failed and have no value.")
         lines.append("")
@@ -55,17 +87,27 @@ def text(name, manifest, supply_rows, qcrit_rows, results):
     else:
         lines.append("No case failed.")
 
-    lines += ["", "## 4. Run times", "", "The table gives the wall time of each nominal deck.", "",
-              "| Deck | Run folder | Seconds |", "|---|---|---|"]
+    lines += ["", "## 6. Run times", "",
+              "The table gives the wall time of each deck, its netlist loading time and, for a strike deck, the "
+              "mean time of one strike transient after loading, with the deck's own write transient spread over "
+              "them. A deck taken from the cache shows the times of the run that made it.", "",
+              "| Deck | Run folder | Seconds | Loading (s) | Transients | Per transient (s) |",
+              "|---|---|---|---|---|---|"]
+    counts = {}
+    for row in qcrit_rows:
+        counts[row["run"]] = counts.get(row["run"], 0) + row["transients"]
     for result in results:
-        lines.append(f"| {result.label} | build/runs/{result.key} | "
-                     f"{'cached' if result.cached else f'{result.seconds:.1f}'} |")
+        loading = runner.load_seconds(result.folder)
+        transients = counts.get(result.key)
+        each = (result.seconds - loading) / transients if transients and loading is not None else None
+        lines.append(f"| {result.label} | build/runs/{result.key} | {result.seconds:.1f} | "
+                     f"{_number(loading, 3)} | {transients or ''} | {_number(each, 3)} |")
     return "\n".join(lines) + "\n"
 
 
-def write(name, manifest, supply_rows, qcrit_rows, results, folder):
+def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.md"
-    path.write_text(text(name, manifest, supply_rows, qcrit_rows, results))
+    path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results))
     return path

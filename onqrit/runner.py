@@ -33,8 +33,8 @@ INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(.*)$", re.IGNORECASE)
 class Deck:
     """One ngspice batch run.
 
-    outputs are the names that the deck must print as 'name = value'.
-    alters_length allows ngspice's 'no model available' line, which follows
+    outputs are the names that the deck must print as 'name = value', and
+    optional those that it may print. alters_length allows ngspice's 'no model available' line, which follows
     an accepted alter of a length; the caller reads the length back.
     """
 
@@ -42,6 +42,7 @@ class Deck:
     text: str
     outputs: tuple
     alters_length: bool = False
+    optional: tuple = ()
 
 
 @dataclass
@@ -153,7 +154,7 @@ def run_key(deck, folder="."):
     digest = hashlib.sha256()
     digest.update(f"runner {RUNNER_VERSION}\nngspice {ngspice_version()}\n".encode())
     digest.update(deck.text.encode())
-    digest.update(" ".join(deck.outputs).encode())
+    digest.update(" ".join(deck.outputs + ("|",) + tuple(deck.optional)).encode())
     digest.update(str(deck.alters_length).encode())
     for path in included_files(deck.text, folder):
         stat = path.stat()
@@ -164,10 +165,10 @@ def run_key(deck, folder="."):
 # ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
-def parse_output(log, outputs, alters_length=False):
+def parse_output(log, outputs, alters_length=False, optional=()):
     """Values of the named outputs; raises ValueError on any fault in the log."""
     values = {}
-    wanted = set(outputs)
+    wanted = set(outputs) | set(optional)
     for line in log.splitlines():
         if NO_MODEL_LINE.match(line.strip()):
             if not alters_length:
@@ -192,6 +193,21 @@ def parse_output(log, outputs, alters_length=False):
     if missing:
         raise ValueError(f"missing output {', '.join(missing)}")
     return values
+
+
+LOAD_LINE = re.compile(r"^Netlist loading time\s*=\s*([0-9.eE+-]+)")
+
+
+def load_seconds(folder):
+    """Netlist loading time of a run whose deck printed rusage netloadtime."""
+    log = Path(folder) / "ngspice.log"
+    if not log.is_file():
+        return None
+    for line in log.read_text(errors="replace").splitlines():
+        match = LOAD_LINE.match(line.strip())
+        if match:
+            return float(match.group(1))
+    return None
 
 
 # ----------------------------------------------------------------------------
@@ -242,7 +258,7 @@ def run_one(deck, root, key=None):
         status, values, reason = "failed", {}, f"ngspice exit {code}"
     else:
         try:
-            values = parse_output(log, deck.outputs, deck.alters_length)
+            values = parse_output(log, deck.outputs, deck.alters_length, deck.optional)
             status, reason = "ok", ""
         except ValueError as error:
             status, values, reason = "failed", {}, str(error)

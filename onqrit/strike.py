@@ -2,10 +2,10 @@
 # strike.py  Strike deck rendering and bisection results
 # ----------------------------------------------------------------------------
 import math
-import string
 from dataclasses import dataclass
-from importlib import resources
 
+from onqrit import decks, write
+from onqrit.decks import node_vector, spice
 from onqrit.errors import OnqritError
 from onqrit.runner import Deck
 
@@ -19,19 +19,17 @@ RESOLUTION_ABS = 0.001e-15
 MARGIN = 0.005
 CHARGE_BOUND_PCT = 1.0
 
-# Upset predicate
+# Upset predicate and window
 FLIP_SHARE = 0.8
 MOVE_SHARE = 1e-4
 STRIKE_TAUS = 7
-
-# Write on port 0
-WORDLINE_DELAY = 50e-12
-WORDLINE_EDGE = 10e-12
+WINDOW_MARGIN = 1.5
+DOUBLING_LIMIT = 2
+STEP_PER_TAU_R = 20
 
 STATUS = {0: "ok", 1: "ceiling", 2: "floor", 3: "steps", 4: "timestep", 5: "unsettled", 6: "charge"}
 CONVERGENCE = ("ceiling", "floor", "steps", "timestep", "unsettled")
 POLARITIES = ("nmos", "pmos")
-INSTANCE = "xcell"
 
 
 @dataclass(frozen=True)
@@ -48,39 +46,66 @@ class Case:
 
 @dataclass(frozen=True)
 class Timing:
-    """Times of one strike transient at one supply, in seconds."""
+    """Times of the strike transients at one supply, in seconds."""
 
     write_window: float
-    settle: float
     tau_a: float
     tau_b: float
-    max_step: float
+    tau_r: float
+    node_cap: float
+    vdd: float
+    window_scale: float = 1.0
 
     @property
     def wordline_fall(self):
-        return WORDLINE_DELAY + WORDLINE_EDGE + self.write_window
+        return decks.WORDLINE_DELAY + decks.WORDLINE_EDGE + self.write_window
 
     @property
     def t0(self):
-        return self.wordline_fall + WORDLINE_EDGE + self.write_window
+        return self.wordline_fall + decks.WORDLINE_EDGE + self.write_window
+
+    @property
+    def strike_time(self):
+        return STRIKE_TAUS * self.tau_a
 
     @property
     def strike_end(self):
-        return self.t0 + STRIKE_TAUS * self.tau_a
+        return self.t0 + self.strike_time
 
     @property
-    def stop(self):
-        return self.strike_end + self.settle
+    def max_step(self):
+        return self.tau_r / STEP_PER_TAU_R
 
-    @property
-    def check(self):
+    def settle(self, resolution):
+        """Regeneration time from one resolution step off the balance point."""
+        dv = resolution / self.node_cap
+        return WINDOW_MARGIN * self.tau_r * max(1.0, math.log(FLIP_SHARE * self.vdd / dv))
+
+    def stop(self, resolution, doublings=0):
+        return self.t0 + (self.strike_time + self.settle(resolution)) * self.window_scale * 2 ** doublings
+
+    def check(self, resolution, doublings=0):
         """Second reading of the pair, for the still-moving test."""
-        return self.stop - self.settle / 4
+        stop = self.stop(resolution, doublings)
+        return stop - (stop - self.strike_end) / 4
+
+
+def timing_from(row, study, window_scale=1.0):
+    """Timing of one supply from its row of the write table."""
+    return Timing(write_window=row["write_window_ps"] * 1e-12, tau_a=study.tau_a, tau_b=study.tau_b,
+                  tau_r=row["tau_r_ps"] * 1e-12, node_cap=row["node_cap_ff"] * 1e-15, vdd=row["vdd_v"],
+                  window_scale=window_scale)
+
+
+def timing_measured(found, vdd, study):
+    """Timing from the figures of a write deck that this run made."""
+    return Timing(write_window=found["write_window"], tau_a=study.tau_a, tau_b=study.tau_b,
+                  tau_r=found["tau_r"], node_cap=found["node_cap"], vdd=vdd)
 
 
 def break_count(timing):
     """Breakpoint pulses over the strike, four edges of tau_b/10 each."""
-    return math.ceil(STRIKE_TAUS * timing.tau_a / (4 * timing.tau_b / 10))
+    return math.ceil(timing.strike_time / (4 * timing.tau_b / 10))
 
 
 def peak_current(charge, tau_a, tau_b):
@@ -92,59 +117,9 @@ def cases(nodes):
     return [Case(f"{polarity}_{node.lower()}", node, polarity) for node in nodes for polarity in POLARITIES]
 
 
-def node_vector(node):
-    return f"{INSTANCE}.{node.lower()}"
-
-
 def device_path(device):
     """ngspice path of the transistor inside the kit's wrapper subcircuit."""
-    return f"m.{INSTANCE}.{device.name.lower()}.m{device.model.lower()}"
-
-
-def _template(name):
-    return string.Template(resources.files("onqrit").joinpath("decks", name).read_text())
-
-
-def _spice(value):
-    return f"{value:.6g}"
-
-
-# ----------------------------------------------------------------------------
-# Ports
-# ----------------------------------------------------------------------------
-def port_plan(cell, write_wordline, vdd, timing):
-    """Source lines, instance nets and the write bitline of each storage node."""
-    supply, ground = cell.supply.lower(), cell.ground.lower()
-    wordlines = {name.lower(): name for name in cell.access}
-    if write_wordline.lower() not in wordlines:
-        raise OnqritError(f"cell {cell.name}: write wordline {write_wordline} gates no access device")
-    write_port = wordlines[write_wordline.lower()]
-    write_bitlines = {node: bitline for node, bitline in cell.access[write_port].items()}
-    bitlines = {line.lower() for port in cell.access.values() for line in port.values()}
-
-    sources, nets = [], []
-    for port in cell.ports:
-        net = port.lower()
-        if net == supply:
-            nets.append("vdd")
-        elif net == ground:
-            nets.append("0")
-        elif net == write_port.lower():
-            rise = WORDLINE_DELAY + WORDLINE_EDGE
-            pwl = (f"0 0 {_spice(WORDLINE_DELAY)} 0 {_spice(rise)} {_spice(vdd)} "
-                   f"{_spice(timing.wordline_fall)} {_spice(vdd)} "
-                   f"{_spice(timing.wordline_fall + WORDLINE_EDGE)} 0")
-            sources.append(f"Vport_{net} port_{net} 0 pwl({pwl})")
-            nets.append(f"port_{net}")
-        elif net in wordlines:
-            sources.append(f"Vport_{net} port_{net} 0 0")
-            nets.append(f"port_{net}")
-        elif net in bitlines:
-            sources.append(f"Vport_{net} port_{net} 0 {_spice(vdd)}")
-            nets.append(f"port_{net}")
-        else:
-            raise OnqritError(f"cell {cell.name}: port {port} is no rail, wordline or bitline")
-    return sources, nets, write_bitlines
+    return f"m.{decks.INSTANCE}.{device.name.lower()}.m{device.model.lower()}"
 
 
 # ----------------------------------------------------------------------------
@@ -169,63 +144,72 @@ def length_lines(cell, overrides):
     return lines, readback, outputs
 
 
-def render(cell, *, models, netlist, vdd, temp_c, reltol, timing, write_wordline,
+CASE_FIELDS = ("qcrit", "q_lo", "q_hi", "status", "transients", "reruns", "deepest", "moves", "halvings",
+               "span", "charge_error")
+
+
+def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
            case_list=None, bracket=(START_LO, START_HI), move_limit=NOMINAL_MOVE_LIMIT,
            overrides=None, label="strike"):
-    """The strike deck of every case at one supply, as a runner Deck."""
-    case_list = case_list or cases(cell.nodes)
+    """The strike deck of the cases at one supply (every case by default), as a runner Deck."""
+    case_list = cases(cell.nodes) if case_list is None else case_list
     overrides = overrides or {}
-    sources, nets, write_bitlines = port_plan(cell, write_wordline, vdd, timing)
+    vdd = timing.vdd
+    strike_pulse = decks.wordline_pulses(vdd, [(decks.WORDLINE_DELAY, timing.write_window)])
+    ports = decks.port_plan(cell, write_wordline, vdd, strike_pulse)
     node_a, node_b = cell.nodes
     slots = {node_a: "a", node_b: "b"}
 
     break_step = timing.tau_b / 10
     pulses = break_count(timing)
     amps_per_coulomb = peak_current(1.0, timing.tau_a, timing.tau_b)
+    common = dict(
+        t0=spice(timing.t0), tau_a=spice(timing.tau_a), tau_b=spice(timing.tau_b),
+        break_step=spice(break_step), break_period=spice(4 * break_step), break_count=pulses,
+        max_step=spice(timing.max_step),
+    )
 
-    case_template = _template("strike_case.sp")
+    case_template = decks.template("strike_case.sp")
     blocks, outputs = [], []
     for case in case_list:
         other = node_b if case.node == node_a else node_a
         slot = f"{case.polarity}_{slots[case.node]}"
         blocks.append(case_template.substitute(
+            common,
             case=case.name,
-            write_struck=f"vport_{write_bitlines[case.node].lower()}",
-            write_other=f"vport_{write_bitlines[other].lower()}",
-            write_struck_v=_spice(vdd * case.stored),
-            write_other_v=_spice(vdd * (1 - case.stored)),
-            q_lo=_spice(bracket[0]), q_hi=_spice(bracket[1]),
-            resolution_rel=_spice(RESOLUTION_REL), resolution_abs=_spice(RESOLUTION_ABS),
-            step_limit=STEP_LIMIT, move_limit=move_limit, margin=_spice(MARGIN),
-            max_step=_spice(timing.max_step),
-            t0=_spice(timing.t0), tau_a=_spice(timing.tau_a), tau_b=_spice(timing.tau_b),
-            half_break_step=_spice(break_step / 2), half_break_period=_spice(2 * break_step),
+            write_struck=ports.bitlines[case.node], write_other=ports.bitlines[other],
+            write_struck_v=spice(vdd * case.stored), write_other_v=spice(vdd * (1 - case.stored)),
+            q_lo=spice(bracket[0]), q_hi=spice(bracket[1]),
+            resolution_rel=spice(RESOLUTION_REL), resolution_abs=spice(RESOLUTION_ABS),
+            step_limit=STEP_LIMIT, move_limit=move_limit, margin=spice(MARGIN),
+            half_break_step=spice(break_step / 2), half_break_period=spice(2 * break_step),
             half_break_count=2 * pulses,
-            break_step=_spice(break_step), break_period=_spice(4 * break_step), break_count=pulses,
-            amps_per_coulomb=_spice(amps_per_coulomb),
+            window_margin=spice(WINDOW_MARGIN), tau_r=spice(timing.tau_r), node_cap=spice(timing.node_cap),
+            strike_time=spice(timing.strike_time), strike_end=spice(timing.strike_end),
+            window_scale=spice(timing.window_scale), doubling_limit=DOUBLING_LIMIT,
+            amps_per_coulomb=spice(amps_per_coulomb),
             strike_source=f"istrike_{slot}", sense_source=f"vsense_{slot}",
-            print_step=_spice(break_step), stop_time=_spice(timing.stop), check_time=_spice(timing.check),
+            print_step=spice(break_step),
             sign=1 if case.stored else -1,
             node=node_vector(case.node), other_node=node_vector(other),
-            half_vdd=_spice(vdd / 2), flip_level=_spice(FLIP_SHARE * vdd), move_level=_spice(MOVE_SHARE * vdd),
-            charge_bound=_spice(CHARGE_BOUND_PCT),
+            half_vdd=spice(vdd / 2), flip_level=spice(FLIP_SHARE * vdd), move_level=spice(MOVE_SHARE * vdd),
+            charge_bound=spice(CHARGE_BOUND_PCT),
             status_ceiling=1, status_floor=2, status_steps=3, status_timestep=4,
             status_unsettled=5, status_charge=6,
         ))
-        outputs += [f"{field}_{case.name}" for field in
-                    ("qcrit", "q_lo", "q_hi", "status", "transients", "charge_error")]
+        outputs += [f"{field}_{case.name}" for field in CASE_FIELDS]
 
     lengths, readback, length_outputs = length_lines(cell, overrides)
-    text = _template("strike.sp").substitute(
-        models=models, netlist=netlist, temp_c=_spice(temp_c), reltol=_spice(reltol),
-        vdd=_spice(vdd), port_sources="\n".join(sources), port_nets=" ".join(nets), cell=cell.name,
+    text = decks.template("strike.sp").substitute(
+        common,
+        models=models, netlist=netlist, temp_c=spice(temp_c), reltol=spice(reltol),
+        vdd=spice(vdd), port_sources="\n".join(ports.sources), port_nets=" ".join(ports.nets), cell=cell.name,
         node_a=node_vector(node_a), node_b=node_vector(node_b),
-        t0=_spice(timing.t0), tau_a=_spice(timing.tau_a), tau_b=_spice(timing.tau_b),
-        break_step=_spice(break_step), break_period=_spice(4 * break_step), break_count=pulses,
-        max_step=_spice(timing.max_step),
-        length_overrides="\n".join(lengths), cases="\n".join(blocks), length_readback="\n".join(readback),
+        length_overrides="\n".join(lengths), write_delays=write.write_block(cell, ports, vdd, strike_pulse),
+        cases="\n".join(blocks), length_readback="\n".join(readback),
     )
-    return Deck(label, text, tuple(length_outputs + outputs), alters_length=bool(overrides))
+    outputs = ["write0_delay", "write1_delay"] + length_outputs + outputs
+    return Deck(label, text, tuple(outputs), alters_length=bool(overrides))
 
 
 # ----------------------------------------------------------------------------
@@ -240,6 +224,11 @@ class Outcome:
     q_hi: float
     transients: int
     charge_error_pct: float
+    reruns: int = 0
+    deepest: int = 0
+    moves: int = 0
+    halvings: int = 0
+    span: float = 0.0
 
     @property
     def ok(self):
@@ -249,6 +238,12 @@ class Outcome:
     def uncertainty(self):
         """Half bracket plus the timestep margin."""
         return (self.q_hi - self.q_lo) / 2 + MARGIN * self.qcrit
+
+    @property
+    def floor_halvings(self):
+        """Fewest halvings from the bracket that halving began with, log2(span / resolution)."""
+        resolution = max(RESOLUTION_REL * self.q_hi, RESOLUTION_ABS)
+        return math.ceil(math.log2(self.span / resolution)) if self.span > resolution else 0
 
 
 def check_lengths(values, cell, overrides):
@@ -271,6 +266,9 @@ def outcomes(values, case_list):
             q_lo=values[f"q_lo_{case.name}"], q_hi=values[f"q_hi_{case.name}"],
             transients=int(values[f"transients_{case.name}"]),
             charge_error_pct=values[f"charge_error_{case.name}"],
+            reruns=int(values[f"reruns_{case.name}"]), deepest=int(values[f"deepest_{case.name}"]),
+            moves=int(values[f"moves_{case.name}"]),
+            halvings=int(values[f"halvings_{case.name}"]), span=values[f"span_{case.name}"],
         ))
     return found
 
@@ -315,11 +313,6 @@ def length_overrides(cell):
     return {}
 
 
-def timing(study):
-    return Timing(write_window=study.write_window, settle=study.settle_allowance,
-                  tau_a=study.tau_a, tau_b=study.tau_b, max_step=study.settle_allowance / 100)
-
-
 def models_line(study):
     return f'.lib "{study.models}" {study.section}'
 
@@ -346,6 +339,10 @@ def rows(outcomes_found, *, point, vdd, study, run_key):
             "q_hi_fc": _femto(outcome.q_hi) if good else None,
             "uncertainty_fc": _femto(outcome.uncertainty) if good else None,
             "transients": outcome.transients,
+            "reruns": outcome.reruns,
+            "moves": outcome.moves,
+            "halvings": outcome.halvings,
+            "floor_halvings": outcome.floor_halvings if good else None,
             "charge_error_pct": outcome.charge_error_pct,
             "tau_a_ps": round(study.tau_a * 1e12, 6),
             "tau_b_ps": round(study.tau_b * 1e12, 6),

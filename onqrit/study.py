@@ -37,8 +37,6 @@ class Study:
     tau_b: float
     reltol: float
     supplies: tuple
-    settle_allowance: float
-    write_window: float
 
     @property
     def extrapolated(self):
@@ -136,10 +134,6 @@ def load(path):
     reltol = _get(method, "reltol", float, where)
     if not 0 < reltol < 1e-2:
         raise OnqritError(f"{where}: reltol {reltol} out of range")
-    settle = _get(method, "settle_allowance_ps", float, where) * 1e-12
-    window = _get(method, "write_window_ps", float, where) * 1e-12
-    if settle <= 0 or window <= 0:
-        raise OnqritError(f"{where}: settle_allowance_ps and write_window_ps must be positive")
 
     return Study(
         path=path,
@@ -162,6 +156,4 @@ def load(path):
         tau_b=tau_b,
         reltol=reltol,
         supplies=supplies,
-        settle_allowance=settle,
-        write_window=window,
     )

@@ -56,10 +56,25 @@ def test_bad_pdk_root(environment, message, tmp_path):
     ("tau_b_ps = 50", "tau_b_ps = 250", "must be below tau_a_ps"),
     ("tau_b_ps = 50", "tau_b_ps = 0", "must be positive"),
     ("tau_a_ps = 200", "tau_a_ps = -200", "must be positive"),
-    ('supplies            = ["nom"]', 'supplies = ["low"]', "supplies must be taken"),
+    ('supplies = ["nt", "mid", "nom"]', 'supplies = ["low"]', "supplies must be taken"),
 ])
 def test_bad_study(old, new, message, tmp_path):
     done = onqrit(["cell", str(study_file(tmp_path, old, new))], tmp_path)
+    assert done.returncode == 2 and message in done.stderr
+
+
+LIBERTY = 'liberty = "libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"'
+CASES = REPO / "tests" / "cases"
+
+
+@pytest.mark.parametrize("liberty, message", [
+    ("liberty_no_nominal.lib", "has no nom_voltage"),
+    ("liberty_low_nominal.lib", "so the supply is at or below the constant-current Vth"),
+])
+def test_bad_supply_inputs(liberty, message, tmp_path):
+    # An absolute path in the study file takes the Liberty file from outside the kit
+    path = study_file(tmp_path, LIBERTY, f'liberty = "{CASES / liberty}"')
+    done = onqrit(["study", str(path)], tmp_path)
     assert done.returncode == 2 and message in done.stderr
 
 
@@ -84,10 +99,12 @@ def test_bench_outside_signoff(tmp_path):
 # ----------------------------------------------------------------------------
 def test_hot_study_flags_every_row(tmp_path):
     path = study_file(tmp_path, "temp_c = 25", "temp_c = 150")
+    path.write_text(path.read_text().replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]'))
     done = onqrit(["study", str(path)], tmp_path)
     assert done.returncode == 0, done.stderr
     tables = list((tmp_path / "build" / "results").glob("*/*.csv"))
-    assert {table.name for table in tables} == {"device_vth.csv", "supplies.csv", "qcrit_nominal.csv"}
+    assert {table.name for table in tables} == {"device_vth.csv", "supplies.csv", "write_nominal.csv",
+                                                "qcrit_nominal.csv"}
     for table in tables:
         with table.open() as handle:
             rows = list(csv.DictReader(handle))

@@ -84,10 +84,17 @@ def test_level1_vth(kind, runs):
     assert devices.constant_current_vth(sweep, runs) == values["vth_v"]
 
 
-def test_failed_run_raises(runs):
-    # The target current is never reached below VTO, so meas fails in the log
+def test_sweep_below_vth_raises(runs):
+    # The target current is never reached below VTO, and no value is given
     sweep = level1("nfet", vgs_stop_v=0.4, label="level1_short")
-    raises(r"device sweep level1_short failed: .*meas", devices.constant_current_vth, sweep, runs)
+    raises(r"device sweep level1_short: \|Id\| reaches .* at \|Vgs\| = 0.4 V, below 1.4e-07 A",
+           devices.constant_current_vth, sweep, runs)
+
+
+def test_failed_run_raises(runs):
+    # A model name that the deck cannot find fails the run itself
+    sweep = level1("nfet", subckt="nokit_level1_nfet", label="level1_missing")
+    raises(r"device sweep level1_missing failed: ", devices.constant_current_vth, sweep, runs)
 
 
 def test_sweep_inputs():
@@ -205,3 +212,26 @@ def test_vth_table_hot(bitcell, kit_cell, runs, tmp_path):
     supply_rows = supplies.table_rows(found, rows, hot.liberty, hot.temp_c, hot.supplies)
     assert all(row["extrapolated"] and row["flag"] == study.TEMP_REASON for row in supply_rows)
     supplies.write_table(supply_rows, tmp_path / "supplies.csv")
+
+
+# ----------------------------------------------------------------------------
+# Sign of a threshold shift
+# ----------------------------------------------------------------------------
+def test_delvto_sign():
+    assert devices.delvto("nfet", 0.038) == 0.038
+    assert devices.delvto("pfet", 0.038) == -0.038
+    raises("neither nfet nor pfet", devices.delvto, "nmos", 0.038)
+
+
+@pytest.mark.parametrize("model, w_um", [(NFET, 0.21), (PFET, 0.14)])
+def test_positive_dvth_weakens_either_kind(bitcell, runs, model, w_um):
+    # At |Vgs| = |Vds| = 0.94 V, where the pull-up is about 0.1 V above Vth
+    found = {}
+    for shift in (-0.038, 0.0, 0.038):
+        sweep = dataclasses.replace(kit(bitcell, model, w_um, 0.15, f"shift_{model}_{shift:+g}"),
+                                    vds_v=0.94, vgs_stop_v=0.94, points=(("on", 0.94),), dvth_v=shift)
+        found[shift] = devices.run([sweep], runs)[0]
+    currents = [found[shift]["id_on_a"] for shift in (0.038, 0.0, -0.038)]
+    assert currents[0] < currents[1] < currents[2]
+    vth = [found[shift]["vth_v"] for shift in (-0.038, 0.0, 0.038)]
+    assert vth[1] - vth[0] == pytest.approx(0.038, abs=0.01) and vth[2] - vth[1] == pytest.approx(0.038, abs=0.01)

@@ -2,6 +2,7 @@
 # test_strike.py  Strike deck, bisection and charge check
 # ----------------------------------------------------------------------------
 import dataclasses
+import math
 
 import pytest
 
@@ -18,8 +19,8 @@ HAND_QCRIT = 0.9 * CAPACITANCE * VDD
 def run(cell_name, timing, tmp_path, case_names, models="", **options):
     drawn, path = behavioural_cell(cell_name)
     case_list = [case for case in strike.cases(drawn.nodes) if case.name in case_names]
-    deck = strike.render(drawn, models=models, netlist=str(path), vdd=VDD, temp_c=25, reltol=1e-4,
-                         timing=timing, write_wordline="WL0", case_list=case_list, **options)
+    deck = strike.render(drawn, models=models, netlist=str(path), timing=timing, temp_c=25, reltol=1e-4,
+                         write_wordline="WL0", case_list=case_list, **options)
     result = runner.run_one(deck, tmp_path)
     assert result.ok, result.reason
     return {outcome.case.name: outcome for outcome in strike.outcomes(result.values, case_list)}
@@ -53,6 +54,55 @@ def test_node_that_never_flips_fails_with_ceiling(timing, tmp_path):
 def test_pair_still_moving_is_unsettled(timing, tmp_path):
     found = run("drift_cell", timing, tmp_path, {"nmos_q"})
     assert found["nmos_q"].status == "unsettled"
+
+
+# ----------------------------------------------------------------------------
+# Window doublings
+# ----------------------------------------------------------------------------
+STALL_BRACKET = (0.1e-15, 0.4e-15)
+
+
+@pytest.fixture
+def stall_timing(timing):
+    # Below 0.5 fC the resolution is the fixed 0.001 fC, so every probe of the
+    # stall cell has the same window
+    return dataclasses.replace(timing, node_cap=0.2e-15)
+
+
+def stall(stall_timing, tmp_path, drift_stop):
+    found = run("stall_cell", stall_timing, tmp_path, {"nmos_q"}, models=f".param drift_stop={drift_stop:.6g}",
+                bracket=STALL_BRACKET)
+    return found["nmos_q"]
+
+
+def test_window_doubling_limits(stall_timing, tmp_path):
+    resolution = strike.RESOLUTION_ABS
+    checks = [stall_timing.check(resolution, doublings) for doublings in (0, 1, 2)]
+    inside = stall(stall_timing, tmp_path, checks[0] - 50e-12)
+    assert inside.status == "ok" and inside.reruns == 0 and inside.deepest == 0
+
+    # Just past the second reading of each window: one more doubling
+    once = stall(stall_timing, tmp_path, checks[0] + 100e-12)
+    assert once.status == "ok" and once.reruns > 0 and once.deepest == 1
+    twice = stall(stall_timing, tmp_path, checks[1] + 100e-12)
+    assert twice.status == "ok" and twice.reruns > once.reruns and twice.deepest == 2
+
+    # Past the last doubling the case fails
+    beyond = stall(stall_timing, tmp_path, checks[2] + 100e-12)
+    assert beyond.status == "unsettled"
+
+
+def test_window_formula():
+    timing = strike.Timing(write_window=1e-9, tau_a=200e-12, tau_b=50e-12, tau_r=80e-9, node_cap=0.63e-15, vdd=0.94)
+    resolution = 0.002 * 2.1e-15
+    settle = 1.5 * 80e-9 * math.log(0.8 * 0.94 * 0.63e-15 / resolution)
+    assert timing.t0 == pytest.approx(50e-12 + 2 * 10e-12 + 2e-9)
+    assert timing.stop(resolution) == pytest.approx(timing.t0 + 1.4e-9 + settle)
+    assert timing.stop(resolution, 2) == pytest.approx(timing.t0 + 4 * (1.4e-9 + settle))
+    assert timing.check(resolution) == pytest.approx(timing.stop(resolution) - settle / 4)
+    assert timing.max_step == pytest.approx(4e-9)
+    # A step so coarse that the pair starts past the flip level keeps 1.5 tau_r
+    assert timing.settle(1e-12) == pytest.approx(1.5 * 80e-9)
 
 
 # ----------------------------------------------------------------------------

@@ -21,10 +21,14 @@ $length_alter
 dc vgs 0 $vgs_stop $vgs_step
 let id_abs = abs(i(vds))
 
-* Constant-current Vth
-meas dc vth_cross when id_abs=$target_current
-let vth_v = abs(vth_cross)
-print vth_v
+* Constant-current Vth, where the sweep reaches the current
+let id_top = vecmax(id_abs)
+print id_top
+if id_top gt $target_current
+  meas dc vth_cross when id_abs=$target_current
+  let vth_v = abs(vth_cross)
+  print vth_v
+end
 $points
 * Length read back after the sweep, because @dev[l] reads 0 before the first
 * analysis

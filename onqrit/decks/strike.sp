@@ -31,6 +31,7 @@ Rbreak brk 0 1k
 .control
 set num_threads=1
 set numdgt=12
+rusage netloadtime
 
 * Run state, declared before the first analysis so that it lives in the
 * const plot and survives every transient
@@ -45,16 +46,29 @@ let lo_known = 0
 let moves_hi = 0
 let moves_lo = 0
 let halvings = 0
+let span = 0
 let transients = 0
+let doublings = 0
+let stretch = 1
+let reruns = 0
+let deepest = 0
+let growth = 0
+let settle = 0
+let stop_time = 0
+let check_time = 0
 let upset = 0
 let settled = 0
+let moving = 0
 let charge_error = 0
 let charge_worst = 0
 let ts_lo_upset = 0
 let ts_hi_upset = 0
 let max_step = $max_step
 let qcrit = 0
+let write0_delay = 0
+let write1_delay = 0
 $length_overrides
+$write_delays
 $cases
 $length_readback
 .endc
