@@ -147,7 +147,7 @@ The table gives the figures and the runs that made them.
 ======================================== ============ ===========================================
 Figure                                   Value        Run
 ======================================== ============ ===========================================
-``.ci/run`` whole                        CITIME       clean clone of commit CICOMMIT, HOME empty
+``.ci/run`` whole                        229 s        clean clone of commit ebcc3d3, HOME empty
 loading of a strike deck                 4.9 to 5.1 s run ``sky130_bitcell_ci-9fe71d06`` on 2 cores,
                                                       ``rusage netloadtime``
 transient at V_NT                        0.081 s      the same run, 58 transients
