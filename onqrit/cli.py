@@ -49,7 +49,7 @@ def run_name(loaded, fingerprint, code):
 # ----------------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------------
-def nominal_stage(loaded, drawn, netlist, write_rows, root, overrides=None, window_scale=1.0):
+def nominal_stage(loaded, drawn, netlist, write_rows, root, overrides=None):
     """Stage 5: one strike deck per supply point; returns table rows, outcomes and results."""
     overrides = strike.length_overrides(drawn) if overrides is None else overrides
     case_list = strike.cases(drawn.nodes)
@@ -58,7 +58,7 @@ def nominal_stage(loaded, drawn, netlist, write_rows, root, overrides=None, wind
     if missing:
         raise OnqritError(f"write table has no row for {', '.join(missing)}: run stage 4 (write) first")
     decks = [strike.render(drawn, models=strike.models_line(loaded), netlist=netlist,
-                           timing=strike.timing_from(write_rows[point], loaded, window_scale),
+                           timing=strike.timing_from(write_rows[point], loaded),
                            temp_c=loaded.temp_c, reltol=loaded.reltol, write_wordline=loaded.write_wordline,
                            case_list=case_list, overrides=overrides, label=f"nominal {point}")
              for point in points]

@@ -50,6 +50,7 @@ class Ports:
     sources: list
     nets: list
     wordline: str
+    wordline_net: str
     bitlines: dict
 
 
@@ -88,4 +89,5 @@ def port_plan(cell, write_wordline, vdd, wordline_points):
             raise OnqritError(f"cell {cell.name}: port {port} is no rail, wordline or bitline")
         sources.append(f"{source(port).capitalize()} port_{net} 0 {value}")
         nets.append(f"port_{net}")
-    return Ports(sources, nets, source(write_port), {node: source(line) for node, line in write_bitlines.items()})
+    return Ports(sources, nets, source(write_port), f"port_{write_port.lower()}",
+                 {node: source(line) for node, line in write_bitlines.items()})

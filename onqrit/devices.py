@@ -3,12 +3,11 @@
 # ----------------------------------------------------------------------------
 import math
 import re
-import string
 from dataclasses import dataclass
-from importlib import resources
 from pathlib import Path
 
-from onqrit import runner, tables
+from onqrit import decks, runner, tables
+from onqrit.decks import spice
 from onqrit.errors import OnqritError
 from onqrit.runner import Deck
 
@@ -110,10 +109,6 @@ def model_file(study, model):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-def _spice(value):
-    return f"{value:.10g}"
-
-
 def _check(sweep):
     where = f"device sweep {sweep.label}"
     if sweep.kind not in KINDS:
@@ -148,23 +143,22 @@ def render(sweep):
 
     alter = ""
     if sweep.length_um is not None:
-        alter = f"\n* Length change\nalter @{path}[l] = {_spice(sweep.length_um)}\n"
+        alter = f"\n* Length change\nalter @{path}[l] = {spice(sweep.length_um)}\n"
     if sweep.dvth_v:
-        alter += f"\n* Threshold shift\nalter @{path}[delvto] = {_spice(delvto(sweep.kind, sweep.dvth_v))}\n"
+        alter += f"\n* Threshold shift\nalter @{path}[delvto] = {spice(delvto(sweep.kind, sweep.dvth_v))}\n"
 
     lines = ["", "* Current at named points"] if sweep.points else []
     for name, vgs in sweep.points:
-        lines += [f"meas dc id_at_{name} find id_abs at={_spice(sign * vgs)}",
+        lines += [f"meas dc id_at_{name} find id_abs at={spice(sign * vgs)}",
                   f"let {point_output(name)} = id_at_{name}",
                   f"print {point_output(name)}"]
 
-    template = string.Template(resources.files("onqrit").joinpath("decks", "device_sweep.sp").read_text())
-    text = template.substitute(
-        models=sweep.models, temp_c=_spice(sweep.temp_c), gmin=_spice(GMIN),
-        vds=_spice(sign * sweep.vds_v), subckt=sweep.subckt, w=_spice(sweep.w_um), l=_spice(sweep.l_um),
+    text = decks.template("device_sweep.sp").substitute(
+        models=sweep.models, temp_c=spice(sweep.temp_c), gmin=spice(GMIN),
+        vds=spice(sign * sweep.vds_v), subckt=sweep.subckt, w=spice(sweep.w_um), l=spice(sweep.l_um),
         length_alter=alter,
-        vgs_stop=_spice(sign * (sweep.vgs_stop_v + VGS_STEP_V)), vgs_step=_spice(sign * VGS_STEP_V),
-        target_current=_spice(sweep.target_a),
+        vgs_stop=spice(sign * (sweep.vgs_stop_v + VGS_STEP_V)), vgs_step=spice(sign * VGS_STEP_V),
+        target_current=spice(sweep.target_a),
         points="\n".join(lines + [""]) if lines else "", device=path,
     )
     outputs = ("id_top", *(point_output(name) for name, _ in sweep.points), "length_dut")
@@ -239,7 +233,7 @@ def vth_table(study, cell, vdd_nominal, root):
     models = kit_models(study)
     sweeps = [
         Sweep(subckt=model, kind=kind, w_um=w, l_um=l, vds_v=vdd, vgs_stop_v=vdd, temp_c=study.temp_c,
-              models=models, label=f"vth_{role}_{model}_w{_spice(w)}_l{_spice(l)}")
+              models=models, label=f"vth_{role}_{model}_w{spice(w)}_l{spice(l)}")
         for role, model, kind, w, l in keys
     ]
     found = run(sweeps, root, "devices")

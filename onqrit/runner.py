@@ -34,8 +34,9 @@ class Deck:
     """One ngspice batch run.
 
     outputs are the names that the deck must print as 'name = value', and
-    optional those that it may print. alters_length allows ngspice's 'no model available' line, which follows
-    an accepted alter of a length; the caller reads the length back.
+    optional those that it may print. alters_length allows ngspice's
+    'no model available' line, which follows an accepted alter of a length;
+    the caller reads the length back.
     """
 
     label: str

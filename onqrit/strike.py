@@ -90,11 +90,10 @@ class Timing:
         return stop - (stop - self.strike_end) / 4
 
 
-def timing_from(row, study, window_scale=1.0):
+def timing_from(row, study):
     """Timing of one supply from its row of the write table."""
     return Timing(write_window=row["write_window_ps"] * 1e-12, tau_a=study.tau_a, tau_b=study.tau_b,
-                  tau_r=row["tau_r_ps"] * 1e-12, node_cap=row["node_cap_ff"] * 1e-15, vdd=row["vdd_v"],
-                  window_scale=window_scale)
+                  tau_r=row["tau_r_ps"] * 1e-12, node_cap=row["node_cap_ff"] * 1e-15, vdd=row["vdd_v"])
 
 
 def timing_measured(found, vdd, study):

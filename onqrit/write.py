@@ -52,7 +52,7 @@ def write_block(cell, ports, vdd, base_wordline):
         wordline=ports.wordline, bitline_a=ports.bitlines[node_a], bitline_b=ports.bitlines[node_b],
         write_wordline=decks.pwl(wordline), write_bitline_a=decks.pwl(first),
         write_bitline_b=decks.pwl(second), write_step=decks.spice(WRITE_STEP),
-        write_stop=decks.spice(stop), wordline_net="port_" + ports.wordline[len("vport_"):],
+        write_stop=decks.spice(stop), wordline_net=ports.wordline_net,
         node_a=decks.node_vector(node_a), half_vdd=decks.spice(vdd / 2), base_wordline=decks.pwl(base_wordline),
     )
 
