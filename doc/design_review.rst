@@ -27,7 +27,8 @@ DR-03  medium   a write from the wrong start state gave no    the write transien
                                                                                                           ``test_write_from_the_wrong_state_fails``
 DR-04  medium   the capacitor hand check expected C VDD / 2   the test cell mirrors Q_bar = VDD - V(Q),   ``test_strike.py::test_capacitor_cell_gives_``
                 while the predicate asks for 0.8 VDD          so Qcrit = 0.9 C VDD; a stopped pair is     ``hand_qcrit`` on ``tests/cases/capacitor_cell``
-                                                              not upset                                   ``.sp`` (3.2406 fC against 3.24 fC, both hits)
+                                                              not upset                                   ``.sp`` (3.2406 fC against 3.24 fC, both hits,
+                                                                                                          in that test's deck on commit 0bd163d)
 DR-05  medium   the leakage cross-check left out the four     the 0.08 um devices are swept and summed    not built: ``onqrit:leakage:cross_check`` and
                 port 1 taps                                                                               ``onqrit:devices:sweeps``
 DR-06  high     every V_NT case ended unsettled in a          tau_r per supply sizes the window           spec row ``converged`` at the V_NT corner;
@@ -59,12 +60,12 @@ Two fresh readings of the architecture and of the project's changes worked concr
 them with their own ngspice runs. The first (P-01 to P-06) followed the nominal strike bench, the
 second (P-07 to P-10) the write stage, the tau_r window and the three supply corners. The table
 gives each finding with its fix and the test or run that covers it. Figures from run
-``sky130_bitcell_ci-9fe71d06`` are named so.
+``sky130_bitcell_ci-0647fb2b`` are named so.
 
 ====== ======== ============================================= =========================================== ===============================================
 No.    Severity Failing case                                  Fix                                         Covered by
 ====== ======== ============================================= =========================================== ===============================================
-P-01   high     at 1.8 V the PMOS-hit Qcrit of Q and Q_bar    the nominal run moves its upper end at      run ``sky130_bitcell_ci-9fe71d06``: both PMOS cases ok at 56.15 fC
+P-01   high     at 1.8 V the PMOS-hit Qcrit of Q and Q_bar    the nominal run moves its upper end at      run ``sky130_bitcell_ci-0647fb2b``: both PMOS cases ok at 56.15 fC
                 is 56.15 fC, above the nominal ceiling of     most 8 times (409.6 fC); sample brackets    after 6 moves; ``test_node_that_never_flips_``
                 1.6 fC x 2^5 = 51.2 fC, so both cases failed  keep 5 moves                                ``fails_with_ceiling``; fault
                 ``ceiling`` on a correct build                                                            ``strike_polarity`` still fails every case
@@ -79,18 +80,20 @@ P-03   medium   at 0.94 V, 1.550 fC, the pair moved from      a pair counts as s
 P-04   medium   the bench ran the fixed nominal window at     the corner file and the tau_r window        ``signoff run`` at the three corners, 0 cases
                 every corner, and at 0.94 V all four cases    landed together; the bench measures tau_r   failed; ``test_nominal.py``
                 ended unsettled                               at its own corner
-P-05   low      a write window of 500 ps is 11 times the      the write window is 20 times the slower     ``write_nominal.csv`` of run ``sky130_bitcell_ci-9fe71d06``
+P-05   low      a write window of 500 ps is 11 times the      the write window is 20 times the slower     ``write_nominal.csv`` of run ``sky130_bitcell_ci-0647fb2b``
                 write-1 delay of 43.8 ps at 1.8 V             write delay of the write table
 P-06   low      the symmetry figure was withheld when any     a figure per polarity whose two cases       ``test_strike.py::test_symmetry_leaves_out_a_``
                 case failed, so a fault aimed at symmetry     passed; failed cases stay the converged     ``polarity_with_a_failed_case``
                 could be credited by another failure          row's
 P-07   high     the write transient of the strike deck        the write transient runs at a 1 ps step;    ``test_write.py::test_write_transient_of_``
-                aborted with "timestep too small" at the      over 32 tt_mm seeds and 16 delvto points    ``mismatch_samples`` (seeds 4, 9, 12 and 13 at
-                second wordline rise in 4 of 16 tt_mm         at +/-1 sigma at each supply, all 144       1.8 V)
-                samples at 1.8 V with its 2 ps step, and the  write transients completed
+                aborted with "timestep too small" at the      in a one-off run of the code of commit      ``mismatch_samples`` (seeds 4, 9, 12 and 13 at
+                second wordline rise in 4 of 16 tt_mm         ebcc3d3 (32 tt_mm seeds and 16 delvto       1.8 V)
+                samples at 1.8 V with its 2 ps step, and the  points at +/-1 sigma at each supply, not
+                                                              kept), all 144 write transients completed
                 runner then lost every case of the deck
 P-08   medium   at -40 C and 1.40, 1.43 and 1.50 V the        the operating point ties Q and Q_bar        ``test_write.py::test_cold_balance_point``
-                operating point of the write deck landed on   through a closed switch; the capacitance    (tau_r 2.26 ns at 1.43 V); ``test_balance_``
+                operating point of the write deck landed on   through a closed switch; the capacitance    (tau_r 2.26 ns at 1.43 V in a one-off run
+                                                                                                          of that test's deck); ``test_balance_``
                 a stored state, so the balance point, the     is taken with both nodes held there; a      ``point_must_be_found``
                 node capacitance and tau_r were wrong or      point more than 0.1 mV apart or outside
                 the stage failed                              the rails fails
@@ -98,7 +101,7 @@ P-09   medium   tau_r was fitted to V(Q) - V(Q_bar), not to   the fit takes the 
                 its offset from the balance point, which      less its balance offset                     ``test_fit_refuses_growth_that_is_not_``
                 fails or misleads on an asymmetric cell                                                   ``exponential``; the sample stage is
                                                                                                           ``onqrit:montecarlo:stage``
-P-10   low      the budget gave the cost of a V_NT transient  the report gives loading time and the       run ``sky130_bitcell_ci-9fe71d06``, section 6 of its report;
+P-10   low      the budget gave the cost of a V_NT transient  the report gives loading time and the       run ``sky130_bitcell_ci-0647fb2b``, section 6 of its report;
                 only, while a V_NOM transient with the        time per transient of each strike deck      section 4 below
                 tau_r / 20 step ceiling costs about twice
 ====== ======== ============================================= =========================================== ===============================================
@@ -112,9 +115,10 @@ simulation that could show it. The table gives the outcome.
 ====== ================================================= ================================================ =====================
 No.    Case                                              Run and finding                                  Status
 ====== ================================================= ================================================ =====================
-1      a plus shift of a pull-up's Vth through           pfet latch at |Vgs| = |Vds| = 0.94 V: delvto     fixed: dVth is the
-       ``delvto`` makes it stronger, so b_i of the       +38 mV raised |Id| from 313 nA to 494 nA, so     change of |Vth| and
-       pull-ups would ship with the wrong sense          the case holds                                   ``devices.delvto``
+1      a plus shift of a pull-up's Vth through           pfet latch at |Vgs| = |Vds| = 0.94 V, a one-off  fixed: dVth is the
+       ``delvto`` makes it stronger, so b_i of the       operating-point deck not kept: delvto +38 mV     change of |Vth| and
+       pull-ups would ship with the wrong sense          raised |Id| from 313 nA to 494 nA, so the case   ``devices.delvto``
+                                                         holds
                                                                                                           turns its sign for a
                                                                                                           pfet
                                                                                                           (``test_positive_``
@@ -128,9 +132,11 @@ No.    Case                                              Run and finding        
                                                                                                           ``sigma_check`` and
                                                                                                           ``onqrit:variance:``
                                                                                                           ``leff_sigma_check``
-3      100 samples of the four V_NT cases at 1 s per     tt_mm sample decks at 0.94 V (seeds 1 and 2,     wrong: 100 samples
-       transient take 6,200 core-seconds, so CI cannot   two cases each) took 6.3 to 6.7 s on one core,   cost about 400
-       end within 60 minutes                             4.5 s of it loading, so 0.074 s per transient    core-seconds of V_NT
+3      100 samples of the four V_NT cases at 1 s per     one-off tt_mm sample decks at 0.94 V on the      wrong: 100 samples
+       transient take 6,200 core-seconds, so CI cannot   code of commit ebcc3d3 (seeds 1 and 2, two       cost about 400
+       end within 60 minutes                             cases each, not kept) took 6.3 to 6.7 s on one   core-seconds of V_NT
+                                                         core, 4.5 s of it loading, so 0.074 s per
+                                                         transient
                                                          with the tau_r window, not 1 s                   transients; the
                                                                                                           sample stage is to be
                                                                                                           timed first
@@ -148,11 +154,11 @@ The table gives the figures and the runs that made them.
 Figure                                   Value        Run
 ======================================== ============ ===========================================
 ``.ci/run`` whole                        229 s        clean clone of commit ebcc3d3, HOME empty
-loading of a strike deck                 4.9 to 5.1 s run ``sky130_bitcell_ci-9fe71d06`` on 2 cores,
+loading of a strike deck                 3.7 to 4.0 s run ``sky130_bitcell_ci-0647fb2b`` on 2 cores,
                                                       ``rusage netloadtime``
-transient at V_NT                        0.081 s      the same run, 58 transients
+transient at V_NT                        0.078 s      the same run, 58 transients
 transient at V_MID                       0.082 s      the same run, 62 transients
-transient at V_NOM                       0.132 s      the same run, 66 transients
+transient at V_NOM                       0.122 s      the same run, 66 transients
 ======================================== ============ ===========================================
 
 The first release's measurement, on commit b942921 with the nominal supply alone, was 110 s. Its

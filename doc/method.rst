@@ -55,8 +55,9 @@ Vth sweep then never reaches its current.
 
 A threshold shift dVth is a change of |Vth| for both kinds and goes into ngspice as ``delvto``,
 which adds to the signed ``vth0``. A pfet therefore takes delvto = -dVth. On the pfet latch at
-|Vgs| = |Vds| = 0.94 V a delvto of +38 mV raised |Id| from 313 nA to 494 nA, so the opposite
-sign would ship a pull-up sensitivity of the wrong sense.
+|Vgs| = |Vds| = 0.94 V a delvto of +38 mV raised |Id| from 313 nA to 494 nA (a one-off
+operating-point deck, not kept), so the opposite sign would ship a pull-up sensitivity of the
+wrong sense. ``test_devices.py::test_positive_dvth_weakens_either_kind`` holds the rule.
 
 Lengths are changed through ``alter`` after parsing, given in micrometres without a unit suffix
 (the kit sets ``.option scale=1e-6``) and read back after the first analysis, because ``@dev[l]``
@@ -92,7 +93,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-9fe71d06``.
+0.08% of the charge in run ``sky130_bitcell_ci-0647fb2b``.
 
 4. Write and regeneration
 =========================
@@ -120,7 +121,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-9fe71d06``.
+``sky130_bitcell_ci-0647fb2b``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
