@@ -153,7 +153,7 @@ The table gives the figures and the runs that made them.
 ======================================== ============ ===========================================
 Figure                                   Value        Run
 ======================================== ============ ===========================================
-``.ci/run`` whole                        229 s        clean clone of commit ebcc3d3, HOME empty
+``.ci/run`` whole                        229 s        clean clone of commit 2abdfc8, HOME empty
 loading of a strike deck                 3.7 to 4.0 s run ``sky130_bitcell_ci-0647fb2b`` on 2 cores,
                                                       ``rusage netloadtime``
 transient at V_NT                        0.078 s      the same run, 58 transients
