@@ -5,6 +5,7 @@ PYTHON ?= python3
 VENV   := .venv
 BIN    := $(VENV)/bin
 STUDY  ?= studies/sky130_bitcell.toml
+CORES  := $(shell nproc)
 
 .PHONY: study test install install-test
 
@@ -20,5 +21,6 @@ install-test: $(BIN)/python
 study: install
 	$(BIN)/python -m onqrit study $(STUDY)
 
+# One pytest worker per core that this process may use
 test: install-test
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n $(CORES)

@@ -144,7 +144,81 @@ No.    Case                                              Run and finding        
                                                                                                           ``stage``)
 ====== ================================================= ================================================ =====================
 
-4. Measured CI time
+4. Findings of the review of the committed outputs, legacy names and node peaks
+================================================================================
+
+A fresh reading of the specification and of the changed plan worked concrete cases through it,
+with its own ngspice runs on copies of the project, and stopped at five faults. The plan gave the
+committed corner file and report to the CI study alone, mapped the kit's legacy pfet name in
+stage 1, measured the extremes of the struck node just above Qcrit and ran the tests on every core.
+The table gives each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P-11
+     - high
+     - The kit fingerprint hashed absolute paths, so the same kit behind a link or in another folder
+       gave another run name, and the test of the committed report could never pass on such a
+       machine.
+     - Kit files are hashed by their path relative to ``$PDK_ROOT``. The test names the part that
+       moved (kit, ngspice, study file or code).
+     - ``test_published.py::test_kit_fingerprint_is_the_same_at_another_kit_path`` and
+       ``test_committed_report_is_of_the_present_run``
+   * - P-12
+     - medium
+     - The run name left out the ngspice release, a cached result was trusted without the present
+       parser, and the corner file was published at stage 3, before a later stage could fail.
+     - The run name holds the ngspice release. A cached result is parsed again from its log and
+       rerun if it no longer reads the same. The corner file is published after every stage, and
+       ``.ci/run`` fails when the CI study writes another corner file than the committed one.
+     - ``test_runner.py::test_cached_log_is_read_by_the_present_parser``; the ``git diff`` step of
+       ``.ci/run``
+   * - P-13
+     - high
+     - Every study wrote ``build/cell/<cell>.sp``, so after a study of another macro signoff judged
+       that macro's cell under the CI corners with no warning.
+     - Each study writes ``build/cell/NAME/``, signoff's netlist names the CI study's folder, and the
+       bench refuses a netlist that signoff's does not reach or whose ``* Source:`` line names
+       another macro.
+     - ``test_cell.py::test_studies_keep_their_own_cell``,
+       ``test_cli.py::test_bench_refuses_another_cell``
+   * - P-14
+     - medium
+     - On the lone capacitor cell the node moves one way only, so a deck that reported the values
+       at t0 and at the end of the window passed the hand check of the extremes.
+     - A series cell (1 fF, 2 MOhm, 1 fF, Q_bar mirrored) whose node swings past the rail and
+       comes back, checked against the closed-form peak of the two-capacitor network. The planted
+       end-value bug fails it (-0.73 V expected, 0.19 V reported), in a copy of the project.
+     - ``test_strike.py::test_series_cell_gives_hand_peaks``
+   * - P-15
+     - medium
+     - One of the two extremes of the run above Qcrit was the stored level at t0 in every case, and
+       the swing past the far rail in that run comes only after the node has crossed VDD/2, so it
+       cannot show whether a clamp would move Qcrit.
+     - Both timestep reruns record the hit-side peak (``hold_peak_v`` at q_lo (1 - e),
+       ``upset_peak_v`` at q_hi (1 + e)). At V_NT the holding node already dips 51 mV below
+       ground.
+     - run ``sky130_bitcell_ci-975af3c5``, section 8 of the method datasheet
+
+The reading also found that the premise "no junction diodes" was wrong. ngspice's BSIM3 gives a
+junction with no area and no perimeter a fixed saturation current of 1e-14 A, and at the node peak
+of the PMOS hit at 1.8 V the pull-up's drain junction carried 30.6 uA beside 37.0 uA in its channel
+(a one-off operating point, not kept). ``test_junction.py`` holds the diode law, and section 1 of
+the method datasheet states it.
+
+Two cases were seen and left as they are. Two studies with the same name that run at once in one
+clone share a cell folder and can race on it. A stray file inside ``onqrit/`` enters the code
+digest, so a run name made with it differs from a clean clone's, which the test of the committed
+report then shows in CI.
+
+5. Measured CI time
 ===================
 
 The CI time of DR-11 was measured with ``taskset -c 0,1`` on a clean clone with an empty HOME.

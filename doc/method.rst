@@ -31,6 +31,48 @@ dummy        source and drain on one net
 Stage 1 fails unless every storage node has the counts that the study states (2 pull-downs,
 1 pull-up and 2 access devices on the kit cell). Any other device is an error.
 
+Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
+stage 1 reads each of them. The study of each ran whole and gave the same write table, Qcrit and
+node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-70853f79``,
+``sky130_bitcell_32x512-42fb7661``, ``sky130_bitcell_1rw1r_32x256-f3804d1e`` and
+``sky130_bitcell_ci-975af3c5``).
+
+=============================================== ======================================= ==========================
+Macro netlist (study file)                      Cell as written                         Taps and dummies
+=============================================== ======================================= ==========================
+``sky130_sram_1kbyte_1rw1r_32x256_8``           upper-case ports                        taps X10, X11, X14, X15,
+(``sky130_bitcell.toml``, ``_ci.toml``)                                                 dummies X12, X13
+``sky130_sram_1kbyte_1rw1r_8x1024_8``           the same text                           the same
+(``sky130_bitcell_8x1024.toml``)
+``sky130_sram_2kbyte_1rw1r_32x512_8``           the same text                           the same
+(``sky130_bitcell_32x512.toml``)
+``sram_1rw1r_32_256_8_sky130``                  lower-case ports, ``mult=1`` on every   dummies X10, X11, X12,
+(``sky130_bitcell_1rw1r_32x256.toml``)          device, legacy pfet name                X14, no taps
+=============================================== ======================================= ==========================
+
+The last netlist writes its pfet dummies as ``sky130_fd_pr__special_pfet_pass``. The kit keeps that
+name only as a wrapper for legacy netlists, and its model file says that the device is the pfet
+latch. The wrapper writes its instance parameters before the subcircuit name, which ngspice 45
+does not parse, so every deck that included it failed ("Too many parameters for subcircuit type").
+Stage 1 therefore writes the current name ``sky130_fd_pr__special_pfet_latch`` into the cell
+netlist, with a header line that names the rename and its devices, and ``devices.csv`` keeps the
+name as written in its column ``netlist_model``. Only this one legacy name is mapped, and any
+other model name is left as written. ``test_macros.py`` reads the kit's wrapper on every run, so
+the mapping rests on the kit's own file. The instance parameter ``mult`` is accepted at 1 only,
+because the kit's latch subcircuits read it in their mismatch terms alone, sqrt(l w mult), and
+never as a device count.
+
+The reference netlist gives no source and drain areas (AD, AS, PD and PS), and ngspice warns that
+Pd = 0 is less than W. The cell therefore has no junction capacitance. Its junctions still conduct,
+because ngspice's BSIM3 gives a junction with zero area and zero perimeter a fixed saturation
+current of 1e-14 A in place of one scaled by the device. ``test_junction.py`` measures the drain
+junction of the pfet latch at 0.6 V and 0.765 V forward and finds 1e-14 A exp(V / (nj Vt)) with the
+kit's nj of 1.3632, within 2%. A struck node is therefore clamped by channel conduction and by
+these fixed diodes alone, and a PMOS hit drives it well above the supply (section 8). This is a
+property of the reference netlist, whose Qcrit is the one the specification asks for. A second
+view, extracted from the kit's bitcell layout with its junction areas and wiring, is planned as a
+later stage.
+
 2. Supplies and Vth
 ===================
 
@@ -39,14 +81,14 @@ Vth of each pull-down and pull-up model is the |Vgs| at which |Id| = 100 nA x W/
 and L, |Vds| equal to the nominal supply and the study temperature, taken from a DC sweep in
 ``device_sweep.sp``. V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
 up to 10 mV in decimal arithmetic. The table gives the values of run
-``sky130_bitcell_ci-4a6f1872``.
+``sky130_bitcell_ci-975af3c5``.
 
-=========================================== ================ ==========
-Model (W/L in um)                           Role             Vth (V)
-=========================================== ================ ==========
-sky130_fd_pr__special_nfet_latch (0.21/0.15) pull_down       0.5738
-sky130_fd_pr__special_pfet_latch (0.14/0.15) pull_up         -0.8444
-=========================================== ================ ==========
+============================================= ================ ==========
+Model (W/L in um)                             Role             Vth (V)
+============================================= ================ ==========
+sky130_fd_pr__special_nfet_latch (0.21/0.15)  pull_down        0.5738
+sky130_fd_pr__special_pfet_latch (0.14/0.15)  pull_up          -0.8444
+============================================= ================ ==========
 
 This gives V_NT = 0.94 V and V_MID = 1.37 V. Stage 3 writes them to ``supplies.csv`` and to
 ``signoff/bitcell.corners.toml``, a generated file whose header names the run and the Vth values
@@ -93,7 +135,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-0647fb2b``.
+0.08% of the charge in run ``sky130_bitcell_ci-975af3c5``.
 
 4. Write and regeneration
 =========================
@@ -121,7 +163,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-0647fb2b``.
+``sky130_bitcell_ci-975af3c5``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -201,7 +243,35 @@ The first must hold and the second must upset, else the case fails with the reas
 The reported Qcrit is the middle of the final bracket, and its uncertainty is the half bracket
 plus e times Qcrit. A failed case is written with its reason and no value.
 
-8. Runs
+8. Struck node peaks
+====================
+
+Each timestep rerun also records the hit-side peak of the struck node from t0 to the end of the
+window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
+run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
+``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-975af3c5``. The cases on Q_bar agree within 0.1 mV.
+
+======== ======== ==================== ==================== ==================== ====================
+Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
+======== ======== ==================== ==================== ==================== ====================
+nt       0.94     -0.0511              -0.0609              0.656                1.632
+mid      1.37     0.326                -0.0005              0.678                2.119
+nom      1.80     0.688                -0.0069              0.692                2.565
+======== ======== ==================== ==================== ==================== ====================
+
+A PMOS hit just above Qcrit lifts the node 0.69 V above the supply at V_NT and 0.76 V at V_NOM,
+and an NMOS hit takes it 61 mV below ground at V_NT and 7 mV at V_NOM. The node that holds at
+V_NT already dips 51 mV below ground. The upset peak lies past the far rail only after the node
+has crossed VDD/2, so the hold peak is the figure that shows how near a junction clamp comes to the
+decision. These swings follow from the reference netlist, whose junctions carry no area
+(section 1), and the extracted view is planned to measure them again with its junctions.
+
+In several hold runs the struck node crosses VDD/2 and recovers (NMOS at V_MID and V_NOM, PMOS at
+V_NT), so near Qcrit the outcome is decided by the pair at the end of the window and not by the
+crossing.
+
+9. Runs
 =======
 
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
@@ -210,35 +280,59 @@ hashes the rendered text, the content of every file that the deck reaches throug
 and ``.lib``, the ngspice version and the runner version. A run is read from its ``name = value``
 lines. A missing name, an unparsable or non-finite value, an ngspice error line, a failed
 ``meas`` or a non-zero exit fails the run, which is recorded as failed and run again next time.
-A wall-clock guard of 30 minutes stops a hung process and fails the run.
+A result taken from the cache is read again from its stored log by the present parser, and a log
+that no longer reads clean or gives other values is run again, because the key holds the runner's
+version but not its code. A wall-clock guard of 30 minutes stops a hung process and fails the run.
 
-9. Checks
-=========
+A study writes its tables, ``manifest.json`` and its corner file under ``build/results/RUN/``, its
+cell netlist under ``build/cell/NAME/`` (NAME is the study's name, so that studies of other macros
+never share a netlist) and its report to ``build/reports/RUN.md``. RUN is the study name and a hash
+of the study file, the code digest, the kit fingerprint and the ngspice release. The kit
+fingerprint hashes each model file, the macro netlist and the Liberty file by content and by its
+path relative to ``$PDK_ROOT``, so the same kit at another place gives the same run. Only the CI
+study names committed outputs, in its ``[publish]`` table: the corner file
+``signoff/bitcell.corners.toml`` and the report in ``reports/``, both written after every stage has
+passed. ``test_published.py`` requires that ``reports/`` holds one report, made by the present code,
+study file, kit and ngspice, that the corner file names its run, and that the README and this
+datasheet name only runs of the present code. ``.ci/run`` fails when the CI study writes another
+corner file than the committed one. The bench refuses a cell netlist that signoff's netlist does
+not reach or whose ``* Source:`` line names another macro.
+
+10. Checks
+==========
 
 Each figure that signoff does not simulate again is compared once with a hand value or a second
 simulation. The table gives the checks of this release.
 
-======================== ============================================================ ===========
-Figure                   Cross-check                                                  Bound
-======================== ============================================================ ===========
-Qcrit (bisection)        capacitor cell in ``tests/cases/``, Qcrit = 0.9 C VDD          1%
-Charge check             peak current scaled by 0.989, 0.991, 1.009 and 1.011           1%
-Timestep check           test cell whose Qcrit moves with the step limits, 0.4% and     e = 0.5%
+======================== ================================================================== ==============
+Figure                   Cross-check                                                        Bound
+======================== ================================================================== ==============
+Qcrit (bisection)        capacitor cell in ``tests/cases/``, Qcrit = 0.9 C VDD              1%
+Charge check             peak current scaled by 0.989, 0.991, 1.009 and 1.011               1%
+Timestep check           test cell whose Qcrit moves with the step limits, 0.4% and         e = 0.5%
                          0.8% on either side
-Constant-current Vth     level-1 nfet and pfet, closed form VTO + sqrt(2 x 100 nA / KP) 5 mV
-Length through alter     nfet at 0.14 um by alter against a netlist length of 0.14 um  1e-5
-Supply points            recomputed from the Vth values in the corner file's header     exact
-Write delays             write deck against the strike deck's own write at 1.8 V        2%, write-1
-                                                                                        above write-0
-tau_r fit                exact exponential crossings, and bends just inside and past    0.05 in ln
+Constant-current Vth     level-1 nfet and pfet, closed form VTO + sqrt(2 x 100 nA / KP)     5 mV
+Length through alter     nfet at 0.14 um by alter against a netlist length of 0.14 um       1e-5
+Supply points            recomputed from the Vth values in the corner file's header         exact
+Write delays             write deck against the strike deck's own write at 1.8 V            2%, write-1
+                                                                                            above write-0
+tau_r fit                exact exponential crossings, and bends just inside and past        0.05 in ln
                          the residual bound
-Window and doublings     stall cell whose pair moves until a set time, just inside and  0, 1, 2
-                         just past each second reading                                  doublings
-Window at V_NT           Qcrit with the window doubled, and probes within 0.002% of     resolution
-                         Qcrit decided with the normal window                           plus e
-Sign of dVth             +38 mV and -38 mV on both latch models at 0.94 V               current falls
-                                                                                        with dVth
-======================== ============================================================ ===========
+Window and doublings     stall cell whose pair moves until a set time, just inside and      0, 1, 2
+                         just past each second reading                                      doublings
+Window at V_NT           Qcrit with the window doubled, and probes within 0.002% of         resolution
+                         Qcrit decided with the normal window                               plus e
+Sign of dVth             +38 mV and -38 mV on both latch models at 0.94 V                   current falls
+                                                                                            with dVth
+Hold and upset peaks     series cell in ``tests/cases/`` (1 fF, 2 MOhm, 1 fF), closed-form  1% of VDD
+                         peak of the two-capacitor network, both hits; lone capacitor,
+                         V0 -/+ q/C
+Junction current         drain junction of the pfet latch with no areas at 0.6 V and        2%
+                         0.765 V forward, 1e-14 A exp(V / (nj Vt))
+Legacy model name        kit's wrapper of ``special_pfet_pass`` read on every test run;     resolution
+                         nominal deck at 1.8 V on the 1rw1r_32x256 cell against the         plus e
+                         default cell
+======================== ================================================================== ==============
 
 The signoff rows ``charge``, ``converged`` and ``symmetry`` judge the strike bench at each of the
 three corners of ``signoff/bitcell.corners.toml``. The bench measures the write figures and tau_r
@@ -246,7 +340,7 @@ at its corner with the write deck before the strike deck, so that a copy of the 
 planted fault needs no study run. Three planted faults (reversed strike polarity, peak current
 scaled by 1000, the pull-downs of Q at twice their length) must each fail their row.
 
-10. Hazards
+11. Hazards
 ===========
 
 Four ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that

@@ -9,16 +9,26 @@ from onqrit import tables
 from onqrit.errors import OnqritError, read_text
 
 COUNTED_ROLES = ("pull_down", "pull_up", "access")
+SOURCE_LINE = "* Source: "
 ROLES = COUNTED_ROLES + ("tap", "dummy")
 
 _INLINE_COMMENT = re.compile(r"(^|[\s,])[$;].*$")
 _KIND = re.compile(r"(?<![a-z])([np])(?:fet|mos)(?![a-z])")
+
+# Legacy model names and the kit's current name. The kit keeps
+# special_pfet_pass only as a wrapper that writes its parameters before the
+# subcircuit name, which ngspice 45 does not parse, so stage 1 writes the
+# current name into the cell netlist.
+LEGACY_MODELS = {
+    "sky130_fd_pr__special_pfet_pass": "sky130_fd_pr__special_pfet_latch",
+}
 
 
 @dataclass(frozen=True)
 class Device:
     name: str
     model: str
+    netlist_model: str
     kind: str
     pins: tuple
     w: float
@@ -153,19 +163,67 @@ def _device(line, cell_name):
             f"{where}: expected drain, gate, source, body and model, found {len(positional)} names"
         )
 
-    model = positional[4]
+    written = positional[4]
+    model = LEGACY_MODELS.get(written.lower(), written)
     mult = _number(params, "m", where) if "m" in params else 1.0
     if mult != int(mult):
         raise OnqritError(f"{where}: m={params['m']} is not a whole number")
+
+    # The kit's latch subcircuits read mult only in their mismatch terms
+    # (sqrt(l*w*mult)), so another value would scale the mismatch of the
+    # device without adding devices.
+    if "mult" in params and _number(params, "mult", where) != 1:
+        raise OnqritError(
+            f"{where}: mult={params['mult']} is refused, because the kit's latch models read mult only "
+            f"in their mismatch terms (sqrt(l*w*mult)) and never as a device count; write a count as m="
+        )
     return {
         "name": name,
         "model": model,
+        "netlist_model": written,
         "kind": _kind(model, where),
         "pins": tuple(positional[:4]),
         "w": _number(params, "w", where),
         "l": _number(params, "l", where),
         "mult": int(mult),
     }
+
+
+def _current_names(text, found, cell_name):
+    """Cell text with the legacy model names of LEGACY_MODELS replaced."""
+    legacy = {device["netlist_model"].lower(): device["model"]
+              for device in found if device["netlist_model"] != device["model"]}
+    if not legacy:
+        return text
+    pattern = re.compile(r"(?<![\w.])(" + "|".join(map(re.escape, legacy)) + r")(?![\w.])", re.IGNORECASE)
+
+    lines, replaced = [], 0
+    for line in text.splitlines(keepends=True):
+        if not line.lstrip().startswith("*"):
+            comment = _INLINE_COMMENT.search(line)
+            cut = comment.start() if comment else len(line.rstrip("\r\n"))
+            body, count = pattern.subn(lambda match: legacy[match.group(1).lower()], line[:cut])
+            line = body + line[cut:]
+            replaced += count
+        lines.append(line)
+
+    # Each legacy name must stand only in the model position of its devices
+    expected = sum(device["netlist_model"] != device["model"] for device in found)
+    if replaced != expected:
+        raise OnqritError(
+            f"cell {cell_name}: legacy model names {sorted(legacy)} occur {replaced} times, "
+            f"but {expected} devices use them"
+        )
+    return "".join(lines)
+
+
+def renamed(cell):
+    """Legacy model renames of a cell, as (netlist name, current name) and device names."""
+    found = {}
+    for device in cell.devices:
+        if device.netlist_model != device.model:
+            found.setdefault((device.netlist_model, device.model), []).append(device.name)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -259,7 +317,7 @@ def parse(text, cell_name, supply, ground, nodes, counts):
     cell = Cell(
         name=name,
         ports=tuple(ports),
-        text=text,
+        text=_current_names(text, found, name),
         devices=tuple(devices),
         nodes=tuple(spelling[key] for key in node_keys),
         supply=spelling[rails["supply"]],
@@ -336,6 +394,7 @@ def _rows(cell):
             "cell": cell.name,
             "device": device.name,
             "model": device.model,
+            "netlist_model": device.netlist_model,
             "kind": device.kind,
             "w_um": device.w,
             "l_um": device.l,
@@ -357,14 +416,35 @@ def write(cell, folder, *, source=None):
 
     header = f"* {cell.name}, stage 1 of onqrit\n"
     if source is not None:
-        header += f"* Source: {source}\n"
+        header += f"{SOURCE_LINE}{source}\n"
+    for (legacy, current), names in renamed(cell).items():
+        header += f"* Legacy model {legacy} written as {current} ({' '.join(names)})\n"
     text = cell.text if cell.text.endswith("\n") else cell.text + "\n"
     netlist.write_text(header + text)
     return netlist
 
 
+def folder(study, build_dir=Path("build")):
+    """Cell folder of one study, so that studies of other macros never share a netlist."""
+    return Path(build_dir) / "cell" / study.name
+
+
+def netlist_path(study, build_dir=Path("build")):
+    return folder(study, build_dir) / f"{study.cell}.sp"
+
+
+def source_of(netlist):
+    """Macro netlist named in the header that stage 1 wrote."""
+    for line in read_text(netlist, "cell netlist").splitlines():
+        if line.startswith(SOURCE_LINE):
+            return line[len(SOURCE_LINE):].strip()
+        if not line.startswith("*"):
+            break
+    raise OnqritError(f"cell netlist {netlist} has no '{SOURCE_LINE.strip()}' header line from stage 1")
+
+
 def stage(study, build_dir=Path("build")):
-    folder = Path(build_dir) / "cell"
+    folder = netlist_path(study, build_dir).parent
 
     # Outputs of an earlier run go first, so a failed stage leaves none behind
     if folder.is_dir():

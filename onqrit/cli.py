@@ -13,20 +13,27 @@ from onqrit import __version__, cell, devices, pending, report, runner, strike, 
 from onqrit.errors import OnqritError
 
 DEFAULT_STUDY = "studies/sky130_bitcell.toml"
-CORNER_FILE = Path("signoff/bitcell.corners.toml")
+CORNER_FILE = "bitcell.corners.toml"
 
 
 # ----------------------------------------------------------------------------
 # Run naming
 # ----------------------------------------------------------------------------
 def kit_fingerprint(loaded):
-    """Hash of every model file the study reaches, the macro netlist and Liberty."""
+    """Hash of every model file the study reaches, the macro netlist and Liberty.
+
+    Paths count relative to PDK_ROOT, so the same kit at another place or
+    behind a link gives the same fingerprint.
+    """
+    root = Path(loaded.pdk_root).resolve()
     files = runner.included_files(strike.models_line(loaded), ".")
     files += [loaded.macro_netlist, loaded.liberty]
     digest = hashlib.sha256()
     for path in files:
-        digest.update(f"{path}\n".encode())
-        digest.update(Path(path).read_bytes())
+        path = Path(path).resolve()
+        name = path.relative_to(root) if path.is_relative_to(root) else path
+        digest.update(f"{name}\n".encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()[:12]
 
 
@@ -41,8 +48,8 @@ def code_digest():
     return digest.hexdigest()[:12]
 
 
-def run_name(loaded, fingerprint, code):
-    digest = hashlib.sha256(f"{loaded.digest} {code} {fingerprint}".encode()).hexdigest()[:8]
+def run_name(loaded, fingerprint, code, version):
+    digest = hashlib.sha256(f"{loaded.digest} {code} {fingerprint} ngspice-{version}".encode()).hexdigest()[:8]
     return f"{loaded.name}-{digest}"
 
 
@@ -81,7 +88,7 @@ def run_study(path, build):
     version = runner.ngspice_version()
     fingerprint = kit_fingerprint(loaded)
     code = code_digest()
-    name = run_name(loaded, fingerprint, code)
+    name = run_name(loaded, fingerprint, code, version)
     results_dir = build / "results" / name
     root = build / "runs"
     manifest = {"run": name, "study": str(loaded.path), "study_digest": loaded.digest,
@@ -91,7 +98,7 @@ def run_study(path, build):
 
     # Stage 1, cell
     drawn = cell.stage(loaded, build)
-    netlist = (build / "cell" / f"{drawn.name}.sp").resolve()
+    netlist = cell.netlist_path(loaded, build).resolve()
     manifest["stages"]["cell"] = "ok"
 
     # Stages 2 and 3, Vth and supplies
@@ -99,7 +106,7 @@ def run_study(path, build):
     vth_rows = devices.vth_table(loaded, drawn, v_nom, root)
     devices.write_vth_table(vth_rows, results_dir / "device_vth.csv")
     _, supply_rows = supplies.stage(loaded, vth_rows, results_dir)
-    supplies.write_corners(supply_rows, vth_rows, name, CORNER_FILE)
+    supplies.write_corners(supply_rows, vth_rows, name, results_dir / CORNER_FILE)
     manifest["stages"]["devices"] = manifest["stages"]["supplies"] = "ok"
 
     # Stage 4, write delays and tau_r
@@ -119,7 +126,12 @@ def run_study(path, build):
 
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
-    written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, Path("reports"))
+    reports = loaded.publish_reports or build / "reports"
+    written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, reports)
+
+    # Committed outputs last, so that a stage that fails leaves them as they were
+    if loaded.publish_corners:
+        supplies.write_corners(supply_rows, vth_rows, name, loaded.publish_corners)
     print(f"onqrit: tables in {results_dir}, report {written}", file=sys.stderr)
     return 0 if not failed else 1
 
@@ -147,8 +159,16 @@ def run_bench(name, path):
     except ValueError:
         raise OnqritError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
 
-    # Roles come from the netlist that stage 1 wrote, which signoff includes
-    text = (Path("build") / "cell" / f"{loaded.cell}.sp").read_text()
+    # Roles come from the netlist that stage 1 wrote, which signoff includes,
+    # and it must be the one of this study's macro
+    written = cell.netlist_path(loaded).resolve()
+    if written not in runner.included_files(f'.include "{netlist}"', "."):
+        raise OnqritError(f"signoff's netlist {netlist} does not reach the study's cell netlist {written}")
+    source = cell.source_of(written)
+    if source != str(loaded.macro_netlist):
+        raise OnqritError(f"cell netlist {written} was extracted from {source}, not from {loaded.macro_netlist}: "
+                          f"run stage 1 of {loaded.path} again")
+    text = written.read_text()
     drawn = cell.parse(text[text.lower().index(".subckt"):], loaded.cell, loaded.supply_net,
                        loaded.ground_net, loaded.nodes, loaded.role_counts)
     models = f'.include "{header}"'

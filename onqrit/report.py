@@ -64,7 +64,22 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
 
     lines += [
         "",
-        "## 4. Transients per case",
+        "## 4. Struck node peaks at the timestep check",
+        "",
+        "The hold peak comes from the timestep check's run at q_lo (1 - e) and the upset peak from its run at "
+        "q_hi (1 + e), each as the hit-side extreme of the struck node from the strike to the end of the window, "
+        "which is the minimum for an NMOS hit and the maximum for a PMOS hit.",
+        "",
+        "| Point | VDD (V) | Case | Status | Hold peak (V) | Upset peak (V) | Run |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in qcrit_rows:
+        lines.append(f"| {row['point']} | {row['vdd_v']:.2f} | {row['case']} | {row['status']} | "
+                     f"{_number(row['hold_peak_v'])} | {_number(row['upset_peak_v'])} | {row['run']} |")
+
+    lines += [
+        "",
+        "## 5. Transients per case",
         "",
         "Each case costs its bracket moves, its halvings, two timestep reruns and any window doublings. "
         "The floor is the halvings that the bracket at the start of halving needs, log2(span / resolution), "
@@ -79,7 +94,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
                      f"{row['reruns']} |")
 
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 5. Misses", ""]
+    lines += ["", "## 6. Misses", ""]
     if misses:
         lines.append("The cases below failed and have no value.")
         lines.append("")
@@ -87,7 +102,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
     else:
         lines.append("No case failed.")
 
-    lines += ["", "## 6. Run times", "",
+    lines += ["", "## 7. Run times", "",
               "The table gives the wall time of each deck, its netlist loading time and, for a strike deck, the "
               "mean time of one strike transient after loading, with the deck's own write transient spread over "
               "them. A deck taken from the cache shows the times of the run that made it.", "",

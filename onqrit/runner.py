@@ -214,15 +214,28 @@ def load_seconds(folder):
 # ----------------------------------------------------------------------------
 # One run
 # ----------------------------------------------------------------------------
-def _load_cached(folder):
+def _load_cached(folder, deck):
+    """An ok result of an earlier run, read again from its log by the present parser.
+
+    The key holds the deck but not the parser, so a parser that has learnt a
+    new error line must still see the old log. A log that no longer reads
+    clean, or reads other values, is run again.
+    """
     result_file = folder / "result.json"
-    if not result_file.is_file():
+    log_file = folder / "ngspice.log"
+    if not result_file.is_file() or not log_file.is_file():
         return None
     try:
         data = json.loads(result_file.read_text())
     except json.JSONDecodeError:
         return None
     if data.get("status") != "ok":
+        return None
+    try:
+        values = parse_output(log_file.read_text(errors="replace"), deck.outputs, deck.alters_length, deck.optional)
+    except ValueError:
+        return None
+    if values != data.get("values"):
         return None
     return data
 
@@ -231,7 +244,7 @@ def run_one(deck, root, key=None):
     """Run a deck in root/KEY, or take its cached ok result."""
     key = key or run_key(deck)
     folder = Path(root) / key
-    cached = _load_cached(folder)
+    cached = _load_cached(folder, deck)
     if cached is not None:
         return Result(deck.label, key, "ok", cached["values"], "", str(folder), True, cached.get("seconds", 0.0))
 

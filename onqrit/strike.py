@@ -146,6 +146,10 @@ def length_lines(cell, overrides):
 CASE_FIELDS = ("qcrit", "q_lo", "q_hi", "status", "transients", "reruns", "deepest", "moves", "halvings",
                "span", "charge_error")
 
+# Hit-side peaks of the struck node in the timestep reruns at q_lo (1 - e)
+# and q_hi (1 + e), printed only by a case that reached each rerun
+PEAK_FIELDS = ("hold_peak", "upset_peak")
+
 
 def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
            case_list=None, bracket=(START_LO, START_HI), move_limit=NOMINAL_MOVE_LIMIT,
@@ -169,7 +173,7 @@ def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
     )
 
     case_template = decks.template("strike_case.sp")
-    blocks, outputs = [], []
+    blocks, outputs, optional = [], [], []
     for case in case_list:
         other = node_b if case.node == node_a else node_a
         slot = f"{case.polarity}_{slots[case.node]}"
@@ -189,7 +193,7 @@ def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
             amps_per_coulomb=spice(amps_per_coulomb),
             strike_source=f"istrike_{slot}", sense_source=f"vsense_{slot}",
             print_step=spice(break_step),
-            sign=1 if case.stored else -1,
+            sign=1 if case.stored else -1, peak="min" if case.stored else "max",
             node=node_vector(case.node), other_node=node_vector(other),
             half_vdd=spice(vdd / 2), flip_level=spice(FLIP_SHARE * vdd), move_level=spice(MOVE_SHARE * vdd),
             charge_bound=spice(CHARGE_BOUND_PCT),
@@ -197,6 +201,7 @@ def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
             status_unsettled=5, status_charge=6,
         ))
         outputs += [f"{field}_{case.name}" for field in CASE_FIELDS]
+        optional += [f"{field}_{case.name}" for field in PEAK_FIELDS]
 
     lengths, readback, length_outputs = length_lines(cell, overrides)
     text = decks.template("strike.sp").substitute(
@@ -208,7 +213,7 @@ def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
         cases="\n".join(blocks), length_readback="\n".join(readback),
     )
     outputs = ["write0_delay", "write1_delay"] + length_outputs + outputs
-    return Deck(label, text, tuple(outputs), alters_length=bool(overrides))
+    return Deck(label, text, tuple(outputs), alters_length=bool(overrides), optional=tuple(optional))
 
 
 # ----------------------------------------------------------------------------
@@ -228,6 +233,8 @@ class Outcome:
     moves: int = 0
     halvings: int = 0
     span: float = 0.0
+    hold_peak: float | None = None
+    upset_peak: float | None = None
 
     @property
     def ok(self):
@@ -254,11 +261,19 @@ def check_lengths(values, cell, overrides):
 
 
 def outcomes(values, case_list):
+    """Outcome per case; the peaks of a failed case are left out."""
     found = []
     for case in case_list:
         code = int(values[f"status_{case.name}"])
         if code not in STATUS:
             raise OnqritError(f"case {case.name}: unknown status code {code}")
+        peaks = {field: None for field in PEAK_FIELDS}
+        if STATUS[code] == "ok":
+            missing = [field for field in PEAK_FIELDS if f"{field}_{case.name}" not in values]
+            if missing:
+                raise OnqritError(f"case {case.name}: ok, but the deck printed no {', '.join(missing)} "
+                                  f"from the timestep reruns")
+            peaks = {field: values[f"{field}_{case.name}"] for field in PEAK_FIELDS}
         found.append(Outcome(
             case=case, status=STATUS[code],
             qcrit=values[f"qcrit_{case.name}"],
@@ -268,6 +283,7 @@ def outcomes(values, case_list):
             reruns=int(values[f"reruns_{case.name}"]), deepest=int(values[f"deepest_{case.name}"]),
             moves=int(values[f"moves_{case.name}"]),
             halvings=int(values[f"halvings_{case.name}"]), span=values[f"span_{case.name}"],
+            **peaks,
         ))
     return found
 
@@ -320,6 +336,10 @@ def _femto(charge):
     return float(f"{charge * 1e15:.10g}")
 
 
+def _volts(level):
+    return float(f"{level:.10g}")
+
+
 def rows(outcomes_found, *, point, vdd, study, run_key):
     """qcrit_nominal rows; a failed case carries its reason and no value."""
     table = []
@@ -343,6 +363,8 @@ def rows(outcomes_found, *, point, vdd, study, run_key):
             "halvings": outcome.halvings,
             "floor_halvings": outcome.floor_halvings if good else None,
             "charge_error_pct": outcome.charge_error_pct,
+            "hold_peak_v": _volts(outcome.hold_peak) if good else None,
+            "upset_peak_v": _volts(outcome.upset_peak) if good else None,
             "tau_a_ps": round(study.tau_a * 1e12, 6),
             "tau_b_ps": round(study.tau_b * 1e12, 6),
             "extrapolated": study.extrapolated,

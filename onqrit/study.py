@@ -37,6 +37,8 @@ class Study:
     tau_b: float
     reltol: float
     supplies: tuple
+    publish_corners: Path | None = None
+    publish_reports: Path | None = None
 
     @property
     def extrapolated(self):
@@ -135,6 +137,16 @@ def load(path):
     if not 0 < reltol < 1e-2:
         raise OnqritError(f"{where}: reltol {reltol} out of range")
 
+    # Committed outputs, which only the study that owns them names
+    publish = data.get("publish", {})
+    if not isinstance(publish, dict):
+        raise OnqritError(f"{where}: publish must be a table")
+    unknown = sorted(set(publish) - {"corners", "reports"})
+    if unknown:
+        raise OnqritError(f"{where}: [publish] has unknown keys {unknown}")
+    published = {key: _relative(_get(publish, key, str, where + " [publish]"), where)
+                 for key in ("corners", "reports") if key in publish}
+
     return Study(
         path=path,
         name=_get(data, "name", str, where),
@@ -156,4 +168,16 @@ def load(path):
         tau_b=tau_b,
         reltol=reltol,
         supplies=supplies,
+        publish_corners=published.get("corners"),
+        publish_reports=published.get("reports"),
     )
+
+
+def _relative(text, where):
+    """A path inside the project, relative to its root, outside build/."""
+    path = Path(text)
+    if path.is_absolute() or ".." in path.parts or not path.parts:
+        raise OnqritError(f"{where}: [publish] path {text!r} must be relative and inside the project")
+    if path.parts[0] == "build":
+        raise OnqritError(f"{where}: [publish] path {text!r} lies in build/, where every study writes anyway")
+    return path

@@ -33,4 +33,4 @@ def kit_cell(tmp_path_factory):
     loaded = study.load(CI_STUDY)
     build = tmp_path_factory.mktemp("build")
     drawn = cell.stage(loaded, build)
-    return loaded, drawn, str(build / "cell" / f"{drawn.name}.sp"), build / "runs"
+    return loaded, drawn, str(cell.netlist_path(loaded, build)), build / "runs"

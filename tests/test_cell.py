@@ -68,8 +68,25 @@ def test_kit_device_values(kit_cell):
 def test_kit_stage(tmp_path):
     bitcell = study.load(REPO / "studies" / "sky130_bitcell.toml")
     result = cell.stage(bitcell, tmp_path)
-    assert (tmp_path / "cell" / f"{BITCELL}.sp").is_file()
-    assert len(tables.read(tmp_path / "cell" / "devices.csv", "devices")) == len(result.devices) == 16
+    folder = tmp_path / "cell" / bitcell.name
+    assert cell.netlist_path(bitcell, tmp_path) == folder / f"{BITCELL}.sp"
+    assert cell.source_of(folder / f"{BITCELL}.sp") == str(bitcell.macro_netlist)
+    assert len(tables.read(folder / "devices.csv", "devices")) == len(result.devices) == 16
+
+
+def test_studies_keep_their_own_cell(tmp_path):
+    # Two studies of other macros in one build leave two netlists, each naming its source
+    first = study.load(REPO / "studies" / "sky130_bitcell.toml")
+    second = study.load(REPO / "studies" / "sky130_bitcell_1rw1r_32x256.toml")
+    cell.stage(first, tmp_path)
+    cell.stage(second, tmp_path)
+    assert cell.source_of(cell.netlist_path(first, tmp_path)) == str(first.macro_netlist)
+    assert cell.source_of(cell.netlist_path(second, tmp_path)) == str(second.macro_netlist)
+
+    bare = tmp_path / "bare.sp"
+    bare.write_text(cell.netlist_path(first, tmp_path).read_text().split("\n", 2)[2])
+    with pytest.raises(OnqritError, match="has no '\\* Source:' header line"):
+        cell.source_of(bare)
 
 
 def test_wrong_count(kit_text):
@@ -139,6 +156,8 @@ BAD_LINES = [
     ("Xbad Q Q VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15", "with its gate on Q, not on QB"),
     ("Xbad Q VGND BL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15", "gate VGND is not a wordline port"),
     ("R1 Q VGND 1k", "element line 'R1 Q VGND 1k' is not a transistor"),
+    ("Xbad Q WL BL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2", "mult=2 is refused, because"),
+    ("Xbad Q WL BL VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=one", "MULT=one is not a plain number"),
 ]
 
 
@@ -160,9 +179,27 @@ def test_write(tmp_path):
     rows = tables.read(tmp_path / "devices.csv", "devices")
     assert [row["role"] for row in rows] == ["pull_down"] * 2 + ["pull_up"] * 2 + ["access"] * 2
     assert rows[0] == {
-        "cell": "mixed_latch", "device": "Xpd_q", "model": "sky130_fd_pr__nfet_01v8", "kind": "nfet",
+        "cell": "mixed_latch", "device": "Xpd_q", "model": "sky130_fd_pr__nfet_01v8",
+        "netlist_model": "sky130_fd_pr__nfet_01v8", "kind": "nfet",
         "w_um": 0.42, "l_um": 0.15, "mult": 1, "role": "pull_down", "node": "Q", "other": "VGND",
     }
+    assert "Legacy model" not in netlist.read_text()
+
+
+def test_legacy_model_renamed(tmp_path):
+    legacy, current = "SKY130_FD_PR__SPECIAL_PFET_PASS", "sky130_fd_pr__special_pfet_latch"
+    dummy = "Xdummy Q WL Q VPWR {} w=0.14 l=0.08 mult=1 $ was sky130_fd_pr__special_pfet_pass"
+    text = mixed_text().replace(".ends", dummy.format(legacy) + "\n.ends")
+    latch = cell.parse(text, "mixed_latch", "VPWR", "VGND", ("Q", "QB"), SINGLE)
+
+    # The inline comment keeps the legacy name and is not counted as a use
+    assert dummy.format(current) in latch.text
+    assert cell.renamed(latch) == {(legacy, current): ["Xdummy"]}
+
+    netlist = cell.write(latch, tmp_path)
+    assert f"* Legacy model {legacy} written as {current} (Xdummy)\n" in netlist.read_text()
+    row = tables.read(tmp_path / "devices.csv", "devices")[-1]
+    assert (row["device"], row["model"], row["netlist_model"], row["role"]) == ("Xdummy", current, legacy, "dummy")
 
 
 def test_write_refuses_garbled_row(tmp_path):

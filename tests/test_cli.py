@@ -11,6 +11,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 CI_STUDY = REPO / "studies" / "sky130_bitcell_ci.toml"
+DEFAULT_STUDY = REPO / "studies" / "sky130_bitcell.toml"
 
 
 def onqrit(arguments, tmp_path, **environment):
@@ -24,8 +25,8 @@ def onqrit(arguments, tmp_path, **environment):
                           capture_output=True, text=True, timeout=600)
 
 
-def study_file(tmp_path, old=None, new=None):
-    text = CI_STUDY.read_text()
+def study_file(tmp_path, old=None, new=None, source=CI_STUDY):
+    text = source.read_text()
     if old is not None:
         assert old in text
         text = text.replace(old, new)
@@ -57,6 +58,11 @@ def test_bad_pdk_root(environment, message, tmp_path):
     ("tau_b_ps = 50", "tau_b_ps = 0", "must be positive"),
     ("tau_a_ps = 200", "tau_a_ps = -200", "must be positive"),
     ('supplies = ["nt", "mid", "nom"]', 'supplies = ["low"]', "supplies must be taken"),
+    ('reports = "reports"', 'reports = "/tmp/reports"', "must be relative and inside the project"),
+    ('reports = "reports"', 'reports = "../reports"', "must be relative and inside the project"),
+    ('reports = "reports"', 'reports = "build/reports"', "lies in build/"),
+    ('reports = "reports"', 'report = "reports"', "unknown keys ['report']"),
+    ('reports = "reports"', 'reports = 1', "'reports' must be str"),
 ])
 def test_bad_study(old, new, message, tmp_path):
     done = onqrit(["cell", str(study_file(tmp_path, old, new))], tmp_path)
@@ -88,6 +94,31 @@ def test_ngspice_missing(tmp_path):
     assert done.returncode == 2 and "ngspice" in done.stderr and "not found" in done.stderr
 
 
+def test_bench_refuses_another_cell(tmp_path):
+    path = study_file(tmp_path)
+    assert onqrit(["cell", str(path)], tmp_path).returncode == 0
+    written = tmp_path / "build" / "cell" / "sky130_bitcell_ci" / "sky130_fd_bd_sram__openram_dp_cell.sp"
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    cells = tmp_path / "cells.spice"
+    environment = dict(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(tmp_path / "bench"),
+                       SIGNOFF_VDD="1.8", SIGNOFF_TEMP="25")
+
+    # signoff's netlist must reach the study's own cell netlist
+    other = tmp_path / "other.sp"
+    other.write_text(written.read_text())
+    cells.write_text(f'.include "{other}"\n')
+    done = onqrit(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
+    assert done.returncode == 2 and "does not reach the study's cell netlist" in done.stderr
+
+    # and that netlist must come from the study's macro
+    cells.write_text(f'.include "{written}"\n')
+    written.write_text(written.read_text().replace("sky130_sram_1kbyte_1rw1r_32x256_8.spice",
+                                                   "sram_1rw1r_32_256_8_sky130.spice"))
+    done = onqrit(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
+    assert done.returncode == 2 and "was extracted from" in done.stderr and "run stage 1" in done.stderr
+
+
 def test_bench_outside_signoff(tmp_path):
     done = onqrit(["bench", "nominal", "--study", str(study_file(tmp_path))], tmp_path,
                   SIGNOFF_HEADER=None)
@@ -98,7 +129,7 @@ def test_bench_outside_signoff(tmp_path):
 # A temperature outside -40 to 125 C is run and flagged
 # ----------------------------------------------------------------------------
 def test_hot_study_flags_every_row(tmp_path):
-    path = study_file(tmp_path, "temp_c = 25", "temp_c = 150")
+    path = study_file(tmp_path, "temp_c = 25", "temp_c = 150", source=DEFAULT_STUDY)
     path.write_text(path.read_text().replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]'))
     done = onqrit(["study", str(path)], tmp_path)
     assert done.returncode == 0, done.stderr
@@ -112,4 +143,22 @@ def test_hot_study_flags_every_row(tmp_path):
         for row in rows:
             assert row["extrapolated"] == "true" and row["flag"] == "temperature outside -40 to 125 C"
             assert float(row["temp_c"]) == 150
-    assert list((tmp_path / "reports").glob("*.md"))
+
+    # A study without [publish] writes under build/ alone
+    assert sorted(entry.name for entry in tmp_path.iterdir()) == ["build", "study.toml"]
+    results, = (tmp_path / "build" / "results").iterdir()
+    assert [report.name for report in (tmp_path / "build" / "reports").iterdir()] == [f"{results.name}.md"]
+    assert (results / "bitcell.corners.toml").is_file()
+
+    # With [publish], the same runs from the cache, and the corner file and report go where it says
+    owner = tmp_path / "owner"
+    owner.mkdir()
+    (owner / "study.toml").write_text(path.read_text()
+                                      + '\n[publish]\ncorners = "signoff/corners.toml"\nreports = "reports"\n')
+    done = onqrit(["study", "study.toml", "--build", str(tmp_path / "build")], owner)
+    assert done.returncode == 0, done.stderr
+    assert "0 cached" not in done.stderr
+    published, = (owner / "reports").iterdir()
+    corners = (tmp_path / "build" / "results" / published.stem / "bitcell.corners.toml").read_text()
+    assert (owner / "signoff" / "corners.toml").read_text() == corners
+    assert sorted(entry.name for entry in owner.iterdir()) == ["reports", "signoff", "study.toml"]

@@ -80,6 +80,28 @@ def test_run_and_cache(tmp_path):
     assert second.ok and second.cached and second.values == first.values
 
 
+def test_cached_log_is_read_by_the_present_parser(tmp_path, monkeypatch):
+    deck = divider_deck(tmp_path)
+    first = runner.run_one(deck, tmp_path / "runs")
+    log = tmp_path / "runs" / first.key / "ngspice.log"
+
+    # A parser that now refuses a line of the old log runs the deck again
+    with monkeypatch.context() as patch:
+        patch.setattr(runner, "ERROR_LINE", runner.re.compile(r"^ratio = "))
+        again = runner.run_one(deck, tmp_path / "runs")
+    assert not again.cached and again.status == "failed"
+
+    # A log whose value no longer matches the record is no cache hit either
+    runner.run_one(deck, tmp_path / "runs")
+    log.write_text(log.read_text().replace("ratio = 5", "ratio = 6"))
+    changed = runner.run_one(deck, tmp_path / "runs")
+    assert not changed.cached and changed.values["ratio"] == pytest.approx(0.5)
+
+    # A run folder that lost its log is run again
+    log.unlink()
+    assert not runner.run_one(deck, tmp_path / "runs").cached
+
+
 def test_changed_include_reruns_the_deck(tmp_path):
     deck = divider_deck(tmp_path)
     first = runner.run_one(deck, tmp_path / "runs")

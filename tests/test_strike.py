@@ -4,6 +4,7 @@
 import dataclasses
 import math
 
+import numpy
 import pytest
 
 from onqrit import runner, strike, tables
@@ -14,6 +15,12 @@ from conftest import behavioural_cell
 VDD = 1.8
 CAPACITANCE = 2e-15
 HAND_QCRIT = 0.9 * CAPACITANCE * VDD
+
+# Series cell
+NODE_CAP = 1e-15
+STORE_CAP = 1e-15
+SERIES_RESISTANCE = 2e6
+SERIES_QCRIT = 0.9 * (NODE_CAP + STORE_CAP) * VDD
 
 
 def run(cell_name, timing, tmp_path, case_names, models="", **options):
@@ -29,13 +36,35 @@ def run(cell_name, timing, tmp_path, case_names, models="", **options):
 # ----------------------------------------------------------------------------
 # Bisection against the hand value 0.9 C VDD
 # ----------------------------------------------------------------------------
-def test_capacitor_cell_gives_hand_qcrit(timing, tmp_path):
-    found = run("capacitor_cell", timing, tmp_path, {"nmos_q", "pmos_q"})
+@pytest.fixture(scope="module")
+def capacitor_runs(tmp_path_factory):
+    # The hits on Q share one run folder, so the second test takes the cached run
+    return tmp_path_factory.mktemp("capacitor")
+
+
+def test_capacitor_cell_gives_hand_qcrit(timing, capacitor_runs):
+    found = run("capacitor_cell", timing, capacitor_runs, {"nmos_q", "pmos_q"})
     for outcome in found.values():
         assert outcome.ok
         assert outcome.qcrit == pytest.approx(HAND_QCRIT, rel=0.01)
         assert outcome.q_lo < HAND_QCRIT < outcome.q_hi
         assert outcome.q_hi - outcome.q_lo < strike.RESOLUTION_REL * outcome.q_hi
+
+
+def test_capacitor_cell_gives_hand_peaks(timing, capacitor_runs):
+    found = run("capacitor_cell", timing, capacitor_runs, {"nmos_q", "pmos_q"})
+    tolerance = 0.01 * VDD
+
+    # An NMOS hit takes q from the stored 1, a PMOS hit brings q onto the stored 0
+    lowered = found["nmos_q"]
+    assert lowered.hold_peak == pytest.approx(VDD - lowered.q_lo * (1 - strike.MARGIN) / CAPACITANCE,
+                                              abs=tolerance)
+    assert lowered.upset_peak == pytest.approx(VDD - lowered.q_hi * (1 + strike.MARGIN) / CAPACITANCE,
+                                               abs=tolerance)
+
+    raised = found["pmos_q"]
+    assert raised.hold_peak == pytest.approx(raised.q_lo * (1 - strike.MARGIN) / CAPACITANCE, abs=tolerance)
+    assert raised.upset_peak == pytest.approx(raised.q_hi * (1 + strike.MARGIN) / CAPACITANCE, abs=tolerance)
 
 
 def test_node_that_never_flips_fails_with_ceiling(timing, tmp_path):
@@ -48,12 +77,67 @@ def test_node_that_never_flips_fails_with_ceiling(timing, tmp_path):
                                "extrapolated": False, "flag_reason": ""})()
     rows = strike.rows([outcome], point="nom", vdd=VDD, study=study, run_key="0" * 20)
     assert rows[0]["status"] == "ceiling" and rows[0]["qcrit_fc"] is None
+    assert outcome.hold_peak is None and outcome.upset_peak is None
+    assert rows[0]["hold_peak_v"] is None and rows[0]["upset_peak_v"] is None
     tables.validate(rows, "qcrit_nominal")
 
 
 def test_pair_still_moving_is_unsettled(timing, tmp_path):
     found = run("drift_cell", timing, tmp_path, {"nmos_q"})
     assert found["nmos_q"].status == "unsettled"
+
+
+# ----------------------------------------------------------------------------
+# Hit-side peaks against the series cell's closed form
+# ----------------------------------------------------------------------------
+def series_peak(charge, polarity, timing):
+    """Hand peak of V(Q) on the series cell after a strike of charge.
+
+    With s = V(Q) - V(store) and tau = R C1 C2 / (C1 + C2), an NMOS hit gives
+    ds/dt = -i/C1 - s/tau, so s = -(I0 / C1) (g(tau_a) - g(tau_b)), where
+    g(a) = a tau (exp(-t/a) - exp(-t/tau)) / (a - tau) is exp(-t/a)
+    convolved with exp(-t/tau). The total charge
+    C1 V(Q) + C2 V(store) = (C1 + C2) V0 - q(t) then gives
+    V(Q) = ((C1 + C2) V0 - q(t) + C2 s) / (C1 + C2). A PMOS hit reverses
+    the current and starts from V0 = 0.
+    """
+    total = NODE_CAP + STORE_CAP
+    tau = SERIES_RESISTANCE * NODE_CAP * STORE_CAP / total
+    tau_a, tau_b = timing.tau_a, timing.tau_b
+    peak_current = charge / (tau_a - tau_b)
+    time = numpy.linspace(0.0, 5e-9, 100_000)
+
+    def spread(constant):
+        return constant * tau * (numpy.exp(-time / constant) - numpy.exp(-time / tau)) / (constant - tau)
+
+    delivered = peak_current * (tau_a * (1 - numpy.exp(-time / tau_a)) - tau_b * (1 - numpy.exp(-time / tau_b)))
+    split = peak_current / NODE_CAP * (spread(tau_a) - spread(tau_b))
+    if polarity == "nmos":
+        return float(numpy.min(VDD - (delivered + STORE_CAP * split) / total))
+    return float(numpy.max((delivered + STORE_CAP * split) / total))
+
+
+def test_series_cell_gives_hand_peaks(timing, tmp_path):
+    # The store charges through 2 MOhm, so the write and its settling get
+    # 20 ns each, and tau_r of 2 ns ends the window well after the 1 ns of sharing
+    series = dataclasses.replace(timing, write_window=20e-9, tau_r=2e-9)
+    found = run("series_cell", series, tmp_path, {"nmos_q", "pmos_q"})
+    tolerance = 0.01 * VDD
+    for name, outcome in found.items():
+        assert outcome.ok, name
+        assert outcome.qcrit == pytest.approx(SERIES_QCRIT, rel=0.01)
+
+        reruns = ((outcome.q_lo * (1 - strike.MARGIN), outcome.hold_peak),
+                  (outcome.q_hi * (1 + strike.MARGIN), outcome.upset_peak))
+        for charge, measured in reruns:
+            hand = series_peak(charge, outcome.case.polarity, series)
+            assert measured == pytest.approx(hand, abs=tolerance)
+
+            # The peak must stand clear of the end value V0 -/+ q / (C1 + C2),
+            # so that a deck reporting the end value fails
+            swing = charge / (NODE_CAP + STORE_CAP)
+            end = VDD - swing if outcome.case.polarity == "nmos" else swing
+            assert abs(hand - end) > 10 * tolerance
 
 
 # ----------------------------------------------------------------------------
@@ -183,6 +267,41 @@ def test_unknown_status_code_fails():
 def test_missing_case_output_fails():
     with pytest.raises(KeyError):
         strike.outcomes({}, [strike.Case("nmos_q", "Q", "nmos")])
+
+
+def _case_values(status, **peaks):
+    values = {f"{field}_nmos_q": 1.0 for field in strike.CASE_FIELDS}
+    values["status_nmos_q"] = status
+    values.update({f"{field}_nmos_q": level for field, level in peaks.items()})
+    return values
+
+
+def test_ok_case_without_either_peak_fails():
+    case = strike.Case("nmos_q", "Q", "nmos")
+    with pytest.raises(OnqritError, match="no upset_peak"):
+        strike.outcomes(_case_values(0, hold_peak=0.7), [case])
+    with pytest.raises(OnqritError, match="no hold_peak"):
+        strike.outcomes(_case_values(0, upset_peak=-0.01), [case])
+    outcome, = strike.outcomes(_case_values(0, hold_peak=0.7, upset_peak=-0.01), [case])
+    assert (outcome.hold_peak, outcome.upset_peak) == (0.7, -0.01)
+
+
+def test_failed_case_drops_its_peaks():
+    # A case that fails at the timestep check has run both reruns and printed their peaks
+    case = strike.Case("nmos_q", "Q", "nmos")
+    outcome, = strike.outcomes(_case_values(4, hold_peak=0.7, upset_peak=-0.01), [case])
+    assert outcome.status == "timestep" and outcome.hold_peak is None and outcome.upset_peak is None
+
+
+def test_ok_row_needs_peaks():
+    study = type("Study", (), {"temp_c": 25.0, "tau_a": 2e-10, "tau_b": 5e-11,
+                               "extrapolated": False, "flag_reason": ""})()
+    outcome = dataclasses.replace(_outcome("nmos_q", 3e-15), hold_peak=0.7, upset_peak=-0.01)
+    rows = strike.rows([outcome], point="nom", vdd=VDD, study=study, run_key="0" * 20)
+    tables.validate(rows, "qcrit_nominal")
+    rows[0]["upset_peak_v"] = None
+    with pytest.raises(OnqritError, match="upset_peak_v"):
+        tables.validate(rows, "qcrit_nominal")
 
 
 def test_length_read_back_must_match(timing):

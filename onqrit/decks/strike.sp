@@ -63,6 +63,10 @@ let charge_error = 0
 let charge_worst = 0
 let ts_lo_upset = 0
 let ts_hi_upset = 0
+let hold_peak = 0
+let upset_peak = 0
+let hold_measured = 0
+let upset_measured = 0
 let max_step = $max_step
 let qcrit = 0
 let write0_delay = 0

@@ -18,6 +18,8 @@ let stretch = 1
 let reruns = 0
 let deepest = 0
 let charge_worst = 0
+let hold_measured = 0
+let upset_measured = 0
 let status = 0
 let phase = 1
 
@@ -102,6 +104,18 @@ while phase lt 6
     let crossed = vecmin($sign * (v($node) - $half_vdd) + (time lt $t0) * 10) lt 0
     let upset = crossed and (pair_end le -$flip_level)
     let settled = (pair_end ge $flip_level) or (abs(pair_end - pair_prev) le $move_level)
+
+    * Hit-side peak of the struck node in each timestep rerun
+    if phase eq 4
+      meas tran node_peak $peak v($node) from=$t0 to=$$&stop_time
+      let hold_peak = node_peak
+      let hold_measured = 1
+    end
+    if phase eq 5
+      meas tran node_peak $peak v($node) from=$t0 to=$$&stop_time
+      let upset_peak = node_peak
+      let upset_measured = 1
+    end
     destroy all
 
     if charge_error gt $charge_bound
@@ -203,3 +217,13 @@ let span_$case = span
 let charge_error_$case = charge_worst
 print qcrit_$case q_lo_$case q_hi_$case status_$case transients_$case reruns_$case deepest_$case
 print moves_$case halvings_$case span_$case charge_error_$case
+
+* A case that failed before a timestep rerun prints no peak of that rerun
+if hold_measured
+  let hold_peak_$case = hold_peak
+  print hold_peak_$case
+end
+if upset_measured
+  let upset_peak_$case = upset_peak
+  print upset_peak_$case
+end

@@ -1,0 +1,90 @@
+# ----------------------------------------------------------------------------
+# test_published.py  Committed report, corner file and document run names
+# ----------------------------------------------------------------------------
+import re
+import shlex
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from onqrit import cli, runner, study
+
+REPO = Path(__file__).resolve().parents[1]
+RUN = re.compile(r"\bsky130_bitcell[a-z0-9_]*-[0-9a-f]{8}\b")
+DOCUMENTS = ("README.md", "doc/method.rst")
+HEADER = re.compile(r"code digest (?P<code>\w+)\) from study \S+ \(digest (?P<study>\w+)\), "
+                    r"ngspice (?P<ngspice>\d+), kit fingerprint (?P<kit>\w+)\.")
+
+
+def bench_study():
+    """The study that the signoff bench runs, from its command line."""
+    config = tomllib.loads((REPO / "signoff" / "bitcell.toml").read_text())
+    words = shlex.split(config["bench"][0]["command"])
+    return REPO / words[words.index("--study") + 1]
+
+
+def present_run(path):
+    loaded = study.load(path)
+    return cli.run_name(loaded, cli.kit_fingerprint(loaded), cli.code_digest(), runner.ngspice_version())
+
+
+@pytest.fixture(scope="module")
+def current_run():
+    return present_run(bench_study())
+
+
+@pytest.fixture(scope="module")
+def present_runs():
+    return {present_run(path) for path in sorted((REPO / "studies").glob("*.toml"))}
+
+
+# ----------------------------------------------------------------------------
+# Ownership of the committed outputs
+# ----------------------------------------------------------------------------
+def test_only_the_bench_study_publishes():
+    owners = []
+    for path in sorted((REPO / "studies").glob("*.toml")):
+        loaded = study.load(path)
+        if loaded.publish_corners or loaded.publish_reports:
+            owners.append((path, loaded.publish_corners, loaded.publish_reports))
+    assert owners == [(bench_study(), Path("signoff/bitcell.corners.toml"), Path("reports"))]
+    assert study.load(REPO / cli.DEFAULT_STUDY).publish_reports is None
+
+
+# ----------------------------------------------------------------------------
+# Every committed figure names the run of the present code
+# ----------------------------------------------------------------------------
+def test_committed_report_is_of_the_present_run(current_run):
+    loaded = study.load(bench_study())
+    reports = sorted((REPO / "reports").glob("*.md"))
+    assert len(reports) == 1, f"reports/ holds {[path.name for path in reports]}, not one report"
+    header = HEADER.search(reports[0].read_text())
+    assert header, f"{reports[0].name} has no header line naming its digests"
+
+    # Each part of the run name apart, so that a miss says what moved
+    assert header["kit"] == cli.kit_fingerprint(loaded), "the committed report was made on another kit"
+    assert header["ngspice"] == str(runner.ngspice_version()), "the committed report was made by another ngspice"
+    assert header["study"] == loaded.digest, "the CI study file changed: run it again and commit its outputs"
+    assert header["code"] == cli.code_digest(), "the code changed: run the CI study again and commit its outputs"
+    assert reports[0].stem == current_run
+
+    corners = (REPO / "signoff" / "bitcell.corners.toml").read_text()
+    assert RUN.findall(corners) == [current_run]
+
+
+@pytest.mark.parametrize("document", DOCUMENTS)
+def test_documents_name_present_runs(document, present_runs):
+    # The design review keeps the runs of its findings, so it is not listed
+    named = set(RUN.findall((REPO / document).read_text()))
+    assert named <= present_runs, f"{document} names {sorted(named - present_runs)}"
+
+
+def test_kit_fingerprint_is_the_same_at_another_kit_path(tmp_path, monkeypatch):
+    loaded = study.load(bench_study())
+    link = tmp_path / "kits"
+    link.symlink_to(loaded.pdk_root, target_is_directory=True)
+    monkeypatch.setenv("PDK_ROOT", str(link))
+    moved = study.load(bench_study())
+    assert str(moved.macro_netlist).startswith(str(link))
+    assert cli.kit_fingerprint(moved) == cli.kit_fingerprint(loaded)

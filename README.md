@@ -1,10 +1,10 @@
 # Onqrit
 
-Onqrit measures the critical charge (Qcrit) of the sky130 SRAM bitcell with ngspice on the kit's own models, for soft-error tools that must trace every value to the run that made it. A study, described by a TOML file under `studies/`, extracts the dual-port cell `sky130_fd_bd_sram__openram_dp_cell` from the macro netlist, places three supply points from its own Vth table, measures the write delays and the regeneration time constant at each, and bisects the charge of a double-exponential strike on each storage node for both hit polarities, 12 cases in all. Tables are written as CSV files with JSON schemas under `build/results/RUN/`, and a short report of each run goes to `reports/RUN.md`.
+Onqrit measures the critical charge (Qcrit) of the sky130 SRAM bitcell with ngspice on the kit's own models, for soft-error tools that must trace every value to the run that made it. A study, described by a TOML file under `studies/`, extracts the dual-port cell `sky130_fd_bd_sram__openram_dp_cell` from the macro netlist, places three supply points from its own Vth table, measures the write delays and the regeneration time constant at each, and bisects the charge of a double-exponential strike on each storage node for both hit polarities, 12 cases in all. Tables are written as CSV files with JSON schemas under `build/results/RUN/`, with a short report in `build/reports/RUN.md`. The CI study alone, `studies/sky130_bitcell_ci.toml`, owns the committed outputs named in its `[publish]` table: the signoff corner file `signoff/bitcell.corners.toml` and the report `reports/RUN.md`. Every other study leaves the clone as it found it outside `build/`.
 
 ## 1. Set-up
 
-Two commands serve a fresh machine. Both create a virtual environment in `.venv` and install what they need into it.
+Two commands serve a fresh machine. Both create a virtual environment in `.venv` and install what they need into it. The tests run on one pytest worker per available core (pytest-xdist).
 
 | Command | Does |
 |---|---|
@@ -22,7 +22,7 @@ The tools below must be on the machine. `.ci/run` checks them and fails with a m
 | Python 3.11 | the package (numpy and jsonschema, installed by `make`) |
 | `signoff` | the project's sign-off, `signoff run signoff/bitcell.toml` |
 
-Only a run of `signoff run signoff/bitcell.toml` whose last line is SIGNOFF PASS is signed off. Its corners come from `signoff/bitcell.corners.toml`, which the study writes. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
+Only a run of `signoff run signoff/bitcell.toml` whose last line is SIGNOFF PASS is signed off. Its corners come from `signoff/bitcell.corners.toml`, which the CI study writes, and its limits from `signoff/bitcell.limits.toml`, a locked copy of the specification's limits that signoff compares with the lock on every run and that is never edited here. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
 
 ## 3. Commands
 
@@ -31,7 +31,7 @@ The package runs as `python -m onqrit` inside the environment.
 | Command | Does |
 |---|---|
 | `python -m onqrit study STUDY` | runs a study: cell, Vth and supplies, write and tau_r, nominal Qcrit |
-| `python -m onqrit cell STUDY` | stage 1 only, writing `build/cell/` |
+| `python -m onqrit cell STUDY` | stage 1 only, writing `build/cell/NAME/` for the study named NAME |
 | `python -m onqrit bench nominal --study STUDY` | the strike bench that signoff runs at each corner |
 | `python -m onqrit pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 
