@@ -227,7 +227,10 @@ The table gives the figures and the runs that made them.
 ======================================== ============ ===========================================
 Figure                                   Value        Run
 ======================================== ============ ===========================================
-``.ci/run`` whole                        229 s        clean clone of commit 2abdfc8, HOME empty
+``.ci/run`` whole                        263 s        clean clone of commit dd0b1f2, HOME empty
+pytest, 184 tests on 2 xdist workers     154 s        the same run
+``.ci/run`` whole, earlier               229 s        clean clone of commit 2abdfc8, HOME empty,
+                                                      149 tests on one core
 loading of a strike deck                 3.7 to 4.0 s run ``sky130_bitcell_ci-0647fb2b`` on 2 cores,
                                                       ``rusage netloadtime``
 transient at V_NT                        0.078 s      the same run, 58 transients
