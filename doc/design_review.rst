@@ -29,8 +29,11 @@ DR-04  medium   the capacitor hand check expected C VDD / 2   the test cell mirr
                 while the predicate asks for 0.8 VDD          so Qcrit = 0.9 C VDD; a stopped pair is     ``hand_qcrit`` on ``tests/cases/capacitor_cell``
                                                               not upset                                   ``.sp`` (3.2406 fC against 3.24 fC, both hits,
                                                                                                           in that test's deck on commit 0bd163d)
-DR-05  medium   the leakage cross-check left out the four     the 0.08 um devices are swept and summed    not built: ``onqrit:leakage:cross_check`` and
-                port 1 taps                                                                               ``onqrit:devices:sweeps``
+DR-05  medium   the leakage cross-check left out the four     the 0.08 um devices are swept and summed    device half: ``test_devices.py::test_kit_``
+                port 1 taps                                                                               ``tables`` (the 0.08 um taps and dummies in
+                                                                                                          both tables) and run
+                                                                                                          ``sky130_bitcell_ci-aee169e5``; leakage half
+                                                                                                          not built: ``onqrit:leakage:cross_check``
 DR-06  high     every V_NT case ended unsettled in a          tau_r per supply sizes the window           spec row ``converged`` at the V_NT corner;
                 window of a few ns                                                                        ``test_nominal.py`` (window doubled, probes
                                                                                                           within 0.002% of Qcrit decided);
@@ -218,7 +221,74 @@ clone share a cell folder and can race on it. A stray file inside ``onqrit/`` en
 digest, so a run name made with it differs from a clean clone's, which the test of the committed
 report then shows in CI.
 
-5. Measured CI time
+5. Findings of the review of the device tables
+==============================================
+
+A fresh reading of the specification and of the plan of stage 2 worked concrete cases through it
+with eight ngspice runs of its own, and found four faults. Two further faults were found while the
+stage was built. The table gives each finding with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P-16
+     - high
+     - In hold, X0, X3 and the drain-only dummy X12 sit at Vds = 0 with two reverse-biased junctions
+       each, and with no areas every junction carries ngspice's fixed 1e-14 A. A table with body
+       on source holds no such point, so a sum of table currents gave 60% of the cell's hold
+       leakage at -40 C and 73% at 0 C, against a bound of 25%.
+     - The leakage cross-check must add the junction currents. The datasheet states that off
+       currents near 1e-14 A are mostly junction current.
+     - not built: ``onqrit:leakage:cross_check`` carries the finding; ``test_junction.py`` holds
+       the diode law
+   * - P-17
+     - high
+     - Linear or cubic interpolation of Id over the 0.1 V steps of |Vgs| was off by 54% to 111%
+       below threshold (nfet latch at 0.35 V, 25 C).
+     - Cubic on ln|Id|, from |Vds| = 10 mV, with its bounds measured and stated.
+     - ``test_lookup.py::test_current_against_the_gate_sweeps`` (7% over every 10 mV point,
+       worst 6.3%) and ``test_current_against_ngspice`` (0.05%)
+   * - P-18
+     - medium
+     - Validating some 300,000 rows with the pure-Python jsonschema took 60 to 83 s a write, more
+       than the ten decks of the stage.
+     - Tables are validated by ``jsonschema-rs`` (5.2 s for the device table).
+     - the stage time of run ``sky130_bitcell_ci-aee169e5`` (section 6)
+   * - P-19
+     - medium
+     - A Vth look-up inside the table between two flagged pull-up lengths returned a plain number,
+       and the reported spread mixed flagged and unflagged rows.
+     - The look-up gives the flags of the table points that it used, and the spread leaves
+       flagged rows out and counts them.
+     - ``test_lookup.py::test_flags_of_the_points_used``, ``test_report.py``
+   * - P-20
+     - medium
+     - At ngspice's default abstol of 1 pA the drain sweeps accepted off currents of a few fA
+       before they had converged. Points shared by Id-Vg and Id-Vd differed by up to 4.6%, and 16
+       points per deck failed the gmin check for that reason, not for gmin.
+     - The table deck runs at abstol 1e-20 A. No gmin check fails at the five temperatures.
+     - ``test_devices.py::test_kit_tables`` (shared points within 0.2%), run
+       ``sky130_bitcell_ci-aee169e5`` (0 failed points)
+   * - P-21
+     - low
+     - The supply points move if the Vth of the table departs from the 1 mV sweep, and V_NT lies
+       0.55 mV below its rounding edge.
+     - The constant-current Vth interpolates ln|Id| at 10 mV. It gives 0.5738548 V and
+       -0.8444534 V against 0.5738383 V and -0.8444376 V, and the points stay at 0.94 V and
+       1.37 V.
+     - ``test_devices.py::test_kit_tables`` (0.1 mV)
+
+The reading also noted that section 2.2 of the architecture characterises the pull-up at 0.15 um
+only, while section 3.5 sweeps it from 85% to 115%. The stage sweeps every length and flags the six
+outside the pull-up's bin.
+
+6. Measured CI time
 ===================
 
 The CI time of DR-11 was measured with ``taskset -c 0,1`` on a clean clone with an empty HOME.

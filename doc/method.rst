@@ -32,10 +32,11 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 1 pull-up and 2 access devices on the kit cell). Any other device is an error.
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
-stage 1 reads each of them. The study of each ran whole and gave the same write table, Qcrit and
-node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-70853f79``,
-``sky130_bitcell_32x512-42fb7661``, ``sky130_bitcell_1rw1r_32x256-f3804d1e`` and
-``sky130_bitcell_ci-975af3c5``).
+stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-07b1d8f4``,
+``sky130_bitcell_32x512-cb5cf931``, ``sky130_bitcell_1rw1r_32x256-c96152ac`` and
+``sky130_bitcell_ci-aee169e5``). Only the roles and names of the 0.08 um devices differ on the last
+macro.
 
 =============================================== ======================================= ==========================
 Macro netlist (study file)                      Cell as written                         Taps and dummies
@@ -73,27 +74,97 @@ property of the reference netlist, whose Qcrit is the one the specification asks
 view, extracted from the kit's bitcell layout with its junction areas and wiring, is planned as a
 later stage.
 
-2. Supplies and Vth
-===================
+2. Device tables and supply points
+==================================
 
-The nominal supply is ``nom_voltage`` of the macro's TT Liberty file (1.8 V). The constant-current
-Vth of each pull-down and pull-up model is the |Vgs| at which |Id| = 100 nA x W/L, at the drawn W
-and L, |Vds| equal to the nominal supply and the study temperature, taken from a DC sweep in
-``device_sweep.sp``. V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. The table gives the values of run
-``sky130_bitcell_ci-975af3c5``.
+Stage 2 groups the cell's devices by model, W and netlist length, from the device table of stage 1,
+and sweeps each group in ngspice at every temperature of the table below. The table gives the
+groups of the kit cell.
 
-============================================= ================ ==========
-Model (W/L in um)                             Role             Vth (V)
-============================================= ================ ==========
-sky130_fd_pr__special_nfet_latch (0.21/0.15)  pull_down        0.5738
-sky130_fd_pr__special_pfet_latch (0.14/0.15)  pull_up          -0.8444
-============================================= ================ ==========
+================================== ======= ========= ========================= =========================
+Model                              W (um)  L (um)    Devices (roles)           Lengths swept (um)
+================================== ======= ========= ========================= =========================
+sky130_fd_pr__special_nfet_latch   0.21    0.15      X0 to X7 (pull_down,      0.1275 to 0.1725 in
+                                                     access)                   steps of 5% of 0.15
+sky130_fd_pr__special_nfet_latch   0.21    0.08      X10, X11, X14, X15 (tap)  0.08
+sky130_fd_pr__special_pfet_latch   0.14    0.15      X8, X9 (pull_up)          0.1275 to 0.1725 in
+                                                     steps of 5% of 0.15
+sky130_fd_pr__special_pfet_latch   0.14    0.08      X12, X13 (dummy)          0.08
+================================== ======= ========= ========================= =========================
 
-This gives V_NT = 0.94 V and V_MID = 1.37 V. Stage 3 writes them to ``supplies.csv`` and to
-``signoff/bitcell.corners.toml``, a generated file whose header names the run and the Vth values
-that placed the points. A supply at or below the Vth of a latch device fails the stage, because the
-Vth sweep then never reaches its current.
+One deck (``device_table.sp``) runs each model at one temperature, with one instance per group on
+its own drain and gate sources, source and body on ground, and every length of every group in the
+same ngspice session. A pfet is mirrored, so every table value is a magnitude. The table gives the
+sweeps of each length.
+
+========================= ===================================== ===================================
+Sweep                     |Vgs|                                 |Vds|
+========================= ===================================== ===================================
+Id-Vg (``id_vg``)         0 to V_NOM in 10 mV                   0.05 V and V_NOM
+Id-Vd (``id_vd``)         0 to V_NOM in 0.1 V                   0 to V_NOM in 10 mV
+off-current rerun         0                                     10 mV to V_NOM in 10 mV, gmin 1e-19
+========================= ===================================== ===================================
+
+Temperatures are -40, 0, 25, 85 and 125 C, and the study temperature when it is not one of them.
+A temperature outside -40 to 125 C is run, and every row at it carries ``extrapolated = true`` and
+the reason ``temperature outside -40 to 125 C``. The deck runs at gmin 1e-18 and abstol 1e-20 A.
+At ngspice's default abstol of 1 pA a drain sweep accepted points of a few fA before they had
+converged, and the off currents then depended on the sweep by up to 15%. Every off current
+(|Vgs| = 0, |Vds| > 0) is run again at gmin 1e-19 and must agree within 1% of the larger value, or
+that point is written with status ``failed``, no current and the reason. The points at |Vds| = 0
+carry no current and are not off currents. The bulk data leave ngspice through ``wrdata`` files in
+the run folder, and a strict reader checks the header, the row count, every number and every bias
+against the grid within 1e-9 V. A run whose data file is missing fails, and a cached run whose file
+is gone is run again.
+
+Note that the off currents near 1e-14 A are mostly junction current. The netlist gives no junction
+areas, so ngspice's BSIM3 gives every drain junction its fixed saturation current of 1e-14 A
+(section 1), and from -40 C to 25 C the pfet latch's off current at |Vds| = 1.8 V stays near that
+floor.
+
+Vth is extracted two ways from each Id-Vg curve. The constant-current Vth is the |Vgs| at which
+|Id| = 100 nA x W/L, with L the run length, found at both |Vds| by linear interpolation of ln|Id|
+between the two 10 mV points that bracket the first crossing. The max-gm Vth, at |Vds| = 0.05 V
+only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
+subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
+device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
+run ``sky130_bitcell_ci-aee169e5``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+(240). Both are validated against their JSON schemas before they are written. Plots of every group
+go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
+at 25 C from run ``sky130_bitcell_ci-aee169e5``, where a pfet's values are negative.
+
+========================================= ============ ============ ============
+Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
+========================================= ============ ============ ============
+nfet latch (0.21/0.15)                    0.6756       0.5739       0.7269
+nfet latch (0.21/0.08)                    0.6779       0.5697       0.7168
+pfet latch (0.14/0.15)                    -0.9404      -0.8445      -0.9300
+pfet latch (0.14/0.08)                    -0.9320      -0.8352      -0.9227
+========================================= ============ ============ ============
+
+Over -40 to 125 C the constant-current Vth at V_NOM of the nfet latch at 0.15 um falls from
+0.6331 V to 0.4902 V and that of the pfet latch from -0.9589 V to -0.6801 V (the same run). Over
+the unflagged lengths at 25 C the nfet's moves by 1.2 mV. The report of the run gives every length
+and the spread of each Vth, over the rows without an extrapolation flag.
+
+``onqrit.lookup`` reads the tables. ``DrainCurrent`` gives |Id| of one device, length and
+temperature at (|Vgs|, |Vds|) by scipy's cubic ``RegularGridInterpolator`` on ln|Id| over the Id-Vd
+grid from |Vds| = 10 mV, because |Id| rises about 15 times per 0.1 V of |Vgs| below threshold and
+cubic interpolation of |Id| itself was off by orders of magnitude there. ``Threshold`` gives Vth of
+one group, method and |Vds| at (L, temperature), linear, and over temperature alone for a group of
+one length. A point outside the table fails and is never extrapolated, and both report the
+extrapolation flags of the table points that a value is taken from.
+
+The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
+length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
+TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-aee169e5`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
+and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
+0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
+``supplies.csv`` and to the corner file, whose header names the run and the Vth values that placed
+them. A supply at or below the Vth of a latch device fails the stage, because the sweep then never
+reaches the constant current.
 
 A threshold shift dVth is a change of |Vth| for both kinds and goes into ngspice as ``delvto``,
 which adds to the signed ``vth0``. A pfet therefore takes delvto = -dVth. On the pfet latch at
@@ -135,7 +206,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-975af3c5``.
+0.08% of the charge in run ``sky130_bitcell_ci-aee169e5``.
 
 4. Write and regeneration
 =========================
@@ -163,7 +234,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-975af3c5``.
+``sky130_bitcell_ci-aee169e5``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -250,7 +321,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-975af3c5``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-aee169e5``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
@@ -311,7 +382,19 @@ Qcrit (bisection)        capacitor cell in ``tests/cases/``, Qcrit = 0.9 C VDD  
 Charge check             peak current scaled by 0.989, 0.991, 1.009 and 1.011               1%
 Timestep check           test cell whose Qcrit moves with the step limits, 0.4% and         e = 0.5%
                          0.8% on either side
-Constant-current Vth     level-1 nfet and pfet, closed form VTO + sqrt(2 x 100 nA / KP)     5 mV
+Constant-current Vth     level-1 nfet and pfet through the table deck, closed form           5 mV
+                         VTO + sqrt(2 x 100 nA / KP); kit latches at 10 mV against the
+                         1 mV single-sweep deck                                             0.1 mV
+Max-gm Vth               level-1 nfet and pfet, VTO; two gm peaks of unequal height in      5 mV
+                         both orders
+gmin check               off currents 0.99% and 1.01% apart, both orders; a device whose    1%
+                         off current is gmin x Vds fails every off point
+Id look-up               direct ngspice operating point at (0.95 V, 0.555 V) and in the     0.05%
+                         last interval (1.75 V, 1.795 V), nfet latch, 25 C;
+                         every point of the 10 mV Id-Vg sweeps, nfet and pfet latch         7%
+Look-up interpolation    tables whose corners all differ (bilinear in Vth and in ln|Id|),   exact
+                         off the grid in both axes and in the last interval
+Vth spread               a hand table in both orders, flagged rows left out                 exact
 Length through alter     nfet at 0.14 um by alter against a netlist length of 0.14 um       1e-5
 Supply points            recomputed from the Vth values in the corner file's header         exact
 Write delays             write deck against the strike deck's own write at 1.8 V            2%, write-1

@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from onqrit import __version__, cell, devices, pending, report, runner, strike, study, supplies, tables, write
+from onqrit import __version__, cell, devices, pending, plots, report, runner, strike, study, supplies, tables, write
 from onqrit.errors import OnqritError
 
 DEFAULT_STUDY = "studies/sky130_bitcell.toml"
@@ -96,18 +96,41 @@ def run_study(path, build):
                 "seeds": [], "decks": {}, "stages": {}}
     print(f"onqrit: study {loaded.name}, run {name}", file=sys.stderr)
 
+    manifest["stage_seconds"] = seconds = {}
+    mark = time.monotonic()
+
+    def timed(stage_name):
+        nonlocal mark
+        now = time.monotonic()
+        seconds[stage_name] = round(now - mark, 1)
+        mark = now
+
     # Stage 1, cell
     drawn = cell.stage(loaded, build)
     netlist = cell.netlist_path(loaded, build).resolve()
     manifest["stages"]["cell"] = "ok"
+    timed("cell")
 
-    # Stages 2 and 3, Vth and supplies
+    # Stage 2, device tables and Vth
     v_nom = supplies.nominal_voltage(loaded.liberty)
-    vth_rows = devices.vth_table(loaded, drawn, v_nom, root)
+    device_runs = []
+    iv_rows, vth_rows = devices.stage(loaded, drawn, v_nom, root, runs=device_runs)
+    manifest["decks"].update({result.label: result.key for result in device_runs})
+    devices.write_iv_table(iv_rows, results_dir / "device_iv.csv")
     devices.write_vth_table(vth_rows, results_dir / "device_vth.csv")
+    drawings = plots.write(iv_rows, vth_rows, build / "plots" / name)
+    points_failed = [row for row in iv_rows if row["status"] != "ok"]
+    manifest["stages"]["devices"] = "ok" if not points_failed else f"failed points: {len(points_failed)}"
+    timed("devices")
+    print(f"onqrit: devices: {len(iv_rows)} bias points, {len(vth_rows)} Vth values, "
+          f"{len(points_failed)} failed, {len(drawings)} plots in {build / 'plots' / name}", file=sys.stderr)
+
+    # Stage 3, supplies
     _, supply_rows = supplies.stage(loaded, vth_rows, results_dir)
-    supplies.write_corners(supply_rows, vth_rows, name, results_dir / CORNER_FILE)
-    manifest["stages"]["devices"] = manifest["stages"]["supplies"] = "ok"
+    placing = supplies.select(vth_rows, loaded.temp_c, v_nom)
+    supplies.write_corners(supply_rows, placing, name, results_dir / CORNER_FILE)
+    manifest["stages"]["supplies"] = "ok"
+    timed("supplies")
 
     # Stage 4, write delays and tau_r
     write_rows, write_results = write.stage(loaded, drawn, models=strike.models_line(loaded), netlist=str(netlist),
@@ -115,6 +138,7 @@ def run_study(path, build):
     write.write_table(write_rows, results_dir / "write_nominal.csv")
     manifest["decks"].update({result.label: result.key for result in write_results})
     manifest["stages"]["write"] = "ok"
+    timed("write")
 
     # Stage 5, nominal critical charge
     table, found, results = nominal_stage(loaded, drawn, str(netlist),
@@ -123,17 +147,19 @@ def run_study(path, build):
     manifest["decks"].update({result.label: result.key for result in results})
     failed = [f"{row['point']} {row['case']}" for row in table if row["status"] != "ok"]
     manifest["stages"]["nominal"] = "ok" if not failed else f"failed cases: {', '.join(failed)}"
+    timed("nominal")
 
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
     reports = loaded.publish_reports or build / "reports"
-    written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, reports)
+    written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, reports,
+                           vth_rows=vth_rows)
 
     # Committed outputs last, so that a stage that fails leaves them as they were
     if loaded.publish_corners:
-        supplies.write_corners(supply_rows, vth_rows, name, loaded.publish_corners)
+        supplies.write_corners(supply_rows, placing, name, loaded.publish_corners)
     print(f"onqrit: tables in {results_dir}, report {written}", file=sys.stderr)
-    return 0 if not failed else 1
+    return 0 if not failed and not points_failed else 1
 
 
 # ----------------------------------------------------------------------------

@@ -1,26 +1,41 @@
 # ----------------------------------------------------------------------------
-# devices.py  Device sweeps, constant-current Vth and length bins
+# devices.py  Device tables, Vth two ways and length bins
 # ----------------------------------------------------------------------------
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from onqrit import decks, runner, tables
+from onqrit.cell import COUNTED_ROLES, ROLES
 from onqrit.decks import spice
-from onqrit.errors import OnqritError
+from onqrit.errors import OnqritError, read_text
 from onqrit.runner import Deck
+from onqrit.study import TEMP_RANGE_C, TEMP_REASON
 
 VTH_CURRENT_A  = 100e-9
 VGS_STEP_V     = 0.001
 GMIN           = 1e-18
+GMIN_CHECK     = 1e-19
+GMIN_REL       = 0.01
+ABSTOL_A       = 1e-20
 SCALE          = 1e-6
 READ_BACK_REL  = 1e-9
 LENGTH_TOL_UM  = 1e-6
+GRID_TOL_V     = 1e-9
 INSTANCE       = "xdut"
 KINDS          = ("nfet", "pfet")
-VTH_ROLES      = ("pull_down", "pull_up")
 MODEL_FOLDER   = "libs.ref/sky130_fd_pr/spice"
+
+# Device tables
+TABLE_TEMPS_C  = (-40.0, 0.0, 25.0, 85.0, 125.0)
+LENGTH_FACTORS = (0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.15)
+VDS_LINEAR_V   = 0.05
+FINE_STEP_V    = 0.01
+COARSE_STEP_V  = 0.1
+SWEEP_FILES    = ("id_vg_lin", "id_vg_sat", "id_vd", "off")
 
 _POINT_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
@@ -168,11 +183,11 @@ def render(sweep):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def check_length(values, length_um, label="device"):
+def check_length(values, length_um, label="device", name="length_dut"):
     """The read-back length must equal the requested one, in metres."""
-    if "length_dut" not in values:
+    if name not in values:
         raise OnqritError(f"device sweep {label}: no length read back")
-    text = values["length_dut"]
+    text = values[name]
     try:
         read = float(text)
     except (TypeError, ValueError):
@@ -211,51 +226,469 @@ def constant_current_vth(sweep, root):
 
 
 # ----------------------------------------------------------------------------
-# Vth table
+# Device groups
 # ----------------------------------------------------------------------------
 def _natural(name):
     return [int(part) if part.isdigit() else part.lower() for part in re.split(r"(\d+)", name)]
 
 
-def vth_table(study, cell, vdd_nominal, root):
-    """Constant-current Vth of each pull-down and pull-up model at drawn W and L."""
-    vdd = float(vdd_nominal)
-    groups = {}
+@dataclass(frozen=True)
+class Group:
+    """Devices of the cell that share a model, a width and a netlist length.
+
+    l_um is the netlist length. A group that holds a core role is swept over
+    LENGTH_FACTORS of it, a group of taps and dummies at l_um alone.
+    """
+
+    model: str
+    kind: str
+    w_um: float
+    l_um: float
+    roles: tuple
+    devices: tuple
+    bins: tuple
+
+    @property
+    def core(self):
+        return any(role in COUNTED_ROLES for role in self.roles)
+
+    @property
+    def lengths(self):
+        if not self.core:
+            return (self.l_um,)
+        return tuple(round(self.l_um * factor, 9) for factor in LENGTH_FACTORS)
+
+    def length_reason(self, length_um):
+        side = length_flag(self.bins, self.l_um, length_um)
+        if not side:
+            return ""
+        bound = bound_bin(self.bins, self.l_um)
+        return f"length {side} bound bin {bound.lmin_um:g} to {bound.lmax_um:g} um"
+
+
+def device_groups(cell, bins, models=None):
+    """Groups of the cell's devices by model, W and netlist L; bins by model."""
+    found = {}
     for device in cell.devices:
-        if device.role in VTH_ROLES:
-            key = (device.role, device.model, device.kind, device.w, device.l)
-            groups.setdefault(key, []).append(device.name)
-    missing = [role for role in VTH_ROLES if role not in {key[0] for key in groups}]
-    if missing:
-        raise OnqritError(f"cell {cell.name}: no {' or '.join(missing)} device for the Vth table")
+        if models is None or device.model in models:
+            found.setdefault((device.model, device.w, device.l), []).append(device)
+    if not found:
+        raise OnqritError(f"cell {cell.name}: no devices to sweep")
 
-    keys = sorted(groups, key=lambda key: (VTH_ROLES.index(key[0]), key[1], key[3], key[4]))
-    models = kit_models(study)
-    sweeps = [
-        Sweep(subckt=model, kind=kind, w_um=w, l_um=l, vds_v=vdd, vgs_stop_v=vdd, temp_c=study.temp_c,
-              models=models, label=f"vth_{role}_{model}_w{spice(w)}_l{spice(l)}")
-        for role, model, kind, w, l in keys
+    groups = []
+    for (model, w, l), members in found.items():
+        kinds = {device.kind for device in members}
+        if len(kinds) != 1:
+            raise OnqritError(f"cell {cell.name}: model {model} is used as both nfet and pfet")
+        if model not in bins:
+            raise OnqritError(f"cell {cell.name}: no length bins of model {model}")
+        bound_bin(bins[model], l)
+        present = {device.role for device in members}
+        groups.append(Group(
+            model=model, kind=kinds.pop(), w_um=w, l_um=l,
+            roles=tuple(role for role in ROLES if role in present),
+            devices=tuple(sorted((device.name for device in members), key=_natural)),
+            bins=tuple(bins[model]),
+        ))
+    return tuple(sorted(groups, key=lambda group: (ROLES.index(group.roles[0]), group.model, group.l_um,
+                                                  group.w_um)))
+
+
+def check_section(study):
+    """The study's model library must hold its section."""
+    path = Path(study.models)
+    for line in read_text(path, "model library").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == study.section.lower():
+            return
+    raise OnqritError(f"model library {path} has no section {study.section}")
+
+
+def table_temperatures(study_temp_c):
+    return tuple(sorted(set(TABLE_TEMPS_C) | {float(study_temp_c)}))
+
+
+def temperature_reason(temp_c):
+    low, high = TEMP_RANGE_C
+    return "" if low <= temp_c <= high else TEMP_REASON
+
+
+# ----------------------------------------------------------------------------
+# Table deck
+# ----------------------------------------------------------------------------
+def bias_grid(stop_v, step_v):
+    """0 to stop_v in steps of step_v, which must divide it."""
+    count = round(stop_v / step_v)
+    if count < 1 or abs(count * step_v - stop_v) > GRID_TOL_V:
+        raise OnqritError(f"nominal supply {stop_v:g} V is not a whole number of {step_v:g} V steps")
+    return np.array([round(index * step_v, 10) for index in range(count + 1)])
+
+
+def data_file(group_index, length_index, sweep):
+    return f"dut{group_index}_l{length_index}_{sweep}.dat"
+
+
+def length_output(group_index, length_index):
+    return f"length_dut{group_index}_l{length_index}"
+
+
+@dataclass(frozen=True)
+class TableDeck:
+    """Every group of one model at one temperature, in one ngspice session."""
+
+    model: str
+    kind: str
+    temp_c: float
+    groups: tuple
+    models: str
+    vdd: float
+
+    @property
+    def sign(self):
+        return 1 if self.kind == "nfet" else -1
+
+    @property
+    def label(self):
+        return f"device_table_{self.model}_{spice(self.temp_c)}c"
+
+    @property
+    def fine(self):
+        return bias_grid(self.vdd, FINE_STEP_V)
+
+    @property
+    def coarse(self):
+        return bias_grid(self.vdd, COARSE_STEP_V)
+
+
+def table_decks(groups, models, temps, vdd_nominal):
+    """One deck per model and temperature."""
+    vdd = float(vdd_nominal)
+    bias_grid(vdd, COARSE_STEP_V)
+    if not vdd > VDS_LINEAR_V:
+        raise OnqritError(f"nominal supply {vdd:g} V is not above the linear |Vds| of {VDS_LINEAR_V:g} V")
+    for temp in temps:
+        if not (isinstance(temp, (int, float)) and math.isfinite(temp)):
+            raise OnqritError(f"device table temperature {temp!r} is not a number")
+    found = []
+    for name in dict.fromkeys(group.model for group in groups):
+        members = tuple(group for group in groups if group.model == name)
+        for temp in sorted({float(temp) for temp in temps}):
+            found.append(TableDeck(model=name, kind=members[0].kind, temp_c=temp, groups=members, models=models,
+                                   vdd=vdd))
+    return found
+
+
+def _length_block(deck, index, group, length_index, length_um):
+    sign, vdd = deck.sign, deck.vdd
+    path = f"m.{INSTANCE}{index}.m{group.model.lower()}"
+    drain, gate = f"vdrain{index}", f"vgate{index}"
+    vectors = f"i({drain}) v(gate{index}) v(drain{index})"
+    fine = f"0 {spice(sign * vdd)} {spice(sign * FINE_STEP_V)}"
+    coarse = f"0 {spice(sign * vdd)} {spice(sign * COARSE_STEP_V)}"
+
+    def write(sweep):
+        return f"wrdata {data_file(index, length_index, sweep)} {vectors}"
+
+    lines = [f"* {INSTANCE}{index} at L = {spice(length_um)} um"]
+    if group.core:
+        lines.append(f"alter @{path}[l] = {spice(length_um)}")
+    # ngspice restores a swept source after its sweep, so the gate is back at
+    # 0 V for the off currents, which the data file shows
+    lines += [
+        f"alter {drain} dc = {spice(sign * VDS_LINEAR_V)}",
+        f"dc {gate} {fine}",
+        write("id_vg_lin"),
+        f"let {length_output(index, length_index)} = @{path}[l]",
+        f"print {length_output(index, length_index)}",
+        f"alter {drain} dc = {spice(sign * vdd)}",
+        f"dc {gate} {fine}",
+        write("id_vg_sat"),
+        f"dc {drain} {fine} {gate} {coarse}",
+        write("id_vd"),
+        f"option gmin={spice(GMIN_CHECK)}",
+        f"dc {drain} {fine}",
+        write("off"),
+        f"option gmin={spice(GMIN)}",
     ]
-    found = run(sweeps, root, "devices")
+    return lines
 
+
+def render_table(deck):
+    """The device table deck, as a runner Deck."""
+    instances, sweeps, outputs, files = [], [], [], []
+    for index, group in enumerate(deck.groups):
+        instances += [
+            f"Vdrain{index} drain{index} 0 0",
+            f"Vgate{index} gate{index} 0 0",
+            f"{INSTANCE}{index} drain{index} gate{index} 0 0 {group.model} "
+            f"w={spice(group.w_um)} l={spice(group.l_um)}",
+        ]
+        for length_index, length_um in enumerate(group.lengths):
+            sweeps += _length_block(deck, index, group, length_index, length_um) + [""]
+            outputs.append(length_output(index, length_index))
+            files += [data_file(index, length_index, sweep) for sweep in SWEEP_FILES]
+
+    text = decks.template("device_table.sp").substitute(
+        models=deck.models, temp_c=spice(deck.temp_c), gmin=spice(GMIN), abstol=spice(ABSTOL_A),
+        gmin_check=spice(GMIN_CHECK),
+        instances="\n".join(instances), sweeps="\n".join(sweeps).rstrip(),
+    )
+    return Deck(deck.label, text, tuple(outputs), alters_length=any(group.core for group in deck.groups),
+                files=tuple(files))
+
+
+# ----------------------------------------------------------------------------
+# Data files
+# ----------------------------------------------------------------------------
+_NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+
+
+def read_data(path, header, expected):
+    """Columns of one wrdata file, by header name.
+
+    The header must be exactly header, and expected gives the bias columns
+    with the values that they must hold, within GRID_TOL_V, row by row.
+    """
+    path = Path(path)
+    where = f"data file {path}"
+    if not path.is_file():
+        raise OnqritError(f"{where} not found")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines:
+        raise OnqritError(f"{where} is empty")
+    names = lines[0].split()
+    if names != list(header):
+        raise OnqritError(f"{where}: header {' '.join(names)!r} is not {' '.join(header)!r}")
+
+    count = len(next(iter(expected.values())))
+    if len(lines) - 1 != count:
+        raise OnqritError(f"{where}: {len(lines) - 1} data rows, expected {count}")
+    values = np.empty((count, len(header)))
+    for row, line in enumerate(lines[1:]):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise OnqritError(f"{where}: line {row + 2} has {len(fields)} fields, expected {len(header)}")
+        for column, text in enumerate(fields):
+            if not _NUMBER.match(text):
+                raise OnqritError(f"{where}: line {row + 2}: {text!r} is not a finite number")
+            values[row, column] = float(text)
+    if not np.all(np.isfinite(values)):
+        raise OnqritError(f"{where}: a value is not finite")
+
+    columns = {name: values[:, index] for index, name in enumerate(header)}
+    for name, grid in expected.items():
+        error = np.abs(columns[name] - grid)
+        if error.max() > GRID_TOL_V:
+            row = int(np.argmax(error))
+            raise OnqritError(f"{where}: {name} is {float(columns[name][row])!r} on line {row + 2}, "
+                              f"expected {float(grid[row])!r}")
+    return columns
+
+
+def _sweep_data(deck, folder, index, length_index):
+    """Signed currents of the four sweeps of one length, by sweep."""
+    sign, fine, coarse = deck.sign, deck.fine, deck.coarse
+    current, gate, drain = f"i(vdrain{index})", f"v(gate{index})", f"v(drain{index})"
+    header = ("v-sweep", current, gate, drain)
+    grids = {
+        "id_vg_lin": (fine, fine, np.full_like(fine, VDS_LINEAR_V)),
+        "id_vg_sat": (fine, fine, np.full_like(fine, deck.vdd)),
+        "id_vd":     (np.tile(fine, coarse.size), np.repeat(coarse, fine.size), np.tile(fine, coarse.size)),
+        "off":       (fine, np.zeros_like(fine), fine),
+    }
+    found = {}
+    for sweep, (scale, gate_grid, drain_grid) in grids.items():
+        expected = {"v-sweep": sign * scale, gate: sign * gate_grid, drain: sign * drain_grid}
+        columns = read_data(Path(folder) / data_file(index, length_index, sweep), header, expected)
+        found[sweep] = columns[current]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# gmin check
+# ----------------------------------------------------------------------------
+def gmin_reason(first, second):
+    """'' when an off current at gmin 1e-18 and 1e-19 agrees within 1%, else why not."""
+    largest = max(abs(first), abs(second))
+    difference = abs(first - second)
+    if difference <= GMIN_REL * largest:
+        return ""
+    return f"gmin {GMIN:g} and {GMIN_CHECK:g} differ by {100 * difference / largest:.4g}%"
+
+
+# ----------------------------------------------------------------------------
+# Vth
+# ----------------------------------------------------------------------------
+def crossing_vth(vgs, current, target_a, where):
+    """|Vgs| of the first crossing of target_a, log|Id| linear between grid points."""
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    above = np.flatnonzero(current >= target_a)
+    if above.size == 0:
+        raise OnqritError(
+            f"{where}: |Id| reaches only {np.nanmax(current):.4g} A by |Vgs| = {vgs[-1]:g} V, below the "
+            f"constant-current criterion of {target_a:.4g} A, so the supply is at or below the "
+            f"constant-current Vth")
+    index = int(above[0])
+    if index == 0:
+        raise OnqritError(f"{where}: |Id| is {current[0]:.4g} A at |Vgs| = {vgs[0]:g} V, already at the "
+                          f"constant-current criterion of {target_a:.4g} A")
+    low, high = current[index - 1], current[index]
+    if not low > 0:
+        raise OnqritError(f"{where}: no positive |Id| at |Vgs| = {vgs[index - 1]:g} V below the crossing")
+    fraction = (math.log(target_a) - math.log(low)) / (math.log(high) - math.log(low))
+    return float(vgs[index - 1] + fraction * (vgs[index] - vgs[index - 1]))
+
+
+def max_gm_vth(vgs, current, vds_v, where):
+    """Tangent at the maximum gm extrapolated to Id = 0, less |Vds| / 2."""
+    vgs = np.asarray(vgs, dtype=float)
+    current = np.abs(np.asarray(current, dtype=float))
+    gm = np.gradient(current, vgs)
+    if not np.any(np.isfinite(gm)):
+        raise OnqritError(f"{where}: no gm to take the maximum of")
+    index = int(np.nanargmax(gm))
+    if not gm[index] > 0:
+        raise OnqritError(f"{where}: gm never rises above 0")
+    return float(vgs[index] - current[index] / gm[index] - vds_v / 2)
+
+
+def _where(group, length_um, temp_c, vds_v):
+    return (f"{group.model} ({' '.join(group.devices)}) at L = {length_um:g} um, {temp_c:g} C, "
+            f"|Vds| = {vds_v:g} V")
+
+
+def vth_rows(group, length_um, temp_c, vgs, linear, saturated, vdd, flags):
+    """Constant-current Vth at both |Vds| and max-gm Vth at the linear one."""
+    sign = 1 if group.kind == "nfet" else -1
+    target = VTH_CURRENT_A * group.w_um / length_um
+    at_linear = _where(group, length_um, temp_c, VDS_LINEAR_V)
+    at_supply = _where(group, length_um, temp_c, vdd)
+    found = [
+        (VDS_LINEAR_V, "constant_current", crossing_vth(vgs, linear, target, at_linear)),
+        (VDS_LINEAR_V, "max_gm",           max_gm_vth(vgs, linear, VDS_LINEAR_V, at_linear)),
+        (vdd,          "constant_current", crossing_vth(vgs, saturated, target, at_supply)),
+    ]
+    return [{
+        "model": group.model,
+        "kind": group.kind,
+        "roles": " ".join(group.roles),
+        "devices": " ".join(group.devices),
+        "w_um": group.w_um,
+        "l_um": length_um,
+        "netlist_l_um": group.l_um,
+        "temp_c": temp_c,
+        "vds_v": sign * vds,
+        "method": method,
+        "vth_v": sign * vth,
+        "extrapolated": bool(flags),
+        "flag": "; ".join(flags),
+    } for vds, method, vth in found]
+
+
+# ----------------------------------------------------------------------------
+# Table rows
+# ----------------------------------------------------------------------------
+def _iv_rows(group, length_um, temp_c, sweep, vgs, vds, current, off, flags):
+    """Rows of one sweep; off currents that fail the gmin check get no value."""
     rows = []
-    for (role, model, kind, w, l), values in zip(keys, found):
-        sign = 1 if kind == "nfet" else -1
+    for gate, drain, value, check in zip(vgs, vds, current, off):
+        reason = gmin_reason(value, check) if check is not None else ""
         rows.append({
-            "model": model,
-            "kind": kind,
-            "role": role,
-            "devices": " ".join(sorted(groups[(role, model, kind, w, l)], key=_natural)),
-            "w_um": w,
-            "l_um": l,
-            "temp_c": float(study.temp_c),
-            "vds_v": sign * vdd,
-            "method": "constant_current",
-            "vth_v": sign * values["vth_v"],
-            "extrapolated": study.extrapolated,
-            "flag": study.flag_reason,
+            "model": group.model,
+            "kind": group.kind,
+            "w_um": group.w_um,
+            "l_um": length_um,
+            "netlist_l_um": group.l_um,
+            "temp_c": temp_c,
+            "sweep": sweep,
+            "vgs_v": float(gate),
+            "vds_v": float(drain),
+            "id_a": None if reason else abs(float(value)),
+            "status": "failed" if reason else "ok",
+            "extrapolated": bool(flags),
+            "flag": "; ".join(flags + ([reason] if reason else [])),
         })
     return rows
+
+
+def _off_checks(vgs, vds, off):
+    """The gmin 1e-19 current of every off point, None elsewhere."""
+    positions = np.rint(np.asarray(vds) / FINE_STEP_V).astype(int)
+    return [off[position] if gate == 0 and position > 0 else None
+            for gate, position in zip(vgs, positions)]
+
+
+def collect(deck, result):
+    """Table rows of one finished deck, after the read-back of every length."""
+    if not result.ok:
+        raise OnqritError(f"device table {deck.label} failed: {result.reason} (run folder {result.folder})")
+    fine, coarse, vdd = deck.fine, deck.coarse, deck.vdd
+    iv, vth = [], []
+    for index, group in enumerate(deck.groups):
+        for length_index, length_um in enumerate(group.lengths):
+            check_length(result.values, length_um, f"{deck.label} {INSTANCE}{index}",
+                         length_output(index, length_index))
+            data = _sweep_data(deck, result.folder, index, length_index)
+            flags = [reason for reason in (group.length_reason(length_um), temperature_reason(deck.temp_c))
+                     if reason]
+
+            biases = {
+                "id_vg_lin": ("id_vg", fine, np.full_like(fine, VDS_LINEAR_V)),
+                "id_vg_sat": ("id_vg", fine, np.full_like(fine, vdd)),
+                "id_vd":     ("id_vd", np.repeat(coarse, fine.size), np.tile(fine, coarse.size)),
+            }
+            curves = {}
+            for name, (sweep, vgs, vds) in biases.items():
+                checks = _off_checks(vgs, vds, data["off"])
+                rows = _iv_rows(group, length_um, deck.temp_c, sweep, vgs, vds, data[name], checks, flags)
+                iv += rows
+                curves[name] = [math.nan if row["id_a"] is None else row["id_a"] for row in rows]
+            vth += vth_rows(group, length_um, deck.temp_c, fine, curves["id_vg_lin"], curves["id_vg_sat"],
+                            vdd, flags)
+    return iv, vth
+
+
+def characterise(groups, models, temps, vdd_nominal, root, runs=None):
+    """Device table and Vth rows of every group, by group, length and temperature.
+
+    The runner results are added to runs when a list is given, for the manifest.
+    """
+    table = table_decks(groups, models, temps, vdd_nominal)
+    results = runner.run_all([render_table(deck) for deck in table], root, "devices")
+    if runs is not None:
+        runs += results
+    iv, vth = [], []
+    for deck, result in zip(table, results):
+        found_iv, found_vth = collect(deck, result)
+        iv += found_iv
+        vth += found_vth
+
+    order = {(group.model, group.w_um, group.l_um): index for index, group in enumerate(groups)}
+
+    def key(row):
+        return order[(row["model"], row["w_um"], row["netlist_l_um"])], row["l_um"], row["temp_c"]
+
+    return sorted(iv, key=key), sorted(vth, key=key)
+
+
+def stage(study, cell, vdd_nominal, root, temps=None, models=None, runs=None):
+    """Stage 2: device table and Vth rows of every device group of the cell."""
+    check_section(study)
+    names = sorted({device.model for device in cell.devices})
+    if models is not None:
+        unknown = sorted(set(models) - set(names))
+        if unknown:
+            raise OnqritError(f"cell {cell.name} has no device of model {', '.join(unknown)}")
+        names = [name for name in names if name in models]
+    bins = {name: model_bins(model_file(study, name), name) for name in names}
+    groups = device_groups(cell, bins, names)
+    temps = table_temperatures(study.temp_c) if temps is None else tuple(temps)
+    return characterise(groups, kit_models(study), temps, vdd_nominal, root, runs)
+
+
+def write_iv_table(rows, path):
+    return tables.write(rows, "device_iv", path)
 
 
 def write_vth_table(rows, path):

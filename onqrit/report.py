@@ -10,7 +10,81 @@ def _number(value, digits=4):
     return "" if value is None else f"{value:.{digits}g}"
 
 
-def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
+REPORT_TEMP_C = 25.0
+MAX_GM = "max_gm"
+CONSTANT_CURRENT = "constant_current"
+
+
+def _group(row):
+    return (row["model"], row["w_um"], row["netlist_l_um"])
+
+
+def _columns(vth_rows):
+    """(method, |Vds|) pairs of the table, constant current first, low |Vds| first."""
+    found = {(row["method"], abs(row["vds_v"])) for row in vth_rows}
+    return sorted(found, key=lambda pair: (pair[0] != CONSTANT_CURRENT, pair[1]))
+
+
+def _label(method, vds):
+    return f"{'Constant current' if method == CONSTANT_CURRENT else 'Max gm'} at {vds:g} V"
+
+
+def device_lines(vth_rows):
+    """Vth at 25 C per length, and the spread of each Vth over length and temperature."""
+    columns = _columns(vth_rows)
+    lines = [
+        "",
+        "## 2. Device Vth",
+        "",
+        f"The table gives the Vth of every device group at {REPORT_TEMP_C:g} C for each length, by the constant "
+        "current of 100 nA x W/L and by the maximum of gm, at the |Vds| named in the column. A pfet's values are "
+        "negative. A flag marks a length outside the bin that the netlist length binds.",
+        "",
+        "| Model | W (um) | Netlist L (um) | L (um) | " + " | ".join(f"{_label(*pair)} (V)" for pair in columns)
+        + " | Flag |",
+        "|---|---|---|---|" + "---|" * len(columns) + "---|",
+    ]
+    values = {(_group(row), row["l_um"], row["temp_c"], row["method"], abs(row["vds_v"])): row for row in vth_rows}
+    groups = sorted({_group(row) for row in vth_rows})
+    for group in groups:
+        lengths = sorted({row["l_um"] for row in vth_rows if _group(row) == group})
+        for length in lengths:
+            found = [values.get((group, length, REPORT_TEMP_C, *pair)) for pair in columns]
+            flags = sorted({row["flag"] for row in found if row and row["flag"]})
+            lines.append(f"| {group[0]} | {group[1]:g} | {group[2]:g} | {length:g} | "
+                         + " | ".join(_number(row["vth_v"]) if row else "" for row in found)
+                         + f" | {'; '.join(flags)} |")
+
+    lines += [
+        "",
+        f"The spread below is the range of each Vth over the lengths at {REPORT_TEMP_C:g} C and over the "
+        "temperatures at the netlist length, in mV, taken over the rows without an extrapolation flag. The "
+        "flagged rows are left out of it and counted in the last column. A group with one length has no spread "
+        "over length.",
+        "",
+        "| Model | W (um) | Netlist L (um) | Vth | Over length (mV) | Over temperature (mV) | Temperatures (C) "
+        "| Flagged rows left out |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for group in groups:
+        for method, vds in columns:
+            chosen = [row for row in vth_rows
+                      if _group(row) == group and row["method"] == method and abs(row["vds_v"]) == vds]
+            if not chosen:
+                continue
+            plain = [row for row in chosen if not row["extrapolated"]]
+            by_length = [row["vth_v"] for row in plain if row["temp_c"] == REPORT_TEMP_C]
+            by_temp = [row["vth_v"] for row in plain if row["l_um"] == group[2]]
+            temps = sorted({row["temp_c"] for row in plain if row["l_um"] == group[2]})
+            spread = [_number(1e3 * (max(values) - min(values)), 3) if len(values) > 1 else ""
+                      for values in (by_length, by_temp)]
+            shown = f"{temps[0]:g} to {temps[-1]:g}" if temps else ""
+            lines.append(f"| {group[0]} | {group[1]:g} | {group[2]:g} | {_label(method, vds)} | {spread[0]} | "
+                         f"{spread[1]} | {shown} | {len(chosen) - len(plain)} |")
+    return lines
+
+
+def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=()):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -29,9 +103,12 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
         lines.append(f"| {row['point']} | {row['vdd_v']:.2f} | {row['rule']} | "
                      f"{'yes' if row['simulated'] else 'no'} |")
 
+    if vth_rows:
+        lines += device_lines(vth_rows)
+
     lines += [
         "",
-        "## 2. Write and regeneration",
+        "## 3. Write and regeneration",
         "",
         "Each write delay runs from the wordline crossing VDD/2 to Q crossing VDD/2, after the opposite "
         "state was written. tau_r is fitted to the growth of the pair released 1 mV from the balance point.",
@@ -46,7 +123,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
 
     lines += [
         "",
-        "## 3. Nominal critical charge",
+        "## 4. Nominal critical charge",
         "",
         "Each value below is the middle of the final bisection bracket. The uncertainty is the half "
         "bracket plus the timestep margin.",
@@ -64,7 +141,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
 
     lines += [
         "",
-        "## 4. Struck node peaks at the timestep check",
+        "## 5. Struck node peaks at the timestep check",
         "",
         "The hold peak comes from the timestep check's run at q_lo (1 - e) and the upset peak from its run at "
         "q_hi (1 + e), each as the hit-side extreme of the struck node from the strike to the end of the window, "
@@ -79,7 +156,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
 
     lines += [
         "",
-        "## 5. Transients per case",
+        "## 6. Transients per case",
         "",
         "Each case costs its bracket moves, its halvings, two timestep reruns and any window doublings. "
         "The floor is the halvings that the bracket at the start of halving needs, log2(span / resolution), "
@@ -94,7 +171,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
                      f"{row['reruns']} |")
 
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 6. Misses", ""]
+    lines += ["", "## 7. Misses", ""]
     if misses:
         lines.append("The cases below failed and have no value.")
         lines.append("")
@@ -102,7 +179,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
     else:
         lines.append("No case failed.")
 
-    lines += ["", "## 7. Run times", "",
+    lines += ["", "## 8. Run times", "",
               "The table gives the wall time of each deck, its netlist loading time and, for a strike deck, the "
               "mean time of one strike transient after loading, with the deck's own write transient spread over "
               "them. A deck taken from the cache shows the times of the run that made it.", "",
@@ -120,9 +197,9 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results):
     return "\n".join(lines) + "\n"
 
 
-def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder):
+def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.md"
-    path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results))
+    path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows))
     return path

@@ -36,7 +36,8 @@ class Deck:
     outputs are the names that the deck must print as 'name = value', and
     optional those that it may print. alters_length allows ngspice's
     'no model available' line, which follows an accepted alter of a length;
-    the caller reads the length back.
+    the caller reads the length back. files are the data files that the deck
+    must write into its run folder; the caller reads their content.
     """
 
     label: str
@@ -44,6 +45,7 @@ class Deck:
     outputs: tuple
     alters_length: bool = False
     optional: tuple = ()
+    files: tuple = ()
 
 
 @dataclass
@@ -157,6 +159,8 @@ def run_key(deck, folder="."):
     digest.update(deck.text.encode())
     digest.update(" ".join(deck.outputs + ("|",) + tuple(deck.optional)).encode())
     digest.update(str(deck.alters_length).encode())
+    if deck.files:
+        digest.update(("files " + " ".join(deck.files)).encode())
     for path in included_files(deck.text, folder):
         stat = path.stat()
         digest.update(f"\n{path}\n{_file_digest(str(path), stat.st_size, stat.st_mtime_ns)}".encode())
@@ -237,7 +241,13 @@ def _load_cached(folder, deck):
         return None
     if values != data.get("values"):
         return None
+    if _missing_files(folder, deck):
+        return None
     return data
+
+
+def _missing_files(folder, deck):
+    return [name for name in deck.files if not (Path(folder) / name).is_file()]
 
 
 def run_one(deck, root, key=None):
@@ -250,9 +260,10 @@ def run_one(deck, root, key=None):
 
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck.text)
-    stale = folder / "result.json"
-    if stale.exists():
-        stale.unlink()
+    for name in ("result.json", *deck.files):
+        stale = folder / name
+        if stale.exists():
+            stale.unlink()
     command = [ngspice_command(), "-b", "deck.sp"]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     start = time.monotonic()
@@ -276,6 +287,10 @@ def run_one(deck, root, key=None):
             status, reason = "ok", ""
         except ValueError as error:
             status, values, reason = "failed", {}, str(error)
+        missing = _missing_files(folder, deck)
+        if status == "ok" and missing:
+            noun = "data file" if len(missing) == 1 else "data files"
+            status, values, reason = "failed", {}, f"{noun} {', '.join(missing)} not written"
     record = {"label": deck.label, "status": status, "values": values, "reason": reason,
               "seconds": round(seconds, 3), "command": shlex.join(command)}
     (folder / "result.json").write_text(json.dumps(record, indent=1))

@@ -95,13 +95,17 @@ def round_step(value):
     return value.quantize(STEP_V, rounding=ROUND_HALF_UP)
 
 
+def _roles(row):
+    return set(str(row.get("roles") or "").split())
+
+
 def _vth_rows(vth_rows, nominal):
     chosen = [row for row in vth_rows if row.get("method") == VTH_METHOD]
-    roles = {row.get("role") for row in chosen}
+    roles = set().union(*(_roles(row) for row in chosen))
     missing = [role for role in VTH_ROLES if role not in roles]
     if missing:
         raise OnqritError(f"Vth table: no {VTH_METHOD} row for {' or '.join(missing)}")
-    chosen = [row for row in chosen if row.get("role") in VTH_ROLES]
+    chosen = [row for row in chosen if _roles(row) & set(VTH_ROLES)]
     for row in chosen:
         where = f"Vth table row {row.get('model')} ({row.get('role')})"
         vds = abs(_decimal(row.get("vds_v"), f"{where}: vds_v"))
@@ -145,9 +149,9 @@ def table_rows(found, vth_rows, liberty_path, temp_c, simulated):
     """One supplies.csv row per point, in the order nt, mid, nom."""
     low, high = studies.TEMP_RANGE_C
     extrapolated = not low <= temp_c <= high
-    chosen = [row for row in vth_rows if row.get("method") == VTH_METHOD and row.get("role") in VTH_ROLES]
+    chosen = [row for row in vth_rows if row.get("method") == VTH_METHOD and _roles(row) & set(VTH_ROLES)]
     vth_source = "device_vth " + ", ".join(
-        f"{row['model']} {row['role']} {row['vth_v']:.6g} V" for row in chosen
+        f"{row['model']} {row['roles']} {row['vth_v']:.6g} V" for row in chosen
     )
     liberty_source = f"{Path(liberty_path).name} nom_voltage {found.nom}"
     sources = {
@@ -175,14 +179,33 @@ def write_table(rows, path):
     return tables.write(rows, "supplies", path)
 
 
+def select(vth_rows, temp_c, nominal):
+    """Constant-current rows of the pull-downs and pull-ups that place the supplies.
+
+    They are taken at the drawn length, the study temperature and |Vds| equal
+    to the nominal supply; the device table holds every other point too.
+    """
+    temp = _decimal(temp_c, "study temperature")
+    nominal = _decimal(nominal, "V_NOM")
+    chosen = [
+        row for row in vth_rows
+        if row.get("method") == VTH_METHOD and _roles(row) & set(VTH_ROLES)
+        and row.get("l_um") == row.get("netlist_l_um")
+        and _decimal(row.get("temp_c"), "Vth table temp_c") == temp
+        and abs(_decimal(row.get("vds_v"), "Vth table vds_v")) == nominal
+    ]
+    if not chosen:
+        raise OnqritError(f"Vth table: no {VTH_METHOD} row of a pull-down or pull-up at its drawn length, "
+                          f"{temp_c} C and |Vds| = {nominal} V")
+    return chosen
+
+
 def stage(study, vth_rows, folder):
     """Supply points of a study from its Vth rows, written as supplies.csv."""
     nominal = nominal_voltage(study.liberty)
-    temps = {_decimal(row.get("temp_c"), "Vth table temp_c") for row in vth_rows}
-    if temps != {_decimal(study.temp_c, "study temperature")}:
-        raise OnqritError(f"Vth table temperatures {sorted(temps)} C do not match the study's {study.temp_c} C")
-    found = points(vth_rows, nominal)
-    rows = table_rows(found, vth_rows, study.liberty, study.temp_c, study.supplies)
+    chosen = select(vth_rows, study.temp_c, nominal)
+    found = points(chosen, nominal)
+    rows = table_rows(found, chosen, study.liberty, study.temp_c, study.supplies)
     write_table(rows, Path(folder) / "supplies.csv")
     return found, rows
 
@@ -204,7 +227,7 @@ def corners_text(rows, vth_rows, run):
         "# the constant-current Vth of that run:",
     ]
     for row in vth_rows:
-        lines.append(f"#   {row['model']} {row['role']} vth_v = {row['vth_v']!r}")
+        lines.append(f"#   {row['model']} {row['roles']} vth_v = {row['vth_v']!r}")
     for row in rows:
         lines += [
             "",

@@ -7,7 +7,7 @@ import json
 from importlib import resources
 from pathlib import Path
 
-import jsonschema
+import jsonschema_rs
 
 from onqrit.errors import OnqritError
 
@@ -22,15 +22,19 @@ def _columns(table_schema):
 
 
 def validate(rows, name):
-    """Check rows against the schema NAME; raise OnqritError on the first fault."""
+    """Check rows against the schema NAME; raise OnqritError on the first fault.
+
+    The Rust validator is used because a device table holds some 300,000
+    rows, which the pure-Python one took minutes over.
+    """
     table_schema = schema(name)
-    validator = jsonschema.Draft202012Validator(table_schema)
-    errors = sorted(validator.iter_errors(rows), key=lambda error: list(error.path))
-    if errors:
-        first = errors[0]
-        where = "/".join(str(part) for part in first.path) or "table"
-        raise OnqritError(f"table {name}: {where}: {first.message}")
-    return table_schema
+    validator = jsonschema_rs.Draft202012Validator(table_schema)
+    if validator.is_valid(rows):
+        return table_schema
+    errors = sorted(validator.iter_errors(rows), key=lambda error: [str(part) for part in error.instance_path])
+    first = errors[0]
+    where = "/".join(str(part) for part in first.instance_path) or "table"
+    raise OnqritError(f"table {name}: {where}: {first.message}")
 
 
 def write(rows, name, path):

@@ -206,6 +206,6 @@ def test_write_refuses_garbled_row(tmp_path):
     latch = cell.parse(mixed_text(), "mixed_latch", "VPWR", "VGND", ("Q", "QB"), SINGLE)
     garbled = dataclasses.replace(latch.devices[0], role="driver")
     latch = dataclasses.replace(latch, devices=(garbled,) + latch.devices[1:])
-    with pytest.raises(OnqritError, match="table devices: 0/role: 'driver' is not one of"):
+    with pytest.raises(OnqritError, match='table devices: 0/role: "driver" is not one of'):
         cell.write(latch, tmp_path / "cell")
     assert not (tmp_path / "cell").exists()

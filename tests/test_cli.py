@@ -11,6 +11,8 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 CI_STUDY = REPO / "studies" / "sky130_bitcell_ci.toml"
+TEMP_REASON = "temperature outside -40 to 125 C"
+MACRO = "sky130_sram_1kbyte_1rw1r_32x256_8.spice"
 DEFAULT_STUDY = REPO / "studies" / "sky130_bitcell.toml"
 
 
@@ -84,6 +86,22 @@ def test_bad_supply_inputs(liberty, message, tmp_path):
     assert done.returncode == 2 and message in done.stderr
 
 
+def test_model_missing_from_the_kit(tmp_path):
+    # The kit's cell with its pfets renamed, written at run time so that no kit file is kept here
+    macro = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_sram_macros" / "spice" / MACRO
+    text = macro.read_text()
+    start = text.index(".SUBCKT sky130_fd_bd_sram__openram_dp_cell ")
+    cell = text[start:text.index(".ENDS", start) + len(".ENDS")]
+    nokit = tmp_path / "nokit_macro.spice"
+    nokit.write_text(cell.replace("sky130_fd_pr__special_pfet_latch", "nokit_fd_pr__special_pfet_latch") + "\n")
+
+    path = study_file(tmp_path, f"libs.ref/sky130_sram_macros/spice/{MACRO}", str(nokit))
+    done = onqrit(["study", str(path)], tmp_path)
+    assert done.returncode == 2
+    assert "nokit_fd_pr__special_pfet_latch.pm3.spice of nokit_fd_pr__special_pfet_latch not found" in done.stderr
+    assert not list((tmp_path / "build").glob("results/*/*.csv"))
+
+
 def test_missing_study_file(tmp_path):
     done = onqrit(["study", str(tmp_path / "none.toml")], tmp_path)
     assert done.returncode == 2 and "not found" in done.stderr
@@ -134,15 +152,22 @@ def test_hot_study_flags_every_row(tmp_path):
     done = onqrit(["study", str(path)], tmp_path)
     assert done.returncode == 0, done.stderr
     tables = list((tmp_path / "build" / "results").glob("*/*.csv"))
-    assert {table.name for table in tables} == {"device_vth.csv", "supplies.csv", "write_nominal.csv",
-                                                "qcrit_nominal.csv"}
+    assert {table.name for table in tables} == {"device_iv.csv", "device_vth.csv", "supplies.csv",
+                                                "write_nominal.csv", "qcrit_nominal.csv"}
     for table in tables:
         with table.open() as handle:
             rows = list(csv.DictReader(handle))
-        assert rows
-        for row in rows:
-            assert row["extrapolated"] == "true" and row["flag"] == "temperature outside -40 to 125 C"
-            assert float(row["temp_c"]) == 150
+        if table.name.startswith("device_"):
+            # The device tables also hold the five temperatures of the kit's range
+            assert {float(row["temp_c"]) for row in rows} == {-40, 0, 25, 85, 125, 150}
+            hot = [row for row in rows if float(row["temp_c"]) == 150]
+            assert all(TEMP_REASON not in row["flag"] for row in rows if float(row["temp_c"]) != 150)
+        else:
+            hot = rows
+            assert all(float(row["temp_c"]) == 150 for row in rows)
+        assert hot
+        for row in hot:
+            assert row["extrapolated"] == "true" and TEMP_REASON in row["flag"].split("; ")
 
     # A study without [publish] writes under build/ alone
     assert sorted(entry.name for entry in tmp_path.iterdir()) == ["build", "study.toml"]
@@ -157,7 +182,7 @@ def test_hot_study_flags_every_row(tmp_path):
                                       + '\n[publish]\ncorners = "signoff/corners.toml"\nreports = "reports"\n')
     done = onqrit(["study", "study.toml", "--build", str(tmp_path / "build")], owner)
     assert done.returncode == 0, done.stderr
-    assert "0 cached" not in done.stderr
+    assert ", 0 cached" not in done.stderr
     published, = (owner / "reports").iterdir()
     corners = (tmp_path / "build" / "results" / published.stem / "bitcell.corners.toml").read_text()
     assert (owner / "signoff" / "corners.toml").read_text() == corners

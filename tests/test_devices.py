@@ -1,23 +1,33 @@
 # ----------------------------------------------------------------------------
-# test_devices.py  Device sweep deck, constant-current Vth and length bins
+# test_devices.py  Device sweeps and tables, Vth two ways, length bins
 # ----------------------------------------------------------------------------
 import dataclasses
 import math
+import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from onqrit import cell, devices, runner, study, supplies, tables
+from onqrit import cell, devices, runner, study, tables
 from onqrit.errors import OnqritError
 
 REPO = Path(__file__).resolve().parents[1]
 LEVEL1 = REPO / "tests" / "cases" / "level1_device.sp"
+NO_LEAKAGE = REPO / "tests" / "cases" / "level1_no_leakage.sp"
 NFET = "sky130_fd_pr__special_nfet_latch"
 PFET = "sky130_fd_pr__special_pfet_latch"
 
 # Level-1 test devices, as written in level1_device.sp
 VTO = 0.5
 KP = {"nfet": 50e-6, "pfet": 35e-6}
+LEVEL1_MODEL = {"nfet": "onqrit_level1_nfet", "pfet": "onqrit_level1_pfet"}
+
+# A level-1 model has no bins, so every length lies in this one
+ANY_LENGTH = (devices.Bin(0, 0.01, 10.0, 0.0, math.inf),)
+
+# Two ngspice solutions of one bias point each hold to reltol (1e-3)
+SHARED_REL = 2e-3
 
 # Three biases of the alter check, as |Vgs| at |Vds| = 1.8 V
 BIASES = (("sub", 0.4), ("mid", 0.9), ("on", 1.8))
@@ -186,32 +196,274 @@ def test_pull_up_outside_bin_runs(kit_runs):
 
 
 # ----------------------------------------------------------------------------
-# Vth table
+# Device tables
 # ----------------------------------------------------------------------------
-def test_vth_table(bitcell, kit_cell, runs, tmp_path):
-    rows = devices.vth_table(bitcell, kit_cell, 1.8, runs)
-    assert [(row["role"], row["model"], row["w_um"], row["l_um"]) for row in rows] == [
-        ("pull_down", NFET, 0.21, 0.15), ("pull_up", PFET, 0.14, 0.15)]
-    assert rows[0]["devices"] == "X1 X2 X5 X6"
-    assert rows[1]["devices"] == "X8 X9"
-    assert rows[0]["vth_v"] > 0 > rows[1]["vth_v"]
-    assert (rows[0]["vds_v"], rows[1]["vds_v"]) == (1.8, -1.8)
-    assert all(row["extrapolated"] is False and row["flag"] == "" for row in rows)
-
-    path = devices.write_vth_table(rows, tmp_path / "device_vth.csv")
-    assert tables.read(path, "device_vth") == rows
+def made_device(name, kind, role, model=None, w_um=0.21, l_um=0.15):
+    core = role in cell.COUNTED_ROLES
+    return cell.Device(name=name, model=model or LEVEL1_MODEL[kind], netlist_model=model or LEVEL1_MODEL[kind],
+                       kind=kind, pins=("D", "G", "S", "B"), w=w_um, l=l_um, mult=1, role=role,
+                       node="Q" if core else "", other="GND" if core else "")
 
 
-def test_vth_table_hot(bitcell, kit_cell, runs, tmp_path):
+def made_cell(*members):
+    return cell.Cell(name="test_cell", ports=(), text="", devices=members, nodes=("Q", "Q_bar"), supply="VDD",
+                     ground="GND", access={})
+
+
+def level1_groups(*members, bins=ANY_LENGTH):
+    return devices.device_groups(made_cell(*members), {device.model: bins for device in members})
+
+
+def level1_deck(path, *members):
+    groups = level1_groups(*members)
+    deck, = devices.table_decks(groups, devices.include_models(path), (25.0,), 1.8)
+    return deck
+
+
+def select(rows, **wanted):
+    return [row for row in rows if all(row[key] == value for key, value in wanted.items())]
+
+
+@pytest.fixture(scope="module")
+def level1_tables(runs):
+    groups = level1_groups(made_device("X1", "nfet", "pull_down"), made_device("X8", "pfet", "pull_up"))
+    return devices.characterise(groups, devices.include_models(LEVEL1), (25.0,), 1.8, runs)
+
+
+@pytest.fixture(scope="module")
+def level1_run(runs):
+    deck = level1_deck(LEVEL1, made_device("X1", "nfet", "pull_down"))
+    return deck, runner.run_one(devices.render_table(deck), runs)
+
+
+@pytest.fixture(scope="module")
+def kit_tables(bitcell, kit_cell, runs):
+    return devices.stage(bitcell, kit_cell, 1.8, runs, temps=(25.0,))
+
+
+def test_level1_vth_two_ways(level1_tables):
+    # In the linear region the tangent meets Id = 0 at VTO + |Vds| / 2
+    _, rows = level1_tables
+    for kind, sign in (("nfet", 1), ("pfet", -1)):
+        found = select(rows, kind=kind)
+        assert len(found) == 3 * len(devices.LENGTH_FACTORS)
+        for row in found:
+            if row["method"] == "max_gm":
+                assert sign * row["vth_v"] == pytest.approx(VTO, abs=5e-3)
+            elif sign * row["vds_v"] == 1.8:
+                assert sign * row["vth_v"] == pytest.approx(VTO + math.sqrt(2 * 100e-9 / KP[kind]), abs=5e-3)
+
+
+def test_max_gm_takes_the_higher_peak():
+    vgs = devices.bias_grid(1.8, 0.01)
+    knots = [0.0, 0.4, 0.6, 1.0, 1.2, 1.8]
+    higher_first = np.interp(vgs, knots, [0, 0, 2e-6, 2e-6, 3e-6, 3e-6])
+    higher_second = np.interp(vgs, knots, [0, 0, 1e-6, 1e-6, 3e-6, 3e-6])
+    assert devices.max_gm_vth(vgs, higher_first, 0.05, "first") == pytest.approx(0.4 - 0.025, abs=1e-9)
+    assert devices.max_gm_vth(vgs, higher_second, 0.05, "second") == pytest.approx(0.9 - 0.025, abs=1e-9)
+
+
+def test_criterion_never_reached_raises():
+    group, = level1_groups(made_device("X1", "nfet", "pull_down"), made_device("X2", "nfet", "pull_down"))
+    vgs = devices.bias_grid(1.8, 0.01)
+    weak = 1e-12 * np.exp(vgs)
+    raises(r"onqrit_level1_nfet \(X1 X2\) at L = 0.1275 um, 25 C, \|Vds\| = 0.05 V: \|Id\| reaches only "
+           r"6.05e-12 A by \|Vgs\| = 1.8 V, below the constant-current criterion of 1.647e-07 A, so the "
+           r"supply is at or below the constant-current Vth",
+           devices.vth_rows, group, 0.1275, 25.0, vgs, weak, weak, 1.8, [])
+
+
+@pytest.mark.parametrize("first, second, reason", [
+    (1.0e-14, 0.9901e-14, ""),
+    (0.9901e-14, 1.0e-14, ""),
+    (1.0e-14, 0.9899e-14, "gmin 1e-18 and 1e-19 differ by 1.01%"),
+    (0.9899e-14, 1.0e-14, "gmin 1e-18 and 1e-19 differ by 1.01%"),
+])
+def test_gmin_check(first, second, reason):
+    assert devices.gmin_reason(first, second) == reason
+
+
+def test_gmin_rerun_takes_effect(runs):
+    # The off current of this device is gmin x |Vds|, so the rerun reads a tenth
+    groups = level1_groups(made_device("X10", "nfet", "tap"))
+    iv, vth = devices.characterise(groups, devices.include_models(NO_LEAKAGE), (25.0,), 1.8, runs)
+    off = [row for row in iv if row["vgs_v"] == 0 and row["vds_v"] > 0]
+    assert len(off) == 2 + 180
+    assert all(row["status"] == "failed" and row["id_a"] is None
+               and row["flag"] == "gmin 1e-18 and 1e-19 differ by 90%" for row in off)
+    assert sum(row["status"] == "failed" for row in iv) == len(off)
+    assert select(iv, sweep="id_vd", vgs_v=0.0, vds_v=0.0)[0]["id_a"] == 0
+    assert len(vth) == 3
+
+
+def test_kit_tables(bitcell, kit_tables, runs, tmp_path):
+    iv, vth = kit_tables
+    nfet = [row["l_um"] for row in select(vth, model=NFET, netlist_l_um=0.15, method="max_gm")]
+    assert nfet == [0.1275, 0.135, 0.1425, 0.15, 0.1575, 0.165, 0.1725]
+    assert select(vth, model=NFET, netlist_l_um=0.15)[0]["roles"] == "pull_down access"
+
+    # Taps and dummies at their own length, in both tables
+    for model, roles, names in ((NFET, "tap", "X10 X11 X14 X15"), (PFET, "dummy", "X12 X13")):
+        found = select(vth, model=model, netlist_l_um=0.08)
+        assert {(row["roles"], row["devices"], row["l_um"]) for row in found} == {(roles, names, 0.08)}
+        assert len(select(iv, model=model, netlist_l_um=0.08)) == 2 * 181 + 19 * 181
+
+    # Length flags by the bin that the netlist length binds
+    flags = {(row["model"], row["l_um"]): (row["extrapolated"], row["flag"])
+             for row in select(vth, netlist_l_um=0.15)}
+    assert flags[PFET, 0.1275] == (True, "length below bound bin 0.1495 to 0.1505 um")
+    assert flags[PFET, 0.1725] == (True, "length above bound bin 0.1495 to 0.1505 um")
+    assert flags[PFET, 0.15] == (False, "")
+    assert flags[NFET, 0.1725] == (True, "length above bound bin 0.075 to 0.1505 um")
+    assert flags[NFET, 0.1275] == (False, "")
+    below = {row["flag"] for row in select(iv, model=PFET, l_um=0.1275)}
+    assert below == {"length below bound bin 0.1495 to 0.1505 um"}
+
+    # Id-Vg and Id-Vd agree where both hold a point (0.1 V grid of |Vgs| at |Vds| = 0.05 V and V_NOM)
+    assert all(row["status"] == "ok" for row in iv)
+    by_bias = {}
+    for row in iv:
+        by_bias.setdefault((row["model"], row["l_um"], row["netlist_l_um"], row["vgs_v"], row["vds_v"]),
+                           []).append(row["id_a"])
+    shared = [values for values in by_bias.values() if len(values) == 2]
+    assert len(shared) == 16 * 2 * 19
+    assert all(abs(first - second) <= SHARED_REL * max(first, second) for first, second in shared)
+
+    # The supply points rest on this Vth, so the 10 mV table must give the 1 mV value
+    fine = devices.run([kit(bitcell, NFET, 0.21, 0.15, "nfet_l0.15"), kit(bitcell, PFET, 0.14, 0.15, "pfet_l0.15")],
+                       runs)
+    for model, values in zip((NFET, PFET), fine):
+        row, = [row for row in select(vth, model=model, l_um=0.15, method="constant_current")
+                if abs(row["vds_v"]) == 1.8]
+        assert abs(abs(row["vth_v"]) - values["vth_v"]) < 1e-4
+
+    devices.write_iv_table(iv, tmp_path / "device_iv.csv")
+    path = devices.write_vth_table(vth, tmp_path / "device_vth.csv")
+    assert tables.read(path, "device_vth") == vth
+
+
+def test_hot_rows_are_flagged(bitcell, kit_cell, runs, tmp_path):
     hot = dataclasses.replace(bitcell, temp_c=150.0)
-    rows = devices.vth_table(hot, kit_cell, 1.8, runs)
-    assert all(row["extrapolated"] and row["flag"] == study.TEMP_REASON for row in rows)
-    devices.write_vth_table(rows, tmp_path / "device_vth.csv")
+    iv, vth = devices.stage(hot, kit_cell, 1.8, runs, temps=(150.0,), models=(PFET,))
+    for row in iv + vth:
+        assert row["extrapolated"] and study.TEMP_REASON in row["flag"].split("; ")
+    assert {row["temp_c"] for row in iv + vth} == {150.0}
+    devices.write_vth_table(vth, tmp_path / "device_vth.csv")
 
-    found = supplies.points(rows, 1.8)
-    supply_rows = supplies.table_rows(found, rows, hot.liberty, hot.temp_c, hot.supplies)
-    assert all(row["extrapolated"] and row["flag"] == study.TEMP_REASON for row in supply_rows)
-    supplies.write_table(supply_rows, tmp_path / "supplies.csv")
+
+def test_temperatures():
+    assert devices.table_temperatures(25.0) == (-40.0, 0.0, 25.0, 85.0, 125.0)
+    assert devices.table_temperatures(150) == (-40.0, 0.0, 25.0, 85.0, 125.0, 150.0)
+
+
+# ----------------------------------------------------------------------------
+# Bad input of the device tables
+# ----------------------------------------------------------------------------
+def test_model_missing_from_kit(bitcell, tmp_path):
+    nokit = made_cell(made_device("X1", "nfet", "pull_down", model="nokit_fd_pr__special_nfet_latch"))
+    raises(r"model file .*nokit_fd_pr__special_nfet_latch.pm3.spice of nokit_fd_pr__special_nfet_latch not found",
+           devices.stage, bitcell, nokit, 1.8, tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_missing_section(bitcell, kit_cell, tmp_path):
+    raises(r"model library .*sky130.lib.spice has no section nokit",
+           devices.stage, dataclasses.replace(bitcell, section="nokit"), kit_cell, 1.8, tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
+def test_bad_table_inputs(bitcell, kit_cell, tmp_path):
+    raises("has no device of model nokit", devices.stage, bitcell, kit_cell, 1.8, tmp_path, None, ("nokit",))
+    groups = level1_groups(made_device("X1", "nfet", "pull_down"))
+    raises("1.75 V is not a whole number of 0.1 V steps", devices.table_decks, groups, "", (25.0,), 1.75)
+    raises("temperature nan", devices.table_decks, groups, "", (math.nan,), 1.8)
+    assert not any(tmp_path.iterdir())
+
+
+def damaged(level1_run, tmp_path, name, change):
+    deck, result = level1_run
+    folder = tmp_path / "copy"
+    shutil.copytree(result.folder, folder)
+    path = folder / name
+    path.write_text(change(path.read_text()))
+    return deck, dataclasses.replace(result, folder=str(folder)), path
+
+
+def test_truncated_data_file(level1_run, tmp_path):
+    def cut(text):
+        return text[:len(text) // 2]
+
+    deck, result, path = damaged(level1_run, tmp_path, "dut0_l3_id_vd.dat", cut)
+    with pytest.raises(OnqritError, match=rf"data file {path}: \d+ data rows, expected 3439"):
+        devices.collect(deck, result)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("v-sweep", "v-swept", "header 'v-swept i\\(vdrain0\\)"),
+    ("1.000000000000e-02", "1.0000000x0000e-02", "'1.0000000x0000e-02' is not a finite number"),
+    ("1.000000000000e-02", "nan", "'nan' is not a finite number"),
+    (" 1.000000000000e-02  ", " 1.000000000000e-02  5  ", "line 3 has 5 fields, expected 4"),
+])
+def test_garbled_data_file(level1_run, tmp_path, old, new, message):
+    deck, result, path = damaged(level1_run, tmp_path, "dut0_l0_id_vg_sat.dat", lambda text: text.replace(old, new, 1))
+    with pytest.raises(OnqritError, match=rf"data file {path}: .*{message}"):
+        devices.collect(deck, result)
+
+
+def test_bias_off_grid(level1_run, tmp_path):
+    # Gate voltage of the second row moved by 2 nV, past the 1 nV grid tolerance
+    def shift(text):
+        lines = text.splitlines()
+        fields = lines[2].split()
+        fields[2] = f"{float(fields[2]) + 2e-9:.12e}"
+        lines[2] = " ".join(fields)
+        return "\n".join(lines) + "\n"
+
+    deck, result, path = damaged(level1_run, tmp_path, "dut0_l0_id_vg_lin.dat", shift)
+    with pytest.raises(OnqritError, match=rf"data file {path}: v\(gate0\) is 0.010000002 on line 3, expected 0.01"):
+        devices.collect(deck, result)
+
+
+def test_table_read_back_run(level1_run, runs):
+    deck, result = level1_run
+    iv, vth = devices.collect(deck, result)
+    assert len(vth) == 3 * len(devices.LENGTH_FACTORS)
+
+    # An alter that never took effect reads back the netlist length
+    rendered = devices.render_table(deck)
+    kept = [line for line in rendered.text.splitlines() if not line.startswith("alter @")]
+    lost = dataclasses.replace(rendered, text="\n".join(kept) + "\n")
+    raises(r"device_table_onqrit_level1_nfet_25c xdut0: length 0.1275 um was requested, ngspice read back 1.5e-07 m",
+           devices.collect, deck, runner.run_one(lost, runs))
+
+
+def test_data_file_missing(level1_run, tmp_path):
+    deck, result, path = damaged(level1_run, tmp_path, "dut0_l6_off.dat", lambda text: text)
+    path.unlink()
+    raises(rf"data file {path} not found", devices.collect, deck, result)
+
+
+@pytest.mark.parametrize("table, change, message", [
+    ("device_iv", {"status": "failed"}, "0/flag: "),
+    ("device_iv", {"status": "failed", "flag": "gmin"}, "0/id_a: 7.6e-15 "),
+    ("device_iv", {"id_a": None}, "0/id_a: "),
+    ("device_iv", {"extrapolated": True}, "0/flag: "),
+    ("device_iv", {"flag": "gmin"}, "0/flag: "),
+    ("device_vth", {"method": "max_gm", "vds_v": 1.8}, "0/vds_v: 1.8 "),
+    ("device_vth", {"roles": "pull_down tapped"}, "0/roles: "),
+])
+def test_schema_rules(table, change, message):
+    rows = {
+        "device_iv": {"model": NFET, "kind": "nfet", "w_um": 0.21, "l_um": 0.15, "netlist_l_um": 0.15,
+                      "temp_c": 25.0, "sweep": "id_vg", "vgs_v": 0.0, "vds_v": 0.05, "id_a": 7.6e-15,
+                      "status": "ok", "extrapolated": False, "flag": ""},
+        "device_vth": {"model": NFET, "kind": "nfet", "roles": "pull_down access", "devices": "X1", "w_um": 0.21,
+                       "l_um": 0.15, "netlist_l_um": 0.15, "temp_c": 25.0, "vds_v": 0.05,
+                       "method": "max_gm", "vth_v": 0.72, "extrapolated": False, "flag": ""},
+    }
+    tables.validate([rows[table]], table)
+    with pytest.raises(OnqritError, match=f"table {table}: {message}"):
+        tables.validate([{**rows[table], **change}], table)
 
 
 # ----------------------------------------------------------------------------

@@ -102,6 +102,26 @@ def test_cached_log_is_read_by_the_present_parser(tmp_path, monkeypatch):
     assert not runner.run_one(deck, tmp_path / "runs").cached
 
 
+def test_data_files_are_required(tmp_path):
+    deck = divider_deck(tmp_path)
+    written = runner.Deck("divider_data", deck.text.replace("print ratio", "print ratio\nwrdata ratio.dat ratio"),
+                          ("ratio",), files=("ratio.dat",))
+    first = runner.run_one(written, tmp_path / "runs")
+    data = tmp_path / "runs" / first.key / "ratio.dat"
+    assert first.ok and data.is_file()
+    assert runner.run_one(written, tmp_path / "runs").cached
+
+    # A cached result whose data file is gone is run again
+    data.unlink()
+    again = runner.run_one(written, tmp_path / "runs")
+    assert again.ok and not again.cached and data.is_file()
+
+    # A deck that never writes its data file fails
+    unwritten = runner.Deck("divider_nodata", deck.text, ("ratio",), files=("ratio.dat",))
+    lost = runner.run_one(unwritten, tmp_path / "runs")
+    assert lost.status == "failed" and lost.reason == "data file ratio.dat not written"
+
+
 def test_changed_include_reruns_the_deck(tmp_path):
     deck = divider_deck(tmp_path)
     first = runner.run_one(deck, tmp_path / "runs")

@@ -20,10 +20,10 @@ def vth_rows(pull_down, pull_up, vds=1.8, temp_c=25.0):
     flag = "" if -40 <= temp_c <= 125 else study.TEMP_REASON
     common = {"method": "constant_current", "temp_c": temp_c, "extrapolated": bool(flag), "flag": flag}
     return [
-        dict(common, model=NFET, kind="nfet", role="pull_down", devices="X1 X2 X5 X6",
-             w_um=0.21, l_um=0.15, vds_v=vds, vth_v=pull_down),
-        dict(common, model=PFET, kind="pfet", role="pull_up", devices="X8 X9",
-             w_um=0.14, l_um=0.15, vds_v=-vds, vth_v=pull_up),
+        dict(common, model=NFET, kind="nfet", roles="pull_down access", devices="X0 X1 X2 X3 X4 X5 X6 X7",
+             w_um=0.21, l_um=0.15, netlist_l_um=0.15, vds_v=vds, vth_v=pull_down),
+        dict(common, model=PFET, kind="pfet", roles="pull_up", devices="X8 X9",
+             w_um=0.14, l_um=0.15, netlist_l_um=0.15, vds_v=-vds, vth_v=pull_up),
     ]
 
 
@@ -142,8 +142,24 @@ def test_stage(tmp_path):
     found, table = supplies.stage(bitcell, vth_rows(0.5738383, -0.8444376), tmp_path)
     assert volts(found) == (Decimal("0.94"), Decimal("1.37"), Decimal("1.8"))
     assert (tmp_path / "supplies.csv").is_file()
-    with pytest.raises(OnqritError, match="temperatures"):
+    with pytest.raises(OnqritError, match="no constant_current row of a pull-down or pull-up"):
         supplies.stage(bitcell, vth_rows(0.57, -0.84, temp_c=85.0), tmp_path)
+
+
+def test_selection_of_the_device_table():
+    # Only the drawn length at the study temperature and |Vds| = V_NOM places the points
+    rows = vth_rows(0.5738383, -0.8444376)
+    others = [
+        dict(rows[1], l_um=0.1275, vth_v=-0.9),
+        dict(rows[1], temp_c=-40.0, vth_v=-0.95),
+        dict(rows[1], vds_v=-0.05, vth_v=-0.92),
+        dict(rows[1], method="max_gm", vds_v=-0.05, vth_v=-0.93),
+        dict(rows[0], roles="tap", netlist_l_um=0.08, l_um=0.08, vth_v=0.99),
+    ]
+    for table in (rows + others, others + rows):
+        chosen = supplies.select(table, 25.0, Decimal("1.8"))
+        assert sorted(row["vth_v"] for row in chosen) == [-0.8444376, 0.5738383]
+        assert supplies.points(chosen, "1.8").nt == Decimal("0.94")
 
 
 # ----------------------------------------------------------------------------

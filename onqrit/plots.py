@@ -1,0 +1,147 @@
+# ----------------------------------------------------------------------------
+# plots.py  Device curve and Vth plots of one run
+# ----------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+from matplotlib import colormaps
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from onqrit.decks import spice
+from onqrit.errors import OnqritError
+from onqrit.lookup import IV_COLUMNS, VTH_COLUMNS, require
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+BUILD      = REPOSITORY / "build"
+PLOT_TEMP  = 25.0
+DIGITS     = 9
+SIZE_IN    = (6.4, 4.8)
+DPI        = 120
+
+
+def _key(value):
+    return round(float(value), DIGITS)
+
+
+def _group(row):
+    return row["model"], _key(row["w_um"]), _key(row["netlist_l_um"])
+
+
+def _name(group):
+    model, w_um, l_um = group
+    return f"{model}_w{spice(w_um)}_l{spice(l_um)}"
+
+
+def _figure(title, xlabel, ylabel):
+    figure = Figure(figsize=SIZE_IN)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.set_title(title, fontsize=9)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    return figure, axes
+
+
+def _save(figure, axes, path, written):
+    axes.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    written.append(path)
+
+
+def _colours(count):
+    shades = colormaps["viridis"]
+    return [shades(index / max(count - 1, 1) * 0.9) for index in range(count)]
+
+
+def _folder(folder):
+    folder = Path(folder).resolve()
+    if folder.is_relative_to(REPOSITORY) and not folder.is_relative_to(BUILD):
+        raise OnqritError(f"plot folder {folder} lies in the repository outside build/")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Plots of one group
+# ----------------------------------------------------------------------------
+def _curves(rows, line_key, x_column):
+    """(x, |Id|) per line key, ok points only, sorted by x."""
+    lines = {}
+    for row in rows:
+        if row["status"] == "ok" and row["id_a"] is not None:
+            lines.setdefault(line_key(row), []).append((row[x_column], row["id_a"]))
+    return {key: sorted(points) for key, points in sorted(lines.items())}
+
+
+def _id_vg(group, rows, path, written):
+    figure, axes = _figure(f"{_name(group)}  Id-Vg at {PLOT_TEMP:g} C", "|Vgs| (V)", "|Id| (A)")
+    vds_top = max(row["vds_v"] for row in rows)
+    lengths = sorted({_key(row["l_um"]) for row in rows})
+    colours = dict(zip(lengths, _colours(len(lengths))))
+    for (length, vds), points in _curves(rows, lambda row: (_key(row["l_um"]), _key(row["vds_v"])),
+                                         "vgs_v").items():
+        positive = [(vgs, current) for vgs, current in points if current > 0]
+        if not positive:
+            continue
+        x, y = zip(*positive)
+        axes.semilogy(x, y, color=colours[length], linestyle="-" if vds == vds_top else "--",
+                      label=f"L {length:g} um, |Vds| {vds:g} V")
+    _save(figure, axes, path, written)
+
+
+def _id_vd(group, rows, path, written):
+    figure, axes = _figure(f"{_name(group)}  Id-Vd at L {group[2]:g} um, {PLOT_TEMP:g} C",
+                           "|Vds| (V)", "|Id| (uA)")
+    curves = _curves(rows, lambda row: _key(row["vgs_v"]), "vds_v")
+    for colour, (vgs, points) in zip(_colours(len(curves)), curves.items()):
+        x, y = zip(*points)
+        axes.plot(x, [current * 1e6 for current in y], color=colour, label=f"|Vgs| {vgs:g} V")
+    _save(figure, axes, path, written)
+
+
+def _vth(group, rows, across, lines, path, written):
+    axis = {"l_um": "L (um)", "temp_c": "temperature (C)"}
+    legend = {"l_um": "L {:g} um", "temp_c": "{:g} C"}
+    vds = max(abs(row["vds_v"]) for row in rows)
+    figure, axes = _figure(f"{_name(group)}  constant-current Vth at |Vds| {vds:g} V", axis[across], "|Vth| (V)")
+    series = {}
+    for row in rows:
+        if math.isclose(abs(row["vds_v"]), vds, rel_tol=0, abs_tol=1e-9):
+            series.setdefault(_key(row[lines]), []).append((row[across], abs(row["vth_v"])))
+    for colour, (value, points) in zip(_colours(len(series)), sorted(series.items())):
+        x, y = zip(*sorted(points))
+        axes.plot(x, y, color=colour, marker="o", label=legend[lines].format(value))
+    _save(figure, axes, path, written)
+
+
+# ----------------------------------------------------------------------------
+# All groups
+# ----------------------------------------------------------------------------
+def write(iv_rows, vth_rows, folder):
+    """Id-Vg, Id-Vd and Vth plots of every group as PNG files in folder; returns their paths."""
+    iv_rows = require(iv_rows, IV_COLUMNS, "device_iv")
+    vth_rows = require(vth_rows, VTH_COLUMNS, "device_vth")
+    folder = _folder(folder)
+
+    at_temp = [row for row in iv_rows if math.isclose(row["temp_c"], PLOT_TEMP, rel_tol=0, abs_tol=1e-9)]
+    written = []
+    for group in sorted({_group(row) for row in iv_rows}):
+        name = _name(group)
+        curves = [row for row in at_temp if _group(row) == group]
+        id_vg = [row for row in curves if row["sweep"] == "id_vg"]
+        id_vd = [row for row in curves if row["sweep"] == "id_vd" and _key(row["l_um"]) == group[2]]
+        vth = [row for row in vth_rows if _group(row) == group and row["method"] == "constant_current"]
+        for label, found in ((f"Id-Vg rows at {PLOT_TEMP:g} C", id_vg),
+                             (f"Id-Vd rows at the drawn length and {PLOT_TEMP:g} C", id_vd),
+                             ("constant-current Vth rows", vth)):
+            if not found:
+                raise OnqritError(f"plots: group {name} has no {label}")
+
+        _id_vg(group, id_vg, folder / f"{name}_id_vg.png", written)
+        _id_vd(group, id_vd, folder / f"{name}_id_vd.png", written)
+        _vth(group, vth, "l_um", "temp_c", folder / f"{name}_vth_l.png", written)
+        _vth(group, vth, "temp_c", "l_um", folder / f"{name}_vth_temp.png", written)
+    return written
