@@ -297,8 +297,12 @@ The table gives the figures and the runs that made them.
 ======================================== ============ ===========================================
 Figure                                   Value        Run
 ======================================== ============ ===========================================
-``.ci/run`` whole                        263 s        clean clone of commit dd0b1f2, HOME empty
-pytest, 184 tests on 2 xdist workers     154 s        the same run
+``.ci/run`` whole                        445 s        clean clone of commit 288e7dc, HOME empty
+pytest, 247 tests on 2 xdist workers     242 s        the same run
+device stage, 10 decks and both tables   45.4 s       run ``sky130_bitcell_ci-aee169e5`` on 2 cores,
+                                                      ``stage_seconds`` of its manifest
+``.ci/run`` whole, before the device     263 s        clean clone of commit dd0b1f2, HOME empty,
+stage                                                 184 tests in 154 s
 ``.ci/run`` whole, earlier               229 s        clean clone of commit 2abdfc8, HOME empty,
                                                       149 tests on one core
 loading of a strike deck                 3.7 to 4.0 s run ``sky130_bitcell_ci-0647fb2b`` on 2 cores,
