@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import csv
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -187,3 +188,12 @@ def test_hot_study_flags_every_row(tmp_path):
     corners = (tmp_path / "build" / "results" / published.stem / "bitcell.corners.toml").read_text()
     assert (owner / "signoff" / "corners.toml").read_text() == corners
     assert sorted(entry.name for entry in owner.iterdir()) == ["reports", "signoff", "study.toml"]
+
+    # A truncated sweep output in the cache stops the study, and no table is written
+    data = sorted((tmp_path / "build" / "runs").glob("*/dut0_l0_id_vd.dat"))[0]
+    data.write_text(data.read_text()[:1000])
+    shutil.rmtree(tmp_path / "build" / "results")
+    done = onqrit(["study", str(path)], tmp_path)
+    assert done.returncode == 2 and f"data file {data.relative_to(tmp_path)}" in done.stderr
+    assert "expected 3439" in done.stderr
+    assert not list((tmp_path / "build").glob("results/*/*.csv"))

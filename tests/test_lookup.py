@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_lookup.py  Id and Vth interpolation, checked by hand and by ngspice
+# test_lookup.py  Id and Vth interpolation against hand values and ngspice
 # ----------------------------------------------------------------------------
 import math
 from pathlib import Path
