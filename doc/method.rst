@@ -33,9 +33,9 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
 stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
-Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-07b1d8f4``,
-``sky130_bitcell_32x512-cb5cf931``, ``sky130_bitcell_1rw1r_32x256-c96152ac`` and
-``sky130_bitcell_ci-aee169e5``). Only the roles and names of the 0.08 um devices differ on the last
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-d8ccab27``,
+``sky130_bitcell_32x512-b9f76d3b``, ``sky130_bitcell_1rw1r_32x256-e723206f`` and
+``sky130_bitcell_ci-33582c28``). Only the roles and names of the 0.08 um devices differ on the last
 macro.
 
 =============================================== ======================================= ==========================
@@ -128,10 +128,10 @@ between the two 10 mV points that bracket the first crossing. The max-gm Vth, at
 only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
 subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
 device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
-run ``sky130_bitcell_ci-aee169e5``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+run ``sky130_bitcell_ci-33582c28``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
 (240). Both are validated against their JSON schemas before they are written. Plots of every group
 go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
-at 25 C from run ``sky130_bitcell_ci-aee169e5``, where a pfet's values are negative.
+at 25 C from run ``sky130_bitcell_ci-33582c28``, where a pfet's values are negative.
 
 ========================================= ============ ============ ============
 Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
@@ -158,7 +158,7 @@ extrapolation flags of the table points that a value is taken from.
 The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
 length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
 TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-aee169e5`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-33582c28`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
 and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
 and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
 0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
@@ -206,7 +206,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-aee169e5``.
+0.08% of the charge in run ``sky130_bitcell_ci-33582c28``.
 
 4. Write and regeneration
 =========================
@@ -234,7 +234,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-aee169e5``.
+``sky130_bitcell_ci-33582c28``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -321,7 +321,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-aee169e5``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-33582c28``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)

@@ -126,8 +126,7 @@ def run_study(path, build):
           f"{len(points_failed)} failed, {len(drawings)} plots in {build / 'plots' / name}", file=sys.stderr)
 
     # Stage 3, supplies
-    _, supply_rows = supplies.stage(loaded, vth_rows, results_dir)
-    placing = supplies.select(vth_rows, loaded.temp_c, v_nom)
+    _, supply_rows, placing = supplies.stage(loaded, vth_rows, results_dir)
     supplies.write_corners(supply_rows, placing, name, results_dir / CORNER_FILE)
     manifest["stages"]["supplies"] = "ok"
     timed("supplies")

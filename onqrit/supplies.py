@@ -107,7 +107,7 @@ def _vth_rows(vth_rows, nominal):
         raise OnqritError(f"Vth table: no {VTH_METHOD} row for {' or '.join(missing)}")
     chosen = [row for row in chosen if _roles(row) & set(VTH_ROLES)]
     for row in chosen:
-        where = f"Vth table row {row.get('model')} ({row.get('role')})"
+        where = f"Vth table row {row.get('model')} ({row.get('roles')})"
         vds = abs(_decimal(row.get("vds_v"), f"{where}: vds_v"))
         if vds != nominal:
             raise OnqritError(f"{where}: |Vds| = {vds} V, but the rule needs V_NOM = {nominal} V")
@@ -201,13 +201,16 @@ def select(vth_rows, temp_c, nominal):
 
 
 def stage(study, vth_rows, folder):
-    """Supply points of a study from its Vth rows, written as supplies.csv."""
+    """Supply points of a study from its Vth rows, written as supplies.csv.
+
+    Returns the points, the table rows and the Vth rows that placed them.
+    """
     nominal = nominal_voltage(study.liberty)
     chosen = select(vth_rows, study.temp_c, nominal)
     found = points(chosen, nominal)
     rows = table_rows(found, chosen, study.liberty, study.temp_c, study.supplies)
     write_table(rows, Path(folder) / "supplies.csv")
-    return found, rows
+    return found, rows, chosen
 
 
 # ----------------------------------------------------------------------------

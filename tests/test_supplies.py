@@ -85,6 +85,8 @@ def test_bad_vth_rows():
         supplies.points([rows[0], dict(rows[1], vth_v="garbled")], "1.8")
     with pytest.raises(OnqritError, match="vth_v None is not a number"):
         supplies.points([rows[0], dict(rows[1], vth_v=None)], "1.8")
+    with pytest.raises(OnqritError, match=r"row sky130_fd_pr__special_pfet_latch \(pull_up\): \|Vds\|"):
+        supplies.points([rows[0], dict(rows[1], vds_v=-0.05)], "1.8")
 
 
 # ----------------------------------------------------------------------------
@@ -139,8 +141,9 @@ def test_table_hot(tmp_path):
 
 def test_stage(tmp_path):
     bitcell = study.load(REPO / "studies" / "sky130_bitcell.toml")
-    found, table = supplies.stage(bitcell, vth_rows(0.5738383, -0.8444376), tmp_path)
+    found, table, placing = supplies.stage(bitcell, vth_rows(0.5738383, -0.8444376), tmp_path)
     assert volts(found) == (Decimal("0.94"), Decimal("1.37"), Decimal("1.8"))
+    assert [row["vth_v"] for row in placing] == [0.5738383, -0.8444376]
     assert (tmp_path / "supplies.csv").is_file()
     with pytest.raises(OnqritError, match="no constant_current row of a pull-down or pull-up"):
         supplies.stage(bitcell, vth_rows(0.57, -0.84, temp_c=85.0), tmp_path)
