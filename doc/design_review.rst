@@ -23,8 +23,10 @@ DR-01  high     charge checked against I0 (tau_a - tau_b)     the deck gets the 
 DR-02  high     a Vth design at +/-3 sigma pushes the         +/-1 sigma design, curvature sweep over     not built: ``onqrit:sensitivity:stage``
                 pull-up into weak inversion at V_NT           +/-3 sigma                                  and ``onqrit:spec:playback``
 DR-03  medium   a write from the wrong start state gave no    the write transient writes the opposite     ``test_write.py::test_write_deck_against_strike``
-                edge or a short delay                         state first; a write stage feeds the rest   ``_deck`` (2%, write-1 above write-0) and
-                                                                                                          ``test_write_from_the_wrong_state_fails``
+                edge or a short delay                         state first; a write stage feeds the rest   ``_deck`` (2%, write-1 above write-0),
+                                                                                                          ``test_write_from_the_wrong_state_fails`` and
+                                                                                                          ``test_montecarlo.py::test_sample_write_``
+                                                                                                          ``delays_against_the_write_deck`` (seed 7)
 DR-04  medium   the capacitor hand check expected C VDD / 2   the test cell mirrors Q_bar = VDD - V(Q),   ``test_strike.py::test_capacitor_cell_gives_``
                 while the predicate asks for 0.8 VDD          so Qcrit = 0.9 C VDD; a stopped pair is     ``hand_qcrit`` on ``tests/cases/capacitor_cell``
                                                               not upset                                   ``.sp`` (3.2406 fC against 3.24 fC, both hits,
@@ -32,8 +34,10 @@ DR-04  medium   the capacitor hand check expected C VDD / 2   the test cell mirr
 DR-05  medium   the leakage cross-check left out the four     the 0.08 um devices are swept and summed    device half: ``test_devices.py::test_kit_``
                 port 1 taps                                                                               ``tables`` (the 0.08 um taps and dummies in
                                                                                                           both tables) and run
-                                                                                                          ``sky130_bitcell_ci-aee169e5``; leakage half
-                                                                                                          not built: ``onqrit:leakage:cross_check``
+                                                                                                          ``sky130_bitcell_ci-aee169e5``; leakage half:
+                                                                                                          ``test_leakage.py::test_device_sum_agrees_``
+                                                                                                          ``with_the_cell`` (within 0.04% at three
+                                                                                                          supplies and both states)
 DR-06  high     every V_NT case ended unsettled in a          tau_r per supply sizes the window           spec row ``converged`` at the V_NT corner;
                 window of a few ns                                                                        ``test_nominal.py`` (window doubled, probes
                                                                                                           within 0.002% of Qcrit decided);
@@ -52,8 +56,9 @@ DR-10  medium   pull-up lengths in the bin gap were           flags from the bou
                                                                                                           ``test_alter_matches_netlist_length``
 DR-11  medium   the CI budget undercounted the bisection      direct counts in the sample deck, CI        the CI time measured on 2 cores, section 4;
                 and the signoff samples                       subset sized by a measured run              the Monte Carlo subset is ``onqrit:ci:profile``
-DR-12  high     default gmin gave 49.8 pW of leakage where    gmin 1e-18 with a rerun at 1e-19            not built: ``onqrit:leakage:stage``
-                the converged figure was 1.19 pW
+DR-12  high     default gmin gave 49.8 pW of leakage where    gmin 1e-18 with a rerun at 1e-19            ``test_montecarlo.py::test_gmin_rerun_bound``
+                the converged figure was 1.19 pW                                                          (0.99% and 1.01%, both sides),
+                                                                                                          ``test_leakage_figures_and_failures``
 ====== ======== ============================================= =========================================== ===============================================
 
 2. Findings of the project's own review
@@ -102,8 +107,7 @@ P-08   medium   at -40 C and 1.40, 1.43 and 1.50 V the        the operating poin
                 the stage failed                              the rails fails
 P-09   medium   tau_r was fitted to V(Q) - V(Q_bar), not to   the fit takes the magnitude of the pair     ``test_write.py::test_fit_recovers_tau_r`` and
                 its offset from the balance point, which      less its balance offset                     ``test_fit_refuses_growth_that_is_not_``
-                fails or misleads on an asymmetric cell                                                   ``exponential``; the sample stage is
-                                                                                                          ``onqrit:montecarlo:stage``
+                fails or misleads on an asymmetric cell                                                   ``exponential``
 P-10   low      the budget gave the cost of a V_NT transient  the report gives loading time and the       run ``sky130_bitcell_ci-0647fb2b``, section 6 of its report;
                 only, while a V_NOM transient with the        time per transient of each strike deck      section 4 below
                 tau_r / 20 step ceiling costs about twice
@@ -130,9 +134,12 @@ No.    Case                                              Run and finding        
                                                                                                           is
                                                                                                           ``onqrit:sensitivity``
                                                                                                           ``:stage``
-2      no check compares the Monte Carlo sigma or the    no run can show a missing check; the plan        not built:
-       Leff-only sigma with anything independent         holds no such check                              ``onqrit:montecarlo:``
-                                                                                                          ``sigma_check`` and
+2      no check compares the Monte Carlo sigma or the    no run can show a missing check; the plan        rows
+       Leff-only sigma with anything independent         holds no such check                              ``independent_mean``
+                                                                                                          and ``independent_``
+                                                                                                          ``sigma`` against
+                                                                                                          signoff's own draw;
+                                                                                                          not built:
                                                                                                           ``onqrit:variance:``
                                                                                                           ``leff_sigma_check``
 3      100 samples of the four V_NT cases at 1 s per     one-off tt_mm sample decks at 0.94 V on the      wrong: 100 samples
@@ -141,10 +148,9 @@ No.    Case                                              Run and finding        
                                                          core, 4.5 s of it loading, so 0.074 s per
                                                          transient
                                                          with the tau_r window, not 1 s                   transients; the
-                                                                                                          sample stage is to be
+                                                                                                          sample stage was
                                                                                                           timed first
-                                                                                                          (``onqrit:montecarlo:``
-                                                                                                          ``stage``)
+                                                                                                          (section 8)
 ====== ================================================= ================================================ =====================
 
 4. Findings of the review of the committed outputs, legacy names and node peaks
@@ -245,8 +251,9 @@ stage was built. The table gives each finding with its fix and the test or run t
        leakage at -40 C and 73% at 0 C, against a bound of 25%.
      - The leakage cross-check must add the junction currents. The datasheet states that off
        currents near 1e-14 A are mostly junction current.
-     - not built: ``onqrit:leakage:cross_check`` carries the finding; ``test_junction.py`` holds
-       the diode law
+     - ``test_leakage.py::test_device_sum_by_hand`` (the six junction devices of each state) and
+       ``test_device_sum_agrees_with_the_cell``; ``test_junction.py`` holds the diode law. Without
+       the junction terms the core figure missed by -34.8% at V_NT (a one-off evaluation).
    * - P-17
      - high
      - Linear or cubic interpolation of Id over the 0.1 V steps of |Vgs| was off by 54% to 111%
@@ -288,8 +295,181 @@ The reading also noted that section 2.2 of the architecture characterises the pu
 only, while section 3.5 sweeps it from 85% to 115%. The stage sweeps every length and flags the six
 outside the pull-up's bin.
 
-6. Measured CI time
+6. Findings of the review of revision 3
+=======================================
+
+Revision 3 of the architecture changed the Monte Carlo, fit, variance-split and signoff sections
+after stages 1 to 5 were built, and its review found DR-13 to DR-17. The table gives each finding
+with its fix and the test or run that covers it, or the pending row that holds a part not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-13
+     - high
+     - A skewed case misses the 5% fit bound on a correct build (a lognormal Qcrit with a log-sigma
+       of 0.4 gives a fitted sigma 6.6% low), and leaving cases out could empty a corner.
+     - The Monte Carlo stage reports the skewness of every case before the fit is built. A case
+       that misses is named on the pending list with its error, and a bench with nothing to
+       judge fails.
+     - skewness: ``qcrit_moments.csv`` and ``test_montecarlo.py::test_moments_of_a_hand_table``
+       (G1 against the hand value, and its sign on the mirrored table); the fit and its bench are
+       ``onqrit:statistics:stage`` and ``onqrit:spec:fit``
+   * - DR-14
+     - high
+     - The Vth-only and Leff-only sigma checks at 20% with 50 samples fail a perfectly linear cell
+       4.7% of the time per comparison.
+     - The a_i and b_i models are evaluated on the shift vectors that were simulated, with a
+       positive correlation required.
+     - not built: ``onqrit:variance:stage``, ``onqrit:variance:vth_sigma_check`` and
+       ``onqrit:variance:leff_sigma_check``
+   * - DR-15
+     - medium
+     - independent_sigma with 30 samples and limits 0.6 to 1.6 passed a factor-of-2 error in sigma
+       8 to 10% of the time.
+     - 60 samples, limits 0.71 to 1.41 for the sigma and -0.5 to 0.5 for the mean of z; one parse
+       per sample, the window from the CI study's write table.
+     - rows ``independent_mean`` and ``independent_sigma`` in ``signoff run``;
+       ``test_montecarlo.py::test_z_spread_follows_the_study_spread`` (the study's spread scaled
+       by 2 and by 0.5 moves the spread of z to 0.5 and 2 times its value, outside the limits)
+   * - DR-16
+     - medium
+     - A normal 3-sigma band on the direct counts fails a correct study where the fitted P is near
+       1e-3, and numerical noise near the bracket edge could fail a sample.
+     - Exact binomial regions at a family-wise level of 0.27% over the nine points. The
+       per-sample rule compares only outside the bracket widened by e on each side.
+     - per-sample rule: ``test_montecarlo.py::test_direct_rule`` (just inside and past each
+       widened end, every outcome); the binomial regions come with the fit,
+       ``onqrit:statistics:stage``
+   * - DR-17
+     - medium
+     - The playback row ran at three corners while CI played back two, so at V_MID the bench had
+       nothing to judge.
+     - Three CI cases, one per corner, and a bench with no point fails.
+     - not built: ``onqrit:playback:stage`` and ``onqrit:spec:playback``
+
+7. Findings of the review of the Monte Carlo stage
+==================================================
+
+A fresh reading of the specification and of the plan of stage 6 worked concrete cases through it
+with 13 ngspice runs of its own and stopped at five faults (P-22 to P-26). Two more were found while
+the stage was built (P-27 and P-28). The table gives each finding with its fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P-22
+     - high
+     - The plan held the state of a leakage operating point by a dc sweep that closed two hold
+       switches at its first point and opened them at its last. At 1.8 V, Q = 0 read a pair of
+       -1.8 V on seeds 1, 2 and 17: where Newton failed at the open point, ngspice started that
+       point from a fresh operating point, which landed on the other state. Both core runs flipped
+       alike, so the 1% gmin rerun passed them.
+     - The switches stay closed for every leakage operating point, with both storage nodes at the
+       rails of the state, and the two hold sources count in the power. On seed 1000 the held
+       figures agree with the released ones within 0.02% at all three supplies. The pair is read
+       on the total runs at both gmin values. A failed leakage state fails that sample's
+       ``cell_timing`` row at that supply, never its Qcrit cases.
+     - run ``sky130_bitcell_ci-8d07b2a0`` of an uncommitted build with the dc sweep: 72 of 100
+       samples failed state Q = 0 at 1.8 V; run ``sky130_bitcell_ci-4f3e1600`` with the held
+       points: none failed. ``test_montecarlo.py::test_sample_leakage_passes_its_gmin_rerun``
+       (seed 7, both states at 1.8 V) and ``test_leakage_figures_and_failures``; ``test_leakage.py::test_device_sum_agrees_``
+       ``with_the_cell`` (every state and supply within 0.04%)
+   * - P-23
+     - high
+     - One sample deck took 34.6 s on one core here, 9.7 s of it loading, so 100 samples and the 60
+       signoff samples bring CI near 60 minutes on this machine.
+     - The stage was timed on 2 cores before anything was built on it. The bracket stays at 0.6
+       and 1.6 times the nominal Qcrit, as the specification sets it. The reviewer's narrower start
+       (0.8 and 1.25) would save one halving per case and is left to a decision on the CI profile.
+     - section 8 below and section 9 of the report of the CI run
+   * - P-24
+     - medium
+     - ``signoff run`` seeds its samples 1 to 60. A deck with signoff's header and seed 17 matched
+       the sample deck's seed 17 to 12 digits, so a ``seed_base`` from 1 to 60 would make the
+       independent rows draw the study's own cells. One bench sample that fails voids both rows.
+     - The studies start at seed 100001. The bench prints no z and exits non-zero when its
+       bisection fails, so the rows fail and show it.
+     - ``test_montecarlo.py::test_study_seeds_lie_apart_from_signoffs``; rows
+       ``independent_mean`` and ``independent_sigma`` in ``signoff run``
+   * - P-25
+     - medium
+     - The plan failed only the NMOS hit on Q of a sample whose direct strike contradicted its
+       bracket, where section 4.1 of the architecture fails the sample, and it left open a study
+       without that case.
+     - A contradiction fails every passing case of the sample, with the reason ``direct`` naming
+       the charge, the bracket end, the case and the supply. An unsettled strike inside the
+       widened bracket is accepted, and outside it is a contradiction. A study must list the NMOS
+       hit on Q. The count against the fitted P(Q) comes with the fit.
+     - ``test_montecarlo.py::test_direct_rule``, ``test_collect_fails_a_sample_whose_direct_``
+       ``strike_disagrees``, ``test_cli.py::test_bad_study`` (``cases must hold nmos_q``); the
+       counts are ``onqrit:statistics:stage``
+   * - P-26
+     - medium
+     - The write deck of stage 4 under tt_mm fails its tau_r fit on seed 17, so it cannot serve as
+       the second simulation of the sample's write delays, and the plan produced no leakage of the
+       nominal cell for the cross-check.
+     - The test compares the two delays of the write deck run alone at the same section and seed,
+       without its tau_r figures, and asks for write-1 above write-0. Stage 6 runs the sample deck
+       once on section tt, writes and leakage alone, for the cross-check.
+     - ``test_montecarlo.py::test_sample_write_delays_against_the_write_deck`` (2%);
+       ``test_leakage.py::test_device_sum_agrees_with_the_cell``
+   * - P-27
+     - medium
+     - ``reset`` after ``alterparam``, the route of section 3.4 of the architecture, re-loads the
+       whole circuit (ngspice prints "Reset re-loads circuit"), which costs a second netlist load
+       per state and supply, and it dropped ``option gmin``: state 0 at 1.8 V then read 12.8 pA
+       where the converged figure is 0.17 pA.
+     - No ``reset`` in the sample deck. The held operating points of P-22 need none.
+     - the probe decks of the build, not kept; ``test_sample_leakage_passes_its_gmin_rerun``
+   * - P-28
+     - low
+     - The kit's pfet latch bin of 0.0245 to 0.0805 um carries no mismatch term, so the two
+       drain-only pfet dummies X12 and X13 draw the same vth0 and tox in every sample.
+     - Stated in the method datasheet. The seed test reads the kit's model file and expects a
+       change exactly on the devices whose bin draws.
+     - ``test_montecarlo.py::test_two_seeds_draw_other_devices``
+
+The reading checked and found right the core figure with the taps at ``m = 0``, the return of gmin
+to 1e-12 for the transients, the restore of ``m`` and the 2% rule at exactly 2% (2 of 100 is no
+miss, 3 is). It did not scan more than three seeds or run ``signoff`` itself.
+
+8. Measured CI time
 ===================
+
+The sample stage was timed on 2 cores before anything was built on it. The table gives the
+figures. This machine loads the write deck of stage 4 in 9.5 s, where the machine of section 7.3
+of the architecture took 4.2 s, and the helpers of the build shared its cores during the run.
+
+================================= ============== ==================================================
+Figure                            Value          Run
+================================= ============== ==================================================
+stage 6, 100 samples, 2 cores     1,828 s        ``sky130_bitcell_ci-8d07b2a0``, an uncommitted
+                                                 build with the transients of the committed one,
+                                                 ``taskset -c 0,1``
+seconds per sample deck           35.8 s         the same run, mean (26.7 to 57.2 s)
+netlist loading per deck          9.7 s          the same run, mean (6.3 to 19.1 s)
+transients per sample case        13.4           the same run, mean (13 to 15)
+stage 6, 100 samples, 8 cores     485 s          ``sky130_bitcell_ci-34274fce``, an uncommitted
+                                                 build that differs in the report's wording only,
+                                                 34.8 s per deck
+one sample deck alone, one core   26.1 s         a one-off run of seed 1000, not kept
+================================= ============== ==================================================
+
+The figures of the earlier releases follow.
 
 The CI time of DR-11 was measured with ``taskset -c 0,1`` on a clean clone with an empty HOME.
 The table gives the figures and the runs that made them.

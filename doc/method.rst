@@ -33,10 +33,15 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
 stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
-Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-d8ccab27``,
-``sky130_bitcell_32x512-b9f76d3b``, ``sky130_bitcell_1rw1r_32x256-e723206f`` and
-``sky130_bitcell_ci-33582c28``). Only the roles and names of the 0.08 um devices differ on the last
-macro.
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-e2086fe4``,
+``sky130_bitcell_32x512-7ee4cf79``, ``sky130_bitcell_1rw1r_32x256-ceae86bd`` and
+``sky130_bitcell_ci-4f3e1600``). Only the roles and names of the 0.08 um devices differ on the last
+macro. Each of the three runs 50 mismatch samples of the NMOS hit on Q with the seeds of the CI
+study. On the first two macros they equal the CI study's first 50 samples to the last digit, Qcrit,
+write delays and leakage alike. The last macro writes its devices in another order, and the kit
+draws ``AGAUSS`` in the order of the instances, so the same seed gives other cells there. Its 50
+samples give a mean of 2.112, 4.593 and 8.006 fC at the three supplies, against 2.122, 4.613 and
+8.000 fC over the CI study's 100.
 
 =============================================== ======================================= ==========================
 Macro netlist (study file)                      Cell as written                         Taps and dummies
@@ -128,10 +133,10 @@ between the two 10 mV points that bracket the first crossing. The max-gm Vth, at
 only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
 subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
 device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
-run ``sky130_bitcell_ci-33582c28``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+run ``sky130_bitcell_ci-4f3e1600``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
 (240). Both are validated against their JSON schemas before they are written. Plots of every group
 go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
-at 25 C from run ``sky130_bitcell_ci-33582c28``, where a pfet's values are negative.
+at 25 C from run ``sky130_bitcell_ci-4f3e1600``, where a pfet's values are negative.
 
 ========================================= ============ ============ ============
 Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
@@ -158,7 +163,7 @@ extrapolation flags of the table points that a value is taken from.
 The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
 length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
 TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-33582c28`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-4f3e1600`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
 and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
 and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
 0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
@@ -206,7 +211,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-33582c28``.
+0.08% of the charge in run ``sky130_bitcell_ci-4f3e1600``.
 
 4. Write and regeneration
 =========================
@@ -234,7 +239,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-33582c28``.
+``sky130_bitcell_ci-4f3e1600``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -321,7 +326,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-33582c28``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-4f3e1600``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
@@ -342,8 +347,100 @@ In several hold runs the struck node crosses VDD/2 and recovers (NMOS at V_MID a
 V_NT), so near Qcrit the outcome is decided by the pair at the end of the window and not by the
 crossing.
 
-9. Runs
-=======
+9. Monte Carlo
+==============
+
+Stage 6 draws the kit's mismatch through its ``tt_mm`` section, which gives each instance of the
+latch devices its own ``vth0`` and ``tox`` by ``AGAUSS``. Sample n runs in one ngspice session with
+``.option seed`` set to seed_base + n. The session parses once and then, at each supply in the
+order V_NT, V_MID, V_NOM, changes the supply and the port sources with ``alter``, so that every
+measurement of the sample shares the mismatch drawn at parse time. The table gives what it measures
+at each supply, in that order.
+
+============================ ====================================================================
+Measurement                  Method
+============================ ====================================================================
+write-0 and write-1 delay    the write sequence of stage 4 (section 4)
+Qcrit of each case           the bisection of section 7, bracket from 0.6 and 1.6 times the
+                             nominal Qcrit of the case, at most 5 moves of either end, window
+                             from the nominal tau_r and node capacitance of the supply
+direct strikes               NMOS hit on Q at 0.9, 1.0 and 1.1 times its nominal Qcrit, one
+                             transient each with the window and doublings of section 5
+hold leakage                 both states, operating points at gmin 1e-18 with a rerun at 1e-19
+============================ ====================================================================
+
+The session ends with the read-back of ``vth0`` and ``tox`` of every device. The kit's pfet latch
+bin of 0.0245 to 0.0805 um carries no mismatch term, so the drain-only pfet dummies X12 and X13
+draw nothing. The study file sets ``seed_base``, ``samples`` (50 to 10,000) and the cases, which
+must include the NMOS hit on Q. The CI study runs 100 samples of the cases on Q from seed 100001,
+and the default study 200 samples of all four cases. Seeds from 1 upward are left to signoff's own
+samples.
+
+Hold leakage is taken with every bitline at VDD and every wordline at 0, with both storage nodes
+held at the rails of the state through two closed switches (1 Ohm). The two hold sources carry
+the current that the restoring devices would, so the figure is the power of the supply, the four
+bitlines and both hold sources. The core figure is taken again with the four port 1 taps at
+``m = 0``. Each figure is repeated at gmin 1e-19 and must agree within 1%. The deck then sets gmin
+back to 1e-12, the value of every strike transient. The held operating point replaced a release by a
+dc sweep, in which ngspice restarted a point that did not converge from a fresh operating point
+and so read state Q = 0 at 1.8 V as Q = 1 in most samples (design review, P-22). On one sample the
+held and the released figures agree within 0.02%. A failed leakage
+state fails that sample's ``cell_timing.csv`` row at its supply, never its Qcrit cases.
+
+A sample case that fails keeps its reason (``ceiling``, ``floor``, ``steps``, ``timestep``,
+``unsettled``, ``charge``, ``run`` for a deck that failed, ``garbled`` for output that does not
+read) and gets no value, and it is left out of the moments. A direct strike is compared with the
+sample's own final bracket of the NMOS hit on Q only where its charge lies outside the bracket
+widened by e on each side: above q_hi (1 + e) it must upset, below q_lo (1 - e) it must hold. A
+contradiction, or a direct strike that misses its charge by more than 1%, fails every case of the
+sample with the reason ``direct``. A case with more than 2% failed samples is a miss and stands in
+``signoff/pending`` with its count.
+
+For each case the stage writes the sample mean, the standard deviation over N - 1, sigma/mu and the
+adjusted skewness G1 to ``qcrit_moments.csv``, beside ``qcrit_samples.csv`` and
+``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-4f3e1600``.
+
+======== ======== ============ ============ ========== ========== ============ ========
+Point    VDD (V)  Case         Nominal (fC) Mean (fC)  Sigma (fC) Sigma/mu     Skewness
+======== ======== ============ ============ ========== ========== ============ ========
+nt       0.94     nmos_q       2.111        2.122      0.355      0.167        0.26
+nt       0.94     pmos_q       15.69        15.80      1.655      0.105        0.36
+mid      1.37     nmos_q       4.597        4.613      0.533      0.116        0.16
+mid      1.37     pmos_q       38.03        38.16      2.287      0.060        0.37
+nom      1.80     nmos_q       7.969        8.000      0.592      0.074        0.18
+nom      1.80     pmos_q       56.15        56.37      2.422      0.043        0.34
+======== ======== ============ ============ ========== ========== ============ ========
+
+Every sample passed every case. Two sample cases at V_NT and one at V_MID needed one window
+doubling, and none ended unsettled. The least rise of the mean from one supply to the next is
+2.49 fC (NMOS hit, V_NT to V_MID).
+
+The skewness of every case lies between 0.16 and 0.37, well below the 1.3 of a lognormal
+Qcrit with a log-sigma of 0.4, where the fit of the next stage is known to miss. The direct
+strikes upset in the share of samples below.
+
+======== ================= ================= =================
+Point    Upsets at 0.9     Upsets at 1.0     Upsets at 1.1
+======== ================= ================= =================
+nt       27 of 100         46 of 100         73 of 100
+mid      20 of 100         47 of 100         80 of 100
+nom      9 of 100          44 of 100         90 of 100
+======== ================= ================= =================
+
+No direct strike contradicted its sample's bracket.
+
+The hold leakage of the nominal cell (section ``tt``) agrees with the sum of the device tables'
+off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-4f3e1600``, section 8 of its report). The sum adds the
+fixed 1e-14 A of each reverse-biased junction of the devices that sit at Vds = 0 in hold (X0, X3
+and X12 when Q stores 1, X4, X7 and X13 when it stores 0), without which the core figure misses by
+34.8% at V_NT.
+
+A sample deck runs about 90 transients: 80 of the bisection of six cases, 9 direct strikes and 3
+writes. Its cost, measured on 2 cores before the stages that build on it, is given in section 8 of
+the design review.
+
+10. Runs
+========
 
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
 ``build/runs/KEY``, with ``set num_threads=1``, on a pool of one worker per available core. KEY
@@ -369,7 +466,7 @@ datasheet name only runs of the present code. ``.ci/run`` fails when the CI stud
 corner file than the committed one. The bench refuses a cell netlist that signoff's netlist does
 not reach or whose ``* Source:`` line names another macro.
 
-10. Checks
+11. Checks
 ==========
 
 Each figure that signoff does not simulate again is compared once with a hand value or a second
@@ -423,7 +520,7 @@ at its corner with the write deck before the strike deck, so that a copy of the 
 planted fault needs no study run. Three planted faults (reversed strike polarity, peak current
 scaled by 1000, the pull-downs of Q at twice their length) must each fail their row.
 
-11. Hazards
+12. Hazards
 ===========
 
 Four ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that

@@ -52,6 +52,8 @@ class Ports:
     wordline: str
     wordline_net: str
     bitlines: dict
+    driven: tuple = ()
+    held_high: tuple = ()
 
 
 def port_plan(cell, write_wordline, vdd, wordline_points):
@@ -68,7 +70,7 @@ def port_plan(cell, write_wordline, vdd, wordline_points):
     write_nets = {line.lower() for line in write_bitlines.values()}
     bitlines = {line.lower() for port in cell.access.values() for line in port.values()}
 
-    sources, nets = [], []
+    sources, nets, driven, held_high = [], [], [], []
     for port in cell.ports:
         net = port.lower()
         if net == supply:
@@ -85,9 +87,11 @@ def port_plan(cell, write_wordline, vdd, wordline_points):
             value = "0"
         elif net in bitlines:
             value = spice(vdd)
+            held_high.append(source(port))
         else:
             raise OnqritError(f"cell {cell.name}: port {port} is no rail, wordline or bitline")
         sources.append(f"{source(port).capitalize()} port_{net} 0 {value}")
         nets.append(f"port_{net}")
+        driven.append((source(port), f"port_{net}"))
     return Ports(sources, nets, source(write_port), f"port_{write_port.lower()}",
-                 {node: source(line) for node, line in write_bitlines.items()})
+                 {node: source(line) for node, line in write_bitlines.items()}, tuple(driven), tuple(held_high))

@@ -9,7 +9,7 @@ from onqrit.errors import OnqritError
 # Accuracy gates may never stand on the list: signoff spec rows that judge
 # the fit, the playback and the independent samples, and signoff's own
 # checks of kit medians and timed arcs.
-GATE_ROWS = ("fit_mu", "fit_sigma", "playback", "independent")
+GATE_ROWS = ("fit_mu", "fit_sigma", "playback", "independent_mean", "independent_sigma")
 GATE_CHECKS = ("reference", "arcs", "slack")
 
 KEY = re.compile(r"^[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*./-]+)+$")

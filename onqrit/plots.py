@@ -145,3 +145,33 @@ def write(iv_rows, vth_rows, folder):
         _vth(group, vth, "l_um", "temp_c", folder / f"{name}_vth_l.png", written)
         _vth(group, vth, "temp_c", "l_um", folder / f"{name}_vth_temp.png", written)
     return written
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+def _histogram(values, title, xlabel, path, written):
+    figure, axes = _figure(title, xlabel, "samples")
+    axes.hist(values, bins=max(5, int(math.sqrt(len(values)))), color=_colours(1)[0], label=f"{len(values)} samples")
+    _save(figure, axes, path, written)
+
+
+def write_samples(found, folder):
+    """Histograms of Qcrit per case, and of write delays and leakage per supply point; returns their paths."""
+    folder = _folder(folder)
+    written = []
+    for row in found.moments:
+        values = [sample["qcrit_fc"] for sample in found.samples
+                  if sample["point"] == row["point"] and sample["case"] == row["case"] and sample["status"] == "ok"]
+        if values:
+            _histogram(values, f"Qcrit of {row['case']} at {row['vdd_v']:g} V", "Qcrit (fC)",
+                       folder / f"qcrit_{row['point']}_{row['case']}.png", written)
+    columns = (("write0_delay_ps", "write-0 delay (ps)"), ("write1_delay_ps", "write-1 delay (ps)"),
+               ("leak_q1_total_pw", "leakage, Q = 1, total (pW)"), ("leak_q0_total_pw", "leakage, Q = 0, total (pW)"))
+    for point in sorted({row["point"] for row in found.timing}):
+        rows = [row for row in found.timing if row["point"] == point and row["status"] == "ok"]
+        for column, label in columns:
+            values = [row[column] for row in rows]
+            if values:
+                _histogram(values, f"{label} at {point}", label, folder / f"{column}_{point}.png", written)
+    return written

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 from pathlib import Path
 
-from onqrit import runner
+import statistics
+
+from onqrit import montecarlo, runner
 
 
 def _number(value, digits=4):
@@ -84,7 +86,145 @@ def device_lines(vth_rows):
     return lines
 
 
-def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=()):
+def _spread(values, digits=4):
+    """Mean, standard deviation, least and greatest, as table cells."""
+    if not values:
+        return "| | | | "
+    sigma = statistics.stdev(values) if len(values) > 1 else None
+    return (f"{_number(statistics.fmean(values), digits)} | {_number(sigma, 3)} | {_number(min(values), digits)} | "
+            f"{_number(max(values), digits)} ")
+
+
+def montecarlo_lines(found, manifest, leakage_rows):
+    """Moments per case, failures, direct strikes, write and leakage spread, and the stage's cost."""
+    lines = [
+        "",
+        "## 7. Monte Carlo critical charge",
+        "",
+        f"Each sample draws the kit's mismatch through its tt_mm section with its own seed "
+        f"({min(manifest['seeds'])} to {max(manifest['seeds'])}). The table gives the moments of Qcrit over the "
+        "passing samples of each case, with the standard deviation over N - 1 and the adjusted skewness G1. "
+        "A failed sample case has no value and is left out of the moments.",
+        "",
+        "| Point | VDD (V) | Case | Passing | Failed | Mean (fC) | Sigma (fC) | Sigma/mu | Skewness |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in found.moments:
+        lines.append(f"| {row['point']} | {row['vdd_v']:.2f} | {row['case']} | {row['passing']} | {row['failed']} | "
+                     f"{_number(row['mean_fc'], 5)} | {_number(row['sigma_fc'], 4)} | "
+                     f"{_number(row['sigma_over_mu'], 4)} | {_number(row['skewness'], 3)} |")
+
+    failed = [row for row in found.samples if row["status"] != "ok"]
+    lines += ["", "Failed sample cases, by reason:", ""]
+    if failed:
+        reasons = {}
+        for row in failed:
+            key = (row["point"], row["case"], row["reason"].split(":")[0])
+            reasons[key] = reasons.get(key, 0) + 1
+        lines += ["| Point | Case | Reason | Count |", "|---|---|---|---|"]
+        lines += [f"| {point} | {case} | {reason} | {count} |" for (point, case, reason), count in sorted(reasons.items())]
+    else:
+        lines.append("None.")
+
+    lines += [
+        "",
+        "Window doublings per supply point: the sample cases whose window was doubled at least once, and those "
+        "that failed as unsettled after the second doubling.",
+        "",
+        "| Point | Sample cases | Doubled | Unsettled |",
+        "|---|---|---|---|",
+    ]
+    for point in _points(found.samples):
+        rows = [row for row in found.samples if row["point"] == point]
+        doubled = sum(1 for row in rows if (row["doublings"] or 0) > 0)
+        unsettled = sum(1 for row in rows if row["reason"].startswith("unsettled"))
+        lines.append(f"| {point} | {len(rows)} | {doubled} | {unsettled} |")
+
+    lines += [
+        "",
+        "Direct strikes of the NMOS hit on Q at 0.9, 1.0 and 1.1 times its nominal Qcrit, counted over the "
+        "samples whose deck ran: upsets, and strikes still moving after the last window.",
+        "",
+        "| Point | Samples | Upsets at 0.9 | Upsets at 1.0 | Upsets at 1.1 | Unsettled |",
+        "|---|---|---|---|---|---|",
+    ]
+    for point in _points(found.samples):
+        rows = [row for row in found.samples if row["point"] == point and row["direct_090"] is not None]
+        counts = [sum(1 for row in rows if row[column] == 1) for column in ("direct_090", "direct_100", "direct_110")]
+        stuck = sum(1 for row in rows for column in ("direct_090", "direct_100", "direct_110") if row[column] == 2)
+        lines.append(f"| {point} | {len(rows)} | {counts[0]} | {counts[1]} | {counts[2]} | {stuck} |")
+
+    lines += [
+        "",
+        "## 8. Write delays and hold leakage of the samples",
+        "",
+        "Each cell gives the mean, standard deviation, least and greatest value over the samples whose figures "
+        "passed. Leakage is the power of the supply, the four bitlines and the two hold sources with both storage "
+        "nodes held at the rails, at gmin 1e-18, which its rerun at 1e-19 matched within 1%. The core figure "
+        "leaves out the port 1 taps.",
+        "",
+        "| Point | Figure | Mean | Sigma | Least | Greatest |",
+        "|---|---|---|---|---|---|",
+    ]
+    figures = (("write0_delay_ps", "write-0 delay (ps)"), ("write1_delay_ps", "write-1 delay (ps)"),
+               ("leak_q1_total_pw", "leakage Q = 1, total (pW)"), ("leak_q1_core_pw", "leakage Q = 1, core (pW)"),
+               ("leak_q0_total_pw", "leakage Q = 0, total (pW)"), ("leak_q0_core_pw", "leakage Q = 0, core (pW)"))
+    for point in _points(found.timing):
+        rows = [row for row in found.timing if row["point"] == point]
+        for column, label in figures:
+            values = [row[column] for row in rows if row[column] is not None]
+            lines.append(f"| {point} | {label} | {_spread(values)}|")
+    failed = [row for row in found.timing if row["status"] != "ok"]
+    if failed:
+        lines += ["", "Samples whose write or leakage figures failed:", ""]
+        lines += [f"- sample {row['sample']} at {row['point']}: {row['reason']}" for row in failed]
+
+    lines += [
+        "",
+        "The hold leakage of the nominal cell (section tt, no mismatch) is checked against the sum of the off "
+        "currents of the device tables at the same biases and gmin, taps included, with the fixed 1e-14 A of "
+        "each reverse-biased junction of a device at Vds = 0. The bound is 25%.",
+        "",
+        "| Point | State | Cell total (fW) | Table total (fW) | Total (%) | Cell core (fW) | Table core (fW) "
+        "| Core (%) | Status |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in leakage_rows:
+        lines.append(f"| {row['point']} | {row['state']} | {_number(row['cell_total_w'] * 1e15, 6)} | "
+                     f"{_number(row['device_total_w'] * 1e15, 6)} | {row['total_pct']:+.3f} | "
+                     f"{_number(row['cell_core_w'] * 1e15, 6)} | {_number(row['device_core_w'] * 1e15, 6)} | "
+                     f"{row['core_pct']:+.3f} | {row['status']} |")
+
+    ran = [result for result in found.results if not result.cached]
+    loading = [runner.load_seconds(result.folder) for result in found.results]
+    loading = [value for value in loading if value is not None]
+    transients = [row["transients"] for row in found.samples if row["transients"] is not None]
+    lines += [
+        "",
+        "## 9. Cost of the Monte Carlo stage",
+        "",
+        "The figures below come from the runs of this stage. A run taken from the cache counts with the times "
+        "of the run that made it.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Sample decks (run now, from the cache) | {len(found.results)} ({len(ran)}, {len(found.results) - len(ran)}) |",
+        f"| Netlist loading per deck (s) | {_spread(loading, 3).replace(' | ', ', ').strip()} |",
+        f"| Seconds per sample deck | {_spread([result.seconds for result in found.results], 3).replace(' | ', ', ').strip()} |",
+        f"| Transients per sample case | {_spread(transients, 3).replace(' | ', ', ').strip()} |",
+        f"| Stage wall time (s) | {manifest['stage_seconds'].get('montecarlo', '')} |",
+        "",
+        "Each spread above reads mean, standard deviation, least and greatest.",
+    ]
+    return lines
+
+
+def _points(rows):
+    return [point for point in ("nt", "mid", "nom") if any(row["point"] == point for row in rows)]
+
+
+def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=(), samples=None,
+         leakage_rows=None):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -170,16 +310,28 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
                      f"{row['halvings']} | {'' if row['floor_halvings'] is None else row['floor_halvings']} | "
                      f"{row['reruns']} |")
 
+    if samples is not None:
+        lines += montecarlo_lines(samples, manifest, leakage_rows or [])
+
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 7. Misses", ""]
+    lines += ["", "## 10. Misses", ""]
     if misses:
-        lines.append("The cases below failed and have no value.")
+        lines.append("The nominal cases below failed and have no value.")
         lines.append("")
         lines += [f"- {row['point']} {row['case']}: {row['status']}" for row in misses]
     else:
-        lines.append("No case failed.")
+        lines.append("No nominal case failed.")
+    for row in leakage_rows or []:
+        if row["status"] != "ok":
+            lines += ["", f"- leakage cross-check: {row['reason']}"]
+    if samples is not None:
+        missed = montecarlo.misses(samples)
+        lines += ["", "Cases with more than 2% failed samples stand in signoff/pending as below."
+                  if missed else "No Monte Carlo case failed in more than 2% of its samples."]
+        if missed:
+            lines += ["", "```", *missed, "```"]
 
-    lines += ["", "## 8. Run times", "",
+    lines += ["", "## 11. Run times", "",
               "The table gives the wall time of each deck, its netlist loading time and, for a strike deck, the "
               "mean time of one strike transient after loading, with the deck's own write transient spread over "
               "them. A deck taken from the cache shows the times of the run that made it.", "",
@@ -197,9 +349,11 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
     return "\n".join(lines) + "\n"
 
 
-def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=()):
+def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=(), samples=None,
+          leakage_rows=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.md"
-    path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows))
+    path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows, samples,
+                         leakage_rows))
     return path

@@ -151,6 +151,64 @@ CASE_FIELDS = ("qcrit", "q_lo", "q_hi", "status", "transients", "reruns", "deepe
 PEAK_FIELDS = ("hold_peak", "upset_peak")
 
 
+def common_values(timing):
+    """Template values that every case block of one supply shares."""
+    break_step = timing.tau_b / 10
+    return dict(
+        t0=spice(timing.t0), tau_a=spice(timing.tau_a), tau_b=spice(timing.tau_b),
+        break_step=spice(break_step), break_period=spice(4 * break_step), break_count=break_count(timing),
+        max_step=spice(timing.max_step),
+    )
+
+
+def case_blocks(cell, ports, timing, case_list, brackets, move_limit, suffix=""):
+    """Control lines of the bisection of each case at one supply.
+
+    brackets maps a case name to its starting (q_lo, q_hi). Every name that
+    a block prints ends in suffix, so that blocks of several supplies can
+    share a deck.
+    """
+    vdd = timing.vdd
+    node_a, node_b = cell.nodes
+    slots = {node_a: "a", node_b: "b"}
+    break_step = timing.tau_b / 10
+    pulses = break_count(timing)
+    common = common_values(timing)
+    case_template = decks.template("strike_case.sp")
+    blocks, outputs, optional = [], [], []
+    for case in case_list:
+        other = node_b if case.node == node_a else node_a
+        slot = f"{case.polarity}_{slots[case.node]}"
+        name = case.name + suffix
+        low, high = brackets[case.name]
+        blocks.append(case_template.substitute(
+            common,
+            case=name,
+            write_struck=ports.bitlines[case.node], write_other=ports.bitlines[other],
+            write_struck_v=spice(vdd * case.stored), write_other_v=spice(vdd * (1 - case.stored)),
+            q_lo=spice(low), q_hi=spice(high),
+            resolution_rel=spice(RESOLUTION_REL), resolution_abs=spice(RESOLUTION_ABS),
+            step_limit=STEP_LIMIT, move_limit=move_limit, margin=spice(MARGIN),
+            half_break_step=spice(break_step / 2), half_break_period=spice(2 * break_step),
+            half_break_count=2 * pulses,
+            window_margin=spice(WINDOW_MARGIN), tau_r=spice(timing.tau_r), node_cap=spice(timing.node_cap),
+            strike_time=spice(timing.strike_time), strike_end=spice(timing.strike_end),
+            window_scale=spice(timing.window_scale), doubling_limit=DOUBLING_LIMIT,
+            amps_per_coulomb=spice(peak_current(1.0, timing.tau_a, timing.tau_b)),
+            strike_source=f"istrike_{slot}", sense_source=f"vsense_{slot}",
+            print_step=spice(break_step),
+            sign=1 if case.stored else -1, peak="min" if case.stored else "max",
+            node=node_vector(case.node), other_node=node_vector(other),
+            half_vdd=spice(vdd / 2), flip_level=spice(FLIP_SHARE * vdd), move_level=spice(MOVE_SHARE * vdd),
+            charge_bound=spice(CHARGE_BOUND_PCT),
+            status_ceiling=1, status_floor=2, status_steps=3, status_timestep=4,
+            status_unsettled=5, status_charge=6,
+        ))
+        outputs += [f"{field}_{name}" for field in CASE_FIELDS]
+        optional += [f"{field}_{name}" for field in PEAK_FIELDS]
+    return blocks, outputs, optional
+
+
 def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
            case_list=None, bracket=(START_LO, START_HI), move_limit=NOMINAL_MOVE_LIMIT,
            overrides=None, label="strike"):
@@ -161,51 +219,12 @@ def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
     strike_pulse = decks.wordline_pulses(vdd, [(decks.WORDLINE_DELAY, timing.write_window)])
     ports = decks.port_plan(cell, write_wordline, vdd, strike_pulse)
     node_a, node_b = cell.nodes
-    slots = {node_a: "a", node_b: "b"}
-
-    break_step = timing.tau_b / 10
-    pulses = break_count(timing)
-    amps_per_coulomb = peak_current(1.0, timing.tau_a, timing.tau_b)
-    common = dict(
-        t0=spice(timing.t0), tau_a=spice(timing.tau_a), tau_b=spice(timing.tau_b),
-        break_step=spice(break_step), break_period=spice(4 * break_step), break_count=pulses,
-        max_step=spice(timing.max_step),
-    )
-
-    case_template = decks.template("strike_case.sp")
-    blocks, outputs, optional = [], [], []
-    for case in case_list:
-        other = node_b if case.node == node_a else node_a
-        slot = f"{case.polarity}_{slots[case.node]}"
-        blocks.append(case_template.substitute(
-            common,
-            case=case.name,
-            write_struck=ports.bitlines[case.node], write_other=ports.bitlines[other],
-            write_struck_v=spice(vdd * case.stored), write_other_v=spice(vdd * (1 - case.stored)),
-            q_lo=spice(bracket[0]), q_hi=spice(bracket[1]),
-            resolution_rel=spice(RESOLUTION_REL), resolution_abs=spice(RESOLUTION_ABS),
-            step_limit=STEP_LIMIT, move_limit=move_limit, margin=spice(MARGIN),
-            half_break_step=spice(break_step / 2), half_break_period=spice(2 * break_step),
-            half_break_count=2 * pulses,
-            window_margin=spice(WINDOW_MARGIN), tau_r=spice(timing.tau_r), node_cap=spice(timing.node_cap),
-            strike_time=spice(timing.strike_time), strike_end=spice(timing.strike_end),
-            window_scale=spice(timing.window_scale), doubling_limit=DOUBLING_LIMIT,
-            amps_per_coulomb=spice(amps_per_coulomb),
-            strike_source=f"istrike_{slot}", sense_source=f"vsense_{slot}",
-            print_step=spice(break_step),
-            sign=1 if case.stored else -1, peak="min" if case.stored else "max",
-            node=node_vector(case.node), other_node=node_vector(other),
-            half_vdd=spice(vdd / 2), flip_level=spice(FLIP_SHARE * vdd), move_level=spice(MOVE_SHARE * vdd),
-            charge_bound=spice(CHARGE_BOUND_PCT),
-            status_ceiling=1, status_floor=2, status_steps=3, status_timestep=4,
-            status_unsettled=5, status_charge=6,
-        ))
-        outputs += [f"{field}_{case.name}" for field in CASE_FIELDS]
-        optional += [f"{field}_{case.name}" for field in PEAK_FIELDS]
+    brackets = {case.name: bracket for case in case_list}
+    blocks, outputs, optional = case_blocks(cell, ports, timing, case_list, brackets, move_limit)
 
     lengths, readback, length_outputs = length_lines(cell, overrides)
     text = decks.template("strike.sp").substitute(
-        common,
+        common_values(timing),
         models=models, netlist=netlist, temp_c=spice(temp_c), reltol=spice(reltol),
         vdd=spice(vdd), port_sources="\n".join(ports.sources), port_nets=" ".join(ports.nets), cell=cell.name,
         node_a=node_vector(node_a), node_b=node_vector(node_b),
@@ -260,29 +279,30 @@ def check_lengths(values, cell, overrides):
             raise OnqritError(f"alter of the length of {name} to {length} um read back {read} m")
 
 
-def outcomes(values, case_list):
+def outcomes(values, case_list, suffix=""):
     """Outcome per case; the peaks of a failed case are left out."""
     found = []
     for case in case_list:
-        code = int(values[f"status_{case.name}"])
+        name = case.name + suffix
+        code = int(values[f"status_{name}"])
         if code not in STATUS:
-            raise OnqritError(f"case {case.name}: unknown status code {code}")
+            raise OnqritError(f"case {name}: unknown status code {code}")
         peaks = {field: None for field in PEAK_FIELDS}
         if STATUS[code] == "ok":
-            missing = [field for field in PEAK_FIELDS if f"{field}_{case.name}" not in values]
+            missing = [field for field in PEAK_FIELDS if f"{field}_{name}" not in values]
             if missing:
-                raise OnqritError(f"case {case.name}: ok, but the deck printed no {', '.join(missing)} "
+                raise OnqritError(f"case {name}: ok, but the deck printed no {', '.join(missing)} "
                                   f"from the timestep reruns")
-            peaks = {field: values[f"{field}_{case.name}"] for field in PEAK_FIELDS}
+            peaks = {field: values[f"{field}_{name}"] for field in PEAK_FIELDS}
         found.append(Outcome(
             case=case, status=STATUS[code],
-            qcrit=values[f"qcrit_{case.name}"],
-            q_lo=values[f"q_lo_{case.name}"], q_hi=values[f"q_hi_{case.name}"],
-            transients=int(values[f"transients_{case.name}"]),
-            charge_error_pct=values[f"charge_error_{case.name}"],
-            reruns=int(values[f"reruns_{case.name}"]), deepest=int(values[f"deepest_{case.name}"]),
-            moves=int(values[f"moves_{case.name}"]),
-            halvings=int(values[f"halvings_{case.name}"]), span=values[f"span_{case.name}"],
+            qcrit=values[f"qcrit_{name}"],
+            q_lo=values[f"q_lo_{name}"], q_hi=values[f"q_hi_{name}"],
+            transients=int(values[f"transients_{name}"]),
+            charge_error_pct=values[f"charge_error_{name}"],
+            reruns=int(values[f"reruns_{name}"]), deepest=int(values[f"deepest_{name}"]),
+            moves=int(values[f"moves_{name}"]),
+            halvings=int(values[f"halvings_{name}"]), span=values[f"span_{name}"],
             **peaks,
         ))
     return found

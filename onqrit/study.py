@@ -13,6 +13,21 @@ TEMP_RANGE_C = (-40.0, 125.0)
 TEMP_REASON = "temperature outside -40 to 125 C"
 SUPPLY_POINTS = ("nt", "mid", "nom")
 ROLES = ("pull_down", "pull_up", "access")
+POLARITIES = ("nmos", "pmos")
+SAMPLES_RANGE = (50, 10_000)
+SEED_MAX = 2 ** 31 - 1
+
+
+@dataclass(frozen=True)
+class MonteCarlo:
+    """Mismatch samples of stage 6: sample n runs with seed seed_base + n."""
+
+    seed_base: int
+    samples: int
+    cases: tuple
+
+    def seed(self, sample):
+        return self.seed_base + sample
 
 
 @dataclass(frozen=True)
@@ -37,6 +52,7 @@ class Study:
     tau_b: float
     reltol: float
     supplies: tuple
+    montecarlo: MonteCarlo | None = None
     publish_corners: Path | None = None
     publish_reports: Path | None = None
 
@@ -137,6 +153,8 @@ def load(path):
     if not 0 < reltol < 1e-2:
         raise OnqritError(f"{where}: reltol {reltol} out of range")
 
+    montecarlo = _montecarlo(_section(data, "montecarlo", where), nodes, where + " [montecarlo]")
+
     # Committed outputs, which only the study that owns them names
     publish = data.get("publish", {})
     if not isinstance(publish, dict):
@@ -168,6 +186,7 @@ def load(path):
         tau_b=tau_b,
         reltol=reltol,
         supplies=supplies,
+        montecarlo=montecarlo,
         publish_corners=published.get("corners"),
         publish_reports=published.get("reports"),
     )
@@ -181,3 +200,27 @@ def _relative(text, where):
     if path.parts[0] == "build":
         raise OnqritError(f"{where}: [publish] path {text!r} lies in build/, where every study writes anyway")
     return path
+
+
+def _montecarlo(table, nodes, where):
+    """Seeds, sample count and cases of stage 6."""
+    unknown = sorted(set(table) - {"seed_base", "samples", "cases"})
+    if unknown:
+        raise OnqritError(f"{where}: unknown keys {unknown}")
+    seed_base = _get(table, "seed_base", int, where)
+    if seed_base < 1:
+        raise OnqritError(f"{where}: seed_base must be a positive integer, got {seed_base}")
+    samples = _get(table, "samples", int, where)
+    low, high = SAMPLES_RANGE
+    if not low <= samples <= high:
+        raise OnqritError(f"{where}: samples must lie from {low} to {high:,}, got {samples}")
+    if seed_base + samples - 1 > SEED_MAX:
+        raise OnqritError(f"{where}: seed_base + samples - 1 exceeds ngspice's largest seed {SEED_MAX}")
+    names = _get(table, "cases", list, where)
+    known = [f"{polarity}_{node.lower()}" for node in nodes for polarity in POLARITIES]
+    wrong = [name for name in names if name not in known]
+    if not names or wrong or len(set(names)) != len(names):
+        raise OnqritError(f"{where}: cases must be distinct names from {known}, got {names}")
+    if known[0] not in names:
+        raise OnqritError(f"{where}: cases must hold {known[0]}, whose bracket the direct strikes check")
+    return MonteCarlo(seed_base=seed_base, samples=samples, cases=tuple(names))

@@ -44,8 +44,11 @@ def write_sequence(vdd):
     return wordline, first, second, stop
 
 
-def write_block(cell, ports, vdd, base_wordline):
-    """Control lines that measure write0_delay and write1_delay, then restore the port sources."""
+def write_block(cell, ports, vdd, base_wordline, suffix=""):
+    """Control lines that measure write0_delay and write1_delay, then restore the port sources.
+
+    Both names end in suffix.
+    """
     wordline, first, second, stop = write_sequence(vdd)
     node_a, node_b = cell.nodes
     return decks.template("write_delays.sp").substitute(
@@ -54,6 +57,7 @@ def write_block(cell, ports, vdd, base_wordline):
         write_bitline_b=decks.pwl(second), write_step=decks.spice(WRITE_STEP),
         write_stop=decks.spice(stop), wordline_net=ports.wordline_net,
         node_a=decks.node_vector(node_a), half_vdd=decks.spice(vdd / 2), base_wordline=decks.pwl(base_wordline),
+        suffix=suffix,
     )
 
 

@@ -66,6 +66,17 @@ def test_bad_pdk_root(environment, message, tmp_path):
     ('reports = "reports"', 'reports = "build/reports"', "lies in build/"),
     ('reports = "reports"', 'report = "reports"', "unknown keys ['report']"),
     ('reports = "reports"', 'reports = 1', "'reports' must be str"),
+    ("samples   = 100", "samples   = 49", "samples must lie from 50 to 10,000, got 49"),
+    ("samples   = 100", "samples   = 10001", "samples must lie from 50 to 10,000, got 10001"),
+    ("samples   = 100", "samples   = 100.0", "'samples' must be int"),
+    ("seed_base = 100001\n", "", "missing key 'seed_base'"),
+    ("seed_base = 100001", "seed_base = 0", "seed_base must be a positive integer"),
+    ("seed_base = 100001", "seed_base = 2147483600", "exceeds ngspice's largest seed"),
+    ('cases     = ["nmos_q", "pmos_q"]', 'cases     = ["nmos_q", "nokit_q"]', "cases must be distinct names"),
+    ('cases     = ["nmos_q", "pmos_q"]', 'cases     = ["nmos_q", "nmos_q"]', "cases must be distinct names"),
+    ('cases     = ["nmos_q", "pmos_q"]', 'cases     = ["pmos_q"]', "cases must hold nmos_q"),
+    ("[montecarlo]", "[monte_carlo]", "missing table [montecarlo]"),
+    ("cases     =", "seeds = 1\ncases     =", "unknown keys ['seeds']"),
 ])
 def test_bad_study(old, new, message, tmp_path):
     done = onqrit(["cell", str(study_file(tmp_path, old, new))], tmp_path)
@@ -150,7 +161,7 @@ def test_bench_outside_signoff(tmp_path):
 def test_hot_study_flags_every_row(tmp_path):
     path = study_file(tmp_path, "temp_c = 25", "temp_c = 150", source=DEFAULT_STUDY)
     path.write_text(path.read_text().replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]'))
-    done = onqrit(["study", str(path)], tmp_path)
+    done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
     assert done.returncode == 0, done.stderr
     tables = list((tmp_path / "build" / "results").glob("*/*.csv"))
     assert {table.name for table in tables} == {"device_iv.csv", "device_vth.csv", "supplies.csv",
@@ -181,7 +192,7 @@ def test_hot_study_flags_every_row(tmp_path):
     owner.mkdir()
     (owner / "study.toml").write_text(path.read_text()
                                       + '\n[publish]\ncorners = "signoff/corners.toml"\nreports = "reports"\n')
-    done = onqrit(["study", "study.toml", "--build", str(tmp_path / "build")], owner)
+    done = onqrit(["study", "study.toml", "--build", str(tmp_path / "build"), "--last-stage", "nominal"], owner)
     assert done.returncode == 0, done.stderr
     assert ", 0 cached" not in done.stderr
     published, = (owner / "reports").iterdir()
@@ -193,7 +204,7 @@ def test_hot_study_flags_every_row(tmp_path):
     data = sorted((tmp_path / "build" / "runs").glob("*/dut0_l0_id_vd.dat"))[0]
     data.write_text(data.read_text()[:1000])
     shutil.rmtree(tmp_path / "build" / "results")
-    done = onqrit(["study", str(path)], tmp_path)
+    done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
     assert done.returncode == 2 and f"data file {data.relative_to(tmp_path)}" in done.stderr
     assert "expected 3439" in done.stderr
     assert not list((tmp_path / "build").glob("results/*/*.csv"))

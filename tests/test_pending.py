@@ -24,7 +24,8 @@ def test_committed_list_reads_and_holds_no_gate():
 
 
 @pytest.mark.parametrize("key", [
-    "bitcell:spec:fit_mu", "bitcell:spec:fit_sigma", "bitcell:spec:playback", "bitcell:spec:independent",
+    "bitcell:spec:fit_mu", "bitcell:spec:fit_sigma", "bitcell:spec:playback", "bitcell:spec:independent_mean",
+    "bitcell:spec:independent_sigma",
     "bitcell:spec:playback/tt_nt_0p94v_25c", "bitcell:spec:*", "bitcell:reference", "bitcell:arcs:cell/tt",
 ])
 def test_accuracy_gate_on_the_list_fails(key, tmp_path, capsys):

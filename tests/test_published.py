@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from onqrit import cli, runner, study
+from onqrit import cli, flow, runner, study
 
 REPO = Path(__file__).resolve().parents[1]
 RUN = re.compile(r"\bsky130_bitcell[a-z0-9_]*-[0-9a-f]{8}\b")
@@ -26,7 +26,7 @@ def bench_study():
 
 def present_run(path):
     loaded = study.load(path)
-    return cli.run_name(loaded, cli.kit_fingerprint(loaded), cli.code_digest(), runner.ngspice_version())
+    return flow.run_name(loaded, flow.kit_fingerprint(loaded), flow.code_digest(), runner.ngspice_version())
 
 
 @pytest.fixture(scope="module")
@@ -63,10 +63,10 @@ def test_committed_report_is_of_the_present_run(current_run):
     assert header, f"{reports[0].name} has no header line naming its digests"
 
     # Each part of the run name apart, so that a miss says what moved
-    assert header["kit"] == cli.kit_fingerprint(loaded), "the committed report was made on another kit"
+    assert header["kit"] == flow.kit_fingerprint(loaded), "the committed report was made on another kit"
     assert header["ngspice"] == str(runner.ngspice_version()), "the committed report was made by another ngspice"
     assert header["study"] == loaded.digest, "the CI study file changed: run it again and commit its outputs"
-    assert header["code"] == cli.code_digest(), "the code changed: run the CI study again and commit its outputs"
+    assert header["code"] == flow.code_digest(), "the code changed: run the CI study again and commit its outputs"
     assert reports[0].stem == current_run
 
     corners = (REPO / "signoff" / "bitcell.corners.toml").read_text()
@@ -87,4 +87,16 @@ def test_kit_fingerprint_is_the_same_at_another_kit_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(link))
     moved = study.load(bench_study())
     assert str(moved.macro_netlist).startswith(str(link))
-    assert cli.kit_fingerprint(moved) == cli.kit_fingerprint(loaded)
+    assert flow.kit_fingerprint(moved) == flow.kit_fingerprint(loaded)
+
+
+def test_misses_of_the_committed_report_stand_on_the_pending_list():
+    from onqrit import pending
+    report, = sorted((REPO / "reports").glob("*.md"))
+    text = report.read_text()
+    misses = text[text.index("## 10. Misses"):]
+    named = re.findall(r"^(onqrit:montecarlo:failed:\S+)", misses, re.MULTILINE)
+    listed = {key for key, _ in pending.read(REPO / "signoff" / "pending")}
+    assert set(named) <= listed, f"misses of {report.name} not on signoff/pending: {sorted(set(named) - listed)}"
+    stale = {key for key in listed if key.startswith("onqrit:montecarlo:failed:")} - set(named)
+    assert not stale, f"signoff/pending names misses that {report.name} does not: {sorted(stale)}"

@@ -13,9 +13,9 @@ meas tran wordline_0 when v($wordline_net)=$half_vdd rise=2
 meas tran node_0 when v($node_a)=$half_vdd fall=1 from=$$&wordline_0
 meas tran wordline_1 when v($wordline_net)=$half_vdd rise=3
 meas tran node_1 when v($node_a)=$half_vdd rise=1 from=$$&wordline_1
-let write0_delay = node_0 - wordline_0
-let write1_delay = node_1 - wordline_1
-print write0_delay write1_delay
+let write0_delay$suffix = node_0 - wordline_0
+let write1_delay$suffix = node_1 - wordline_1
+print write0_delay$suffix write1_delay$suffix
 destroy all
 
 * Wordline and bitlines as before

@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# flow.py  One study, stage by stage, and its run name
+# ----------------------------------------------------------------------------
+import hashlib
+import json
+import sys
+import time
+from pathlib import Path
+
+from onqrit import __version__, cell, devices, leakage, montecarlo, nominal, plots, report, runner, strike, study
+from onqrit import supplies, tables, write
+
+CORNER_FILE = "bitcell.corners.toml"
+STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo")
+
+
+# ----------------------------------------------------------------------------
+# Run naming
+# ----------------------------------------------------------------------------
+def kit_fingerprint(loaded):
+    """Hash of every model file the study reaches, the macro netlist and Liberty.
+
+    Paths count relative to PDK_ROOT, so the same kit at another place or
+    behind a link gives the same fingerprint.
+    """
+    root = Path(loaded.pdk_root).resolve()
+    files = runner.included_files(strike.models_line(loaded), ".")
+    files += runner.included_files(montecarlo.models_line(loaded, 1), ".")
+    files += [loaded.macro_netlist, loaded.liberty]
+    digest = hashlib.sha256()
+    for path in sorted(set(Path(path).resolve() for path in files)):
+        name = path.relative_to(root) if path.is_relative_to(root) else path
+        digest.update(f"{name}\n".encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def code_digest():
+    """Hash of the package's modules, deck templates and schemas."""
+    package = Path(__file__).parent
+    digest = hashlib.sha256(__version__.encode())
+    for path in sorted(package.rglob("*")):
+        if path.suffix in (".py", ".sp", ".json"):
+            digest.update(f"{path.relative_to(package)}\n".encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:12]
+
+
+def run_name(loaded, fingerprint, code, version):
+    digest = hashlib.sha256(f"{loaded.digest} {code} {fingerprint} ngspice-{version}".encode()).hexdigest()[:8]
+    return f"{loaded.name}-{digest}"
+
+
+def present_run(loaded):
+    """Run name of the study with the present code, kit and ngspice."""
+    return run_name(loaded, kit_fingerprint(loaded), code_digest(), runner.ngspice_version())
+
+
+# ----------------------------------------------------------------------------
+# Study
+# ----------------------------------------------------------------------------
+def run_study(path, build, last_stage="montecarlo"):
+    """Every stage of the study up to last_stage; returns the exit status."""
+    started = time.monotonic()
+    loaded = study.load(path)
+    version = runner.ngspice_version()
+    fingerprint = kit_fingerprint(loaded)
+    code = code_digest()
+    name = run_name(loaded, fingerprint, code, version)
+    results_dir = build / "results" / name
+    root = build / "runs"
+    settings = loaded.montecarlo
+    manifest = {"run": name, "study": str(loaded.path), "study_digest": loaded.digest,
+                "onqrit": __version__, "code_digest": code, "ngspice": version, "kit_fingerprint": fingerprint,
+                "seeds": [], "decks": {}, "stages": {}, "last_stage": last_stage}
+    print(f"onqrit: study {loaded.name}, run {name}", file=sys.stderr)
+    wanted = STAGES[:STAGES.index(last_stage) + 1]
+
+    manifest["stage_seconds"] = seconds = {}
+    mark = time.monotonic()
+
+    def timed(stage_name):
+        nonlocal mark
+        now = time.monotonic()
+        seconds[stage_name] = round(now - mark, 1)
+        mark = now
+
+    # Stage 1, cell
+    drawn = cell.stage(loaded, build)
+    netlist = cell.netlist_path(loaded, build).resolve()
+    manifest["stages"]["cell"] = "ok"
+    timed("cell")
+
+    # Stage 2, device tables and Vth
+    v_nom = supplies.nominal_voltage(loaded.liberty)
+    device_runs = []
+    iv_rows, vth_rows = devices.stage(loaded, drawn, v_nom, root, runs=device_runs)
+    manifest["decks"].update({result.label: result.key for result in device_runs})
+    devices.write_iv_table(iv_rows, results_dir / "device_iv.csv")
+    devices.write_vth_table(vth_rows, results_dir / "device_vth.csv")
+    drawings = plots.write(iv_rows, vth_rows, build / "plots" / name)
+    points_failed = [row for row in iv_rows if row["status"] != "ok"]
+    manifest["stages"]["devices"] = "ok" if not points_failed else f"failed points: {len(points_failed)}"
+    timed("devices")
+    print(f"onqrit: devices: {len(iv_rows)} bias points, {len(vth_rows)} Vth values, "
+          f"{len(points_failed)} failed, {len(drawings)} plots in {build / 'plots' / name}", file=sys.stderr)
+
+    # Stage 3, supplies
+    _, supply_rows, placing = supplies.stage(loaded, vth_rows, results_dir)
+    supplies.write_corners(supply_rows, placing, name, results_dir / CORNER_FILE)
+    manifest["stages"]["supplies"] = "ok"
+    timed("supplies")
+
+    # Stage 4, write delays and tau_r
+    write_rows, write_results = write.stage(loaded, drawn, models=strike.models_line(loaded), netlist=str(netlist),
+                                            supply_rows=supply_rows, root=root)
+    write.write_table(write_rows, results_dir / "write_nominal.csv")
+    manifest["decks"].update({result.label: result.key for result in write_results})
+    manifest["stages"]["write"] = "ok"
+    timed("write")
+
+    # Stage 5, nominal critical charge
+    table, _, results = nominal.stage(loaded, drawn, str(netlist),
+                                      write.read_table(results_dir / "write_nominal.csv"), root)
+    tables.write(table, "qcrit_nominal", results_dir / "qcrit_nominal.csv")
+    manifest["decks"].update({result.label: result.key for result in results})
+    failed = [f"{row['point']} {row['case']}" for row in table if row["status"] != "ok"]
+    manifest["stages"]["nominal"] = "ok" if not failed else f"failed cases: {', '.join(failed)}"
+    timed("nominal")
+
+    # Stage 6, mismatch samples, and the hold leakage of the nominal cell
+    # against the device tables
+    found, held = None, None
+    if "montecarlo" in wanted and not failed:
+        held, held_run = leakage.check_stage(loaded, drawn, netlist=str(netlist),
+                                             write_rows=write.read_table(results_dir / "write_nominal.csv"),
+                                             iv_rows=[row for row in iv_rows if row["temp_c"] == loaded.temp_c],
+                                             root=root)
+        manifest["decks"][held_run.label] = held_run.key
+        for row in held:
+            if row["status"] != "ok":
+                print(f"onqrit: miss: {row['reason']}", file=sys.stderr)
+        found = montecarlo.stage(loaded, drawn, netlist=str(netlist),
+                                 write_rows=write.read_table(results_dir / "write_nominal.csv"),
+                                 qcrit_rows=tables.read(results_dir / "qcrit_nominal.csv", "qcrit_nominal"),
+                                 root=root, run=name)
+        montecarlo.write_tables(found, results_dir)
+        manifest["seeds"] = [settings.seed(sample) for sample in range(settings.samples)]
+        manifest["decks"].update({result.label: result.key for result in found.results})
+        drawings = plots.write_samples(found, build / "plots" / name)
+        missed = montecarlo.misses(found)
+        manifest["stages"]["montecarlo"] = "ok" if not missed else f"misses: {len(missed)}"
+        timed("montecarlo")
+        print(f"onqrit: montecarlo: {settings.samples} samples, "
+              f"{sum(row['status'] != 'ok' for row in found.samples)} failed sample cases, "
+              f"{len(drawings)} plots", file=sys.stderr)
+        for row in missed:
+            print(f"onqrit: miss: {row}", file=sys.stderr)
+    elif "montecarlo" in wanted:
+        manifest["stages"]["montecarlo"] = "not run: a nominal case failed"
+
+    manifest["seconds"] = round(time.monotonic() - started, 1)
+    (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    reports = loaded.publish_reports or build / "reports"
+    written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, reports,
+                           vth_rows=vth_rows, samples=found, leakage_rows=held)
+
+    # Committed outputs last, so that a stage that fails leaves them as they were
+    if loaded.publish_corners:
+        supplies.write_corners(supply_rows, placing, name, loaded.publish_corners)
+    print(f"onqrit: tables in {results_dir}, report {written}", file=sys.stderr)
+    return 0 if not failed and not points_failed else 1
