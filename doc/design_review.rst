@@ -319,8 +319,11 @@ with its fix and the test or run that covers it, or the pending row that holds a
        that misses is named on the pending list with its error, and a bench with nothing to
        judge fails.
      - skewness: ``qcrit_moments.csv`` and ``test_montecarlo.py::test_moments_of_a_hand_table``
-       (G1 against the hand value, and its sign on the mirrored table); the fit and its bench are
-       ``onqrit:statistics:stage`` and ``onqrit:spec:fit``
+       (G1 against the hand value, and its sign on the mirrored table); a lognormal case with a
+       log-sigma of 0.6 is withheld and named (``test_fit.py::test_stage_withholds_the_fitted_``
+       ``values_of_a_miss``); the bench leaves out named cases and fails with none left
+       (``test_bench_leaves_out_the_named_cases_and_fails_with_none``); rows ``fit_mu`` and
+       ``fit_sigma`` in ``signoff run``
    * - DR-14
      - high
      - The Vth-only and Leff-only sigma checks at 20% with 50 samples fail a perfectly linear cell
@@ -345,8 +348,9 @@ with its fix and the test or run that covers it, or the pending row that holds a
      - Exact binomial regions at a family-wise level of 0.27% over the nine points. The
        per-sample rule compares only outside the bracket widened by e on each side.
      - per-sample rule: ``test_montecarlo.py::test_direct_rule`` (just inside and past each
-       widened end, every outcome); the binomial regions come with the fit,
-       ``onqrit:statistics:stage``
+       widened end, every outcome); binomial regions: ``test_fit.py::test_region_at_a_tail_``
+       ``charge`` (P = 1e-3, 3 upsets in 100 inside, 4 outside) and ``test_direct_counts_just_``
+       ``inside_and_past_the_region``; the nine counts of the CI run, section 10 of its report
    * - DR-17
      - medium
      - The playback row ran at three corners while CI played back two, so at V_MID the bench had
@@ -467,6 +471,14 @@ stage 6, 100 samples, 8 cores     485 s          ``sky130_bitcell_ci-34274fce``,
                                                  build that differs in the report's wording only,
                                                  34.8 s per deck
 one sample deck alone, one core   26.1 s         a one-off run of seed 1000, not kept
+``.ci/run`` whole, stage 6 built  2,827 s        clean clone of commit 438915f, HOME empty, while
+                                                 another study held the other six cores
+pytest of that run, 344 tests     486 s          the same run
+stage 6 of that run               1,736 s        run ``sky130_bitcell_ci-4f3e1600``
+``signoff run`` spec rows         316 s          the same run, with 60 independent samples
+``signoff run`` faults            96 s           the same run, three faults
+stage 7, the fit of six cases     2.6 s          run ``sky130_bitcell_ci-c54ac208``, 0.08 s of it
+                                                 for the fits
 ================================= ============== ==================================================
 
 The figures of the earlier releases follow.

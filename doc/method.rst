@@ -33,9 +33,9 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
 stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
-Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-e2086fe4``,
-``sky130_bitcell_32x512-7ee4cf79``, ``sky130_bitcell_1rw1r_32x256-ceae86bd`` and
-``sky130_bitcell_ci-4f3e1600``). Only the roles and names of the 0.08 um devices differ on the last
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-d4c3bb49``,
+``sky130_bitcell_32x512-43cbf4a1``, ``sky130_bitcell_1rw1r_32x256-07cbc371`` and
+``sky130_bitcell_ci-c54ac208``). Only the roles and names of the 0.08 um devices differ on the last
 macro. Each of the three runs 50 mismatch samples of the NMOS hit on Q with the seeds of the CI
 study. On the first two macros they equal the CI study's first 50 samples to the last digit, Qcrit,
 write delays and leakage alike. The last macro writes its devices in another order, and the kit
@@ -133,10 +133,10 @@ between the two 10 mV points that bracket the first crossing. The max-gm Vth, at
 only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
 subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
 device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
-run ``sky130_bitcell_ci-4f3e1600``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+run ``sky130_bitcell_ci-c54ac208``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
 (240). Both are validated against their JSON schemas before they are written. Plots of every group
 go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
-at 25 C from run ``sky130_bitcell_ci-4f3e1600``, where a pfet's values are negative.
+at 25 C from run ``sky130_bitcell_ci-c54ac208``, where a pfet's values are negative.
 
 ========================================= ============ ============ ============
 Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
@@ -163,7 +163,7 @@ extrapolation flags of the table points that a value is taken from.
 The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
 length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
 TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-4f3e1600`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-c54ac208`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
 and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
 and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
 0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
@@ -211,7 +211,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-4f3e1600``.
+0.08% of the charge in run ``sky130_bitcell_ci-c54ac208``.
 
 4. Write and regeneration
 =========================
@@ -239,7 +239,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-4f3e1600``.
+``sky130_bitcell_ci-c54ac208``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -326,7 +326,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-4f3e1600``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-c54ac208``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
@@ -398,7 +398,7 @@ sample with the reason ``direct``. A case with more than 2% failed samples is a 
 
 For each case the stage writes the sample mean, the standard deviation over N - 1, sigma/mu and the
 adjusted skewness G1 to ``qcrit_moments.csv``, beside ``qcrit_samples.csv`` and
-``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-4f3e1600``.
+``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-c54ac208``.
 
 ======== ======== ============ ============ ========== ========== ============ ========
 Point    VDD (V)  Case         Nominal (fC) Mean (fC)  Sigma (fC) Sigma/mu     Skewness
@@ -430,16 +430,91 @@ nom      9 of 100          44 of 100         90 of 100
 No direct strike contradicted its sample's bracket.
 
 The hold leakage of the nominal cell (section ``tt``) agrees with the sum of the device tables'
-off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-4f3e1600``, section 8 of its report). The sum adds the
+off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-c54ac208``, section 8 of its report). The sum adds the
 fixed 1e-14 A of each reverse-biased junction of the devices that sit at Vds = 0 in hold (X0, X3
 and X12 when Q stores 1, X4, X7 and X13 when it stores 0), without which the core figure misses by
 34.8% at V_NT.
 
 A sample deck runs about 90 transients: 80 of the bisection of six cases, 9 direct strikes and 3
-writes. Its cost, measured on 2 cores before the stages that build on it, is given in section 8 of
-the design review.
+writes. The stage was timed on 2 cores (``taskset -c 0,1``) before the stages that build on it.
+The 100 samples of the CI study took 1,828 s, or 35.8 s per sample deck, of which 9.7 s was netlist
+loading, with 13.4 transients per sample case. Section 8 of the design review names the run and
+gives the spread of each figure.
 
-10. Runs
+10. Upset-probability fit
+=========================
+
+Stage 7 fits the upset probability of each case. P(Q) is the share of the passing samples whose
+final bracket lies wholly below Q, read on 81 charges from the sample mean less 4 sample standard
+deviations to the mean plus 4. lmfit fits Equation III.2 of Kou's thesis (Impact of Process
+Variations on Soft Error Sensitivity of 32-nm VLSI Circuits in Near-Threshold Region, Chapter
+III.B),
+
+    P(Q) = 1/2 [erf((Q - mu) / (sqrt(2) sigma)) + erf(mu / (sqrt(2) sigma))]
+
+by least squares with the binomial weights 1 / sqrt(P (1 - P) / N), where P is the same expression
+at the sample mean and standard deviation, clipped to 0.001 and 0.999. The fit starts at the
+sample moments and is held to them: a fitted mu or sigma more than 5% from the sample mean or
+standard deviation is a miss, whose fitted values are not written and which stands in
+``signoff/pending`` with both values and its disagreement. A case with fewer than 50 passing
+samples, an unreadable sample or a fit that lmfit reports as not converged gives no fit and an
+error that names the case. ``qcrit_stats.csv`` holds the moments, the fit and both
+disagreements of every case. On seeded Gaussian draws of 100 the fit stays within 1.9% of the
+sample moments (``test_fit.py``), inside the 3.4% that the planning study found.
+
+The direct strikes of stage 6 are counted over the samples whose NMOS hit on Q passed, leaving out
+a strike that was still moving at its last window. Each count must lie in the exact binomial
+acceptance region of the fitted P(Q) at its charge for that number of samples, at a family-wise
+level of 0.27% over the nine charges, split evenly over both tails of each. A count outside is a
+miss with both values, in ``direct_counts.csv`` and on the pending list.
+
+The table gives the fit of run ``sky130_bitcell_ci-c54ac208``. Every case agrees with its moments
+and every direct count lies in its region. The fit stage of that run took 2.6 s on 2 cores
+(``taskset -c 0,1``), of which the six fits took 0.08 s and the plots the rest.
+
+======== ============ ======= ========= ========= ======= ========== ========== ======= ========
+Point    Case         Passing Mean (fC) Fitted mu mu (%)  Sigma (fC) Fitted     Sigma   Skewness
+                                        (fC)                         sigma (fC) (%)
+======== ============ ======= ========= ========= ======= ========== ========== ======= ========
+nt       nmos_q       100     2.122     2.127     0.20    0.355      0.355      0.20    0.26
+nt       pmos_q       100     15.8      15.83     0.21    1.65       1.65       0.00    0.36
+mid      nmos_q       100     4.613     4.619     0.12    0.533      0.532      0.25    0.16
+mid      pmos_q       100     38.16     38.23     0.16    2.29       2.27       0.84    0.37
+nom      nmos_q       100     8         8.008     0.09    0.592      0.586      1.04    0.18
+nom      pmos_q       100     56.37     56.45     0.14    2.42       2.41       0.53    0.34
+======== ============ ======= ========= ========= ======= ========== ========== ======= ========
+
+The default study runs 200 samples of all four cases at each supply. Its run
+``sky130_bitcell-abbace6b`` took 2,034 s on 6 of the machine's 8 cores (1,973 s for the samples,
+4.3 s for the fit), while a CI run held the other two, and its report is committed beside the CI
+study's. One sample case failed its timestep check (NMOS hit on Q_bar at V_NT, 1 of 200). Every
+fit agrees with its moments within 1.7% and every direct count lies in its region. The cases on Q
+and on Q_bar agree within their sampling error, as the cell's symmetry leads one to expect. The
+table gives its fit.
+
+======== ============ ======= ========= ========= ======= ========== ========== ======= ========
+Point    Case         Passing Mean (fC) Fitted mu mu (%)  Sigma (fC) Fitted     Sigma   Skewness
+                                        (fC)                         sigma (fC) (%)
+======== ============ ======= ========= ========= ======= ========== ========== ======= ========
+nt       nmos_q       200     2.108     2.116     0.36    0.369      0.369      0.12    0.43
+nt       pmos_q       200     15.77     15.82     0.26    1.58       1.59       0.83    0.40
+nt       nmos_q_bar   199     2.134     2.144     0.50    0.369      0.375      1.62    0.52
+nt       pmos_q_bar   200     15.61     15.62     0.11    1.65       1.64       1.19    0.13
+mid      nmos_q       200     4.591     4.6       0.19    0.559      0.56       0.28    0.36
+mid      pmos_q       200     38.05     38.12     0.18    2.19       2.2        0.39    0.42
+mid      nmos_q_bar   200     4.621     4.631     0.21    0.544      0.548      0.81    0.32
+mid      pmos_q_bar   200     37.86     37.89     0.09    2.27       2.25       0.55    0.04
+nom      nmos_q       200     7.984     8         0.20    0.634      0.637      0.49    0.37
+nom      pmos_q       200     56.26     56.34     0.15    2.33       2.35       0.69    0.44
+nom      nmos_q_bar   200     8.018     8.032     0.17    0.602      0.602      0.07    0.34
+nom      pmos_q_bar   200     56.05     56.1      0.09    2.43       2.42       0.61    0.06
+======== ============ ======= ========= ========= ======= ========== ========== ======= ========
+
+The signoff rows ``fit_mu`` and ``fit_sigma`` fit the CI study's samples of each corner's supply
+again with the same code and hold the worst disagreement to 5%. The bench leaves out the cases
+that ``signoff/pending`` names as fit misses, and it fails where no case is left to judge.
+
+11. Runs
 ========
 
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
@@ -466,7 +541,7 @@ datasheet name only runs of the present code. ``.ci/run`` fails when the CI stud
 corner file than the committed one. The bench refuses a cell netlist that signoff's netlist does
 not reach or whose ``* Source:`` line names another macro.
 
-11. Checks
+12. Checks
 ==========
 
 Each figure that signoff does not simulate again is compared once with a hand value or a second
@@ -512,6 +587,26 @@ Junction current         drain junction of the pfet latch with no areas at 0.6 V
 Legacy model name        kit's wrapper of ``special_pfet_pass`` read on every test run;     resolution
                          nominal deck at 1.8 V on the 1rw1r_32x256 cell against the         plus e
                          default cell
+Sample seeds             one seed run twice, and from the cache; two seeds read back        equal, and
+                         ``vth0`` and ``tox`` of every device from ngspice                  every drawing
+                                                                                            device differs
+Sample write delays      the write deck run alone with the same section and seed, 1.8 V     2%, write-1
+                                                                                            above write-0
+Hold leakage             device-table off currents at the same biases and gmin, taps and    25%
+                         the junctions of the devices at Vds = 0 included, against the
+                         nominal cell at the three supplies, both states; a hand sum on
+                         made-up rows                                                       exact
+gmin rerun               figures 0.99% and 1.01% apart, both sides                          1%
+Direct rule              charges just inside and past each end of the widened bracket,      e = 0.5%
+                         every outcome
+Moments                  a hand table of five values and its mirror                         exact
+Failed share             2 of 100 and 1 of 50 pass, 3 of 100 and 2 of 99 miss               2%
+Fit                      seeded Gaussian draws of 100, eight seeds; a hand table of upper   3.4%, exact
+                         ends for P(Q); fits 4.99% and 5.01% off, both figures and sides    5%
+Binomial region          P = 1e-3 and 0.5 in 100 trials, edges against scipy's tails; a     0.03% per
+                         count at the upper edge and one past it                            point
+z of the sample bench    the study's spread scaled by 2 and by 0.5                          z spread x 0.5
+                                                                                            and x 2
 ======================== ================================================================== ==============
 
 The signoff rows ``charge``, ``converged`` and ``symmetry`` judge the strike bench at each of the
@@ -520,7 +615,20 @@ at its corner with the write deck before the strike deck, so that a copy of the 
 planted fault needs no study run. Three planted faults (reversed strike polarity, peak current
 scaled by 1000, the pull-downs of Q at twice their length) must each fail their row.
 
-12. Hazards
+Four more rows read the CI study's tables, which the benches find through the run named in the
+committed corner file. ``rising`` takes the least rise of the mean Qcrit from one supply to the
+next over the cases of each polarity, at least 0 fC, once for all corners. ``fit_mu`` and
+``fit_sigma`` fit the samples of each corner's supply again (section 10). ``independent_mean`` and
+``independent_sigma`` run 60 samples of signoff's own mismatch draw at the V_NOM corner alone,
+because signoff draws at every typical corner and all three are typical. Each sample runs the NMOS
+hit on Q with its bracket at 0.6 and 1.6 times the nominal Qcrit and the window of the study's write
+table, in one parse, and prints z = (Qcrit - m) / s, where m and s are the mean and standard
+deviation of the study's passing samples of that case from the product's moments code. The mean
+of z must lie from -0.5 to 0.5 and its standard deviation from 0.71 to 1.41. A sample whose
+bisection fails prints no z and fails both rows. The planted fault ``fit_swap`` exchanges mu and
+sigma in the values that the fit returns and must fail both fit rows.
+
+13. Hazards
 ===========
 
 Four ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that

@@ -6,10 +6,11 @@ import os
 import re
 from pathlib import Path
 
-from onqrit import cell, flow, montecarlo, runner, strike, study, tables, write
+from onqrit import cell, fit, flow, montecarlo, pending, runner, strike, study, tables, write
 from onqrit.errors import OnqritError
 
-BENCHES = ("nominal", "sample", "rising")
+BENCHES = ("nominal", "sample", "rising", "fit")
+PENDING = Path("signoff/pending")
 RUN_LINE = re.compile(r"from run (\S+?)\.?\s")
 
 
@@ -208,8 +209,44 @@ def rising(loaded):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# fit: the erf fit of the study's samples at this supply, made again
+# ----------------------------------------------------------------------------
+def fit_figures(sample_rows, point, named):
+    """Fit of every case at point that the pending list does not name; returns the fits by case.
+
+    A case named there is a model that misses and is left out. A point whose
+    every case is named, or that has none, leaves nothing to judge and fails.
+    """
+    cases = sorted({row["case"] for row in sample_rows if row["point"] == point})
+    judged = [case for case in cases if (point, case) not in named]
+    if not judged:
+        raise OnqritError(f"no case to judge at {point}: the samples table holds {cases or 'none'}, "
+                          f"the pending list names {sorted(case for found, case in named if found == point)}")
+    return {case: fit.fit_case([row for row in sample_rows if row["point"] == point and row["case"] == case],
+                               f"case {case} at {point}")
+            for case in judged}
+
+
+def fit_bench(loaded):
+    vdd, _ = _corner()
+    results = results_folder(loaded)
+    point = _point(write.read_table(results / "write_nominal.csv"), vdd)
+    named = fit.pending_cases(pending.read(PENDING))
+    fits = fit_figures(montecarlo.read_samples(results / "qcrit_samples.csv"), point, named)
+    for case, found in fits.items():
+        print(f"# {case} at {point}: mean {found.mean:.6g} fC, fitted mu {found.mu_fit:.6g} fC, "
+              f"sigma {found.sigma:.6g} fC, fitted sigma {found.sigma_fit:.6g} fC, {found.count} samples")
+        print(f"fit_mu_pct_{case} = {found.mu_pct:.6g}")
+        print(f"fit_sigma_pct_{case} = {found.sigma_pct:.6g}")
+    worst = fit.worst(fits)
+    print(f"fit_mu_pct = {worst['mu_pct'][1]:.6g}")
+    print(f"fit_sigma_pct = {worst['sigma_pct'][1]:.6g}")
+    return 0
+
+
 def run(name, path):
     if name not in BENCHES:
         raise OnqritError(f"unknown bench {name}; benches: {', '.join(BENCHES)}")
     loaded = study.load(path)
-    return {"nominal": nominal, "sample": sample, "rising": rising}[name](loaded)
+    return {"nominal": nominal, "sample": sample, "rising": rising, "fit": fit_bench}[name](loaded)

@@ -17,7 +17,7 @@ def main(argv=None):
     run = commands.add_parser("study", help="run a study")
     run.add_argument("study", nargs="?", default=DEFAULT_STUDY)
     run.add_argument("--build", default="build")
-    run.add_argument("--last-stage", choices=flow.STAGES[flow.STAGES.index("nominal"):], default="montecarlo",
+    run.add_argument("--last-stage", choices=flow.STAGES[flow.STAGES.index("nominal"):], default="statistics",
                      help="stop after this stage")
     signoff_bench = commands.add_parser("bench", help="run a signoff bench")
     signoff_bench.add_argument("name")

@@ -7,11 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from onqrit import __version__, cell, devices, leakage, montecarlo, nominal, plots, report, runner, strike, study
+from onqrit import __version__, cell, devices, fit, leakage, montecarlo, nominal, plots, report, runner, strike
+from onqrit import study
 from onqrit import supplies, tables, write
 
 CORNER_FILE = "bitcell.corners.toml"
-STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo")
+STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics")
 
 
 # ----------------------------------------------------------------------------
@@ -59,7 +60,7 @@ def present_run(loaded):
 # ----------------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------------
-def run_study(path, build, last_stage="montecarlo"):
+def run_study(path, build, last_stage="statistics"):
     """Every stage of the study up to last_stage; returns the exit status."""
     started = time.monotonic()
     loaded = study.load(path)
@@ -159,11 +160,24 @@ def run_study(path, build, last_stage="montecarlo"):
     elif "montecarlo" in wanted:
         manifest["stages"]["montecarlo"] = "not run: a nominal case failed"
 
+    # Stage 7, upset-probability fit
+    statistics = None
+    if "statistics" in wanted and found is not None:
+        statistics = fit.stage(found.samples, found.moments, table, name)
+        fit.write_tables(statistics, results_dir)
+        drawings = plots.write_fits(statistics, build / "plots" / name)
+        missed = fit.misses(statistics)
+        manifest["stages"]["statistics"] = "ok" if not missed else f"misses: {len(missed)}"
+        timed("statistics")
+        print(f"onqrit: statistics: {len(statistics.stats)} cases fitted, {len(drawings)} plots", file=sys.stderr)
+        for row in missed:
+            print(f"onqrit: miss: {row}", file=sys.stderr)
+
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
     reports = loaded.publish_reports or build / "reports"
     written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, reports,
-                           vth_rows=vth_rows, samples=found, leakage_rows=held)
+                           vth_rows=vth_rows, samples=found, leakage_rows=held, statistics=statistics)
 
     # Committed outputs last, so that a stage that fails leaves them as they were
     if loaded.publish_corners:

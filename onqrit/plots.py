@@ -4,6 +4,7 @@
 import math
 from pathlib import Path
 
+import numpy
 from matplotlib import colormaps
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
@@ -174,4 +175,28 @@ def write_samples(found, folder):
             values = [row[column] for row in rows]
             if values:
                 _histogram(values, f"{label} at {point}", label, folder / f"{column}_{point}.png", written)
+    return written
+
+
+# ----------------------------------------------------------------------------
+# Upset probability
+# ----------------------------------------------------------------------------
+def write_fits(found, folder):
+    """P(Q) of every fitted case with its fit, and the direct counts; returns the paths."""
+    from onqrit import fit
+
+    folder = _folder(folder)
+    written = []
+    for (point, case), fitted in sorted(found.fits.items()):
+        figure, axes = _figure(f"P(Q) of {case} at {point}", "Q (fC)", "upset probability")
+        axes.step(fitted.levels, fitted.shares, where="post", color=_colours(1)[0],
+                  label=f"{fitted.count} samples")
+        charges = fitted.levels
+        axes.plot(charges, fit.upset_probability(numpy.asarray(charges), fitted.mu_fit, fitted.sigma_fit), color="black",
+                  label=f"fit, mu {fitted.mu_fit:.4g} fC, sigma {fitted.sigma_fit:.3g} fC")
+        counted = [row for row in found.direct if row["point"] == point and row["case"] == case and row["samples"]]
+        if counted:
+            axes.plot([row["charge_fc"] for row in counted], [row["upsets"] / row["samples"] for row in counted],
+                      "o", color="tab:red", label="direct strikes")
+        _save(figure, axes, folder / f"upset_probability_{point}_{case}.png", written)
     return written

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import statistics
 
-from onqrit import montecarlo, runner
+from onqrit import fit, montecarlo, runner
 
 
 def _number(value, digits=4):
@@ -219,12 +219,51 @@ def montecarlo_lines(found, manifest, leakage_rows):
     return lines
 
 
+def fit_lines(found):
+    """Fitted mu and sigma against the sample moments, and the direct counts against the fit."""
+    lines = [
+        "",
+        "## 10. Upset-probability fit",
+        "",
+        f"P(Q) is the share of passing samples whose final bracket lies wholly below Q, on {fit.LEVELS} levels over "
+        f"the mean plus and minus {fit.SPAN_SIGMAS:g} sigma. lmfit fits Equation III.2 of Kou's thesis to it by "
+        "least squares with binomial weights from the sample moments. A fit more than "
+        f"{fit.AGREEMENT_PCT:g}% from the sample mean or sigma is a miss, and its fitted values are not written.",
+        "",
+        "| Point | VDD (V) | Case | Passing | Mean (fC) | Fitted mu (fC) | mu (%) | Sigma (fC) | Fitted sigma (fC) "
+        "| Sigma (%) | Sigma/mu | Status |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in found.stats:
+        lines.append(f"| {row['point']} | {row['vdd_v']:.2f} | {row['case']} | {row['passing']} | "
+                     f"{_number(row['mean_fc'], 5)} | {_number(row['fit_mu_fc'], 5)} | "
+                     f"{_number(row['mu_disagreement_pct'], 3)} | {_number(row['sigma_fc'], 4)} | "
+                     f"{_number(row['fit_sigma_fc'], 4)} | {_number(row['sigma_disagreement_pct'], 3)} | "
+                     f"{_number(row['sigma_over_mu'], 4)} | {row['fit_status']} |")
+    if found.direct:
+        lines += [
+            "",
+            "The direct strikes of every passing sample are counted against the exact binomial region of the "
+            f"fitted P(Q) at their charge, at a family-wise level of {100 * fit.FAMILY_LEVEL:g}% over the "
+            f"{fit.DIRECT_POINTS} points.",
+            "",
+            "| Point | Case | Charge (x nominal) | Charge (fC) | Samples | Upsets | Fitted P | Region | Status |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row in found.direct:
+            region = "" if row["low"] is None else f"{row['low']} to {row['high']}"
+            lines.append(f"| {row['point']} | {row['case']} | {row['factor']:g} | {_number(row['charge_fc'], 5)} | "
+                         f"{row['samples']} | {row['upsets']} | {_number(row['fit_p'], 3)} | {region} | "
+                         f"{row['status']} |")
+    return lines
+
+
 def _points(rows):
     return [point for point in ("nt", "mid", "nom") if any(row["point"] == point for row in rows)]
 
 
 def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=(), samples=None,
-         leakage_rows=None):
+         leakage_rows=None, statistics=None):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -313,8 +352,11 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
     if samples is not None:
         lines += montecarlo_lines(samples, manifest, leakage_rows or [])
 
+    if statistics is not None:
+        lines += fit_lines(statistics)
+
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 10. Misses", ""]
+    lines += ["", "## 11. Misses", ""]
     if misses:
         lines.append("The nominal cases below failed and have no value.")
         lines.append("")
@@ -330,8 +372,14 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
                   if missed else "No Monte Carlo case failed in more than 2% of its samples."]
         if missed:
             lines += ["", "```", *missed, "```"]
+    if statistics is not None:
+        missed = fit.misses(statistics)
+        lines += ["", "The fits and direct counts below miss and stand in signoff/pending."
+                  if missed else "Every fit agrees with its sample moments, and every direct count lies in its region."]
+        if missed:
+            lines += ["", "```", *missed, "```"]
 
-    lines += ["", "## 11. Run times", "",
+    lines += ["", "## 12. Run times", "",
               "The table gives the wall time of each deck, its netlist loading time and, for a strike deck, the "
               "mean time of one strike transient after loading, with the deck's own write transient spread over "
               "them. A deck taken from the cache shows the times of the run that made it.", "",
@@ -350,10 +398,10 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
 
 
 def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=(), samples=None,
-          leakage_rows=None):
+          leakage_rows=None, statistics=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.md"
     path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows, samples,
-                         leakage_rows))
+                         leakage_rows, statistics))
     return path

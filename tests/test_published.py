@@ -55,20 +55,32 @@ def test_only_the_bench_study_publishes():
 # ----------------------------------------------------------------------------
 # Every committed figure names the run of the present code
 # ----------------------------------------------------------------------------
-def test_committed_report_is_of_the_present_run(current_run):
-    loaded = study.load(bench_study())
-    reports = sorted((REPO / "reports").glob("*.md"))
-    assert len(reports) == 1, f"reports/ holds {[path.name for path in reports]}, not one report"
+@pytest.mark.parametrize("path", [None, REPO / cli.DEFAULT_STUDY], ids=["ci", "default"])
+def test_committed_report_is_of_the_present_run(path):
+    # The CI study publishes its report; one run of the default study is
+    # committed beside it
+    path = path or bench_study()
+    loaded = study.load(path)
+    reports = sorted((REPO / "reports").glob(f"{loaded.name}-*.md"))
+    assert len(reports) == 1, f"reports/ holds {[report.name for report in reports]}, not one report of {path.name}"
     header = HEADER.search(reports[0].read_text())
     assert header, f"{reports[0].name} has no header line naming its digests"
 
     # Each part of the run name apart, so that a miss says what moved
     assert header["kit"] == flow.kit_fingerprint(loaded), "the committed report was made on another kit"
     assert header["ngspice"] == str(runner.ngspice_version()), "the committed report was made by another ngspice"
-    assert header["study"] == loaded.digest, "the CI study file changed: run it again and commit its outputs"
-    assert header["code"] == flow.code_digest(), "the code changed: run the CI study again and commit its outputs"
-    assert reports[0].stem == current_run
+    assert header["study"] == loaded.digest, f"{path.name} changed: run it again and commit its report"
+    assert header["code"] == flow.code_digest(), f"the code changed: run {path.name} again and commit its report"
+    assert reports[0].stem == present_run(path)
 
+
+def test_reports_hold_the_two_studies_alone():
+    names = {study.load(path).name for path in (bench_study(), REPO / cli.DEFAULT_STUDY)}
+    found = {report.stem.rsplit("-", 1)[0] for report in (REPO / "reports").glob("*.md")}
+    assert found == names
+
+
+def test_corner_file_names_the_present_run(current_run):
     corners = (REPO / "signoff" / "bitcell.corners.toml").read_text()
     assert RUN.findall(corners) == [current_run]
 
@@ -92,11 +104,12 @@ def test_kit_fingerprint_is_the_same_at_another_kit_path(tmp_path, monkeypatch):
 
 def test_misses_of_the_committed_report_stand_on_the_pending_list():
     from onqrit import pending
-    report, = sorted((REPO / "reports").glob("*.md"))
+    report, = sorted((REPO / "reports").glob(f"{study.load(bench_study()).name}-*.md"))
     text = report.read_text()
-    misses = text[text.index("## 10. Misses"):]
-    named = re.findall(r"^(onqrit:montecarlo:failed:\S+)", misses, re.MULTILINE)
+    misses = text[re.search(r"^## \d+\. Misses$", text, re.MULTILINE).start():]
+    kinds = ("onqrit:montecarlo:failed:", "onqrit:fit:", "onqrit:direct:")
+    named = re.findall(r"^((?:" + "|".join(kinds) + r")\S+)", misses, re.MULTILINE)
     listed = {key for key, _ in pending.read(REPO / "signoff" / "pending")}
     assert set(named) <= listed, f"misses of {report.name} not on signoff/pending: {sorted(set(named) - listed)}"
-    stale = {key for key in listed if key.startswith("onqrit:montecarlo:failed:")} - set(named)
+    stale = {key for key in listed if key.startswith(kinds)} - set(named)
     assert not stale, f"signoff/pending names misses that {report.name} does not: {sorted(stale)}"

@@ -1,6 +1,6 @@
 # Onqrit
 
-Onqrit measures the critical charge (Qcrit) of the sky130 SRAM bitcell with ngspice on the kit's own models, for soft-error tools that must trace every value to the run that made it. A study, described by a TOML file under `studies/`, extracts the dual-port cell `sky130_fd_bd_sram__openram_dp_cell` from the macro netlist, sweeps every device of the cell into Id-Vg and Id-Vd tables over length and temperature with its Vth by constant current and by maximum gm, places three supply points from that Vth table, measures the write delays and the regeneration time constant at each, and bisects the charge of a double-exponential strike on each storage node for both hit polarities, 12 cases in all. It then draws the kit's mismatch in one ngspice session per sample and measures, in each, the Qcrit of the study's cases, the write delays, the hold leakage of both states and three direct strikes, with the moments of every case. Tables are written as CSV files with JSON schemas under `build/results/RUN/`, with a short report in `build/reports/RUN.md`. The CI study alone, `studies/sky130_bitcell_ci.toml`, owns the committed outputs named in its `[publish]` table: the signoff corner file `signoff/bitcell.corners.toml` and the report `reports/RUN.md`. Every other study leaves the clone as it found it outside `build/`.
+Onqrit measures the critical charge (Qcrit) of the sky130 SRAM bitcell with ngspice on the kit's own models, for soft-error tools that must trace every value to the run that made it. A study, described by a TOML file under `studies/`, extracts the dual-port cell `sky130_fd_bd_sram__openram_dp_cell` from the macro netlist, sweeps every device of the cell into Id-Vg and Id-Vd tables over length and temperature with its Vth by constant current and by maximum gm, places three supply points from that Vth table, measures the write delays and the regeneration time constant at each, and bisects the charge of a double-exponential strike on each storage node for both hit polarities, 12 cases in all. It then draws the kit's mismatch in one ngspice session per sample and measures, in each, the Qcrit of the study's cases, the write delays, the hold leakage of both states and three direct strikes. The moments of every case and a weighted fit of the upset probability P(Q) follow. Tables are written as CSV files with JSON schemas under `build/results/RUN/`, with a short report in `build/reports/RUN.md`. The CI study alone, `studies/sky130_bitcell_ci.toml`, owns the committed outputs named in its `[publish]` table: the signoff corner file `signoff/bitcell.corners.toml` and the report `reports/RUN.md`. Every other study leaves the clone as it found it outside `build/`.
 
 ## 1. Set-up
 
@@ -19,7 +19,7 @@ The tools below must be on the machine. `.ci/run` checks them and fails with a m
 |---|---|
 | ngspice 45 or newer, first on PATH | every simulation (Debian's package is older) |
 | the sky130A kit under `$PDK_ROOT` | models, the macro netlist and its TT Liberty file |
-| Python 3.11 | the package (numpy, scipy, matplotlib and jsonschema-rs, installed by `make`) |
+| Python 3.11 | the package (numpy, scipy, lmfit, matplotlib and jsonschema-rs, installed by `make`) |
 | `signoff` | the project's sign-off, `signoff run signoff/bitcell.toml` |
 
 Only a run of `signoff run signoff/bitcell.toml` whose last line is SIGNOFF PASS is signed off. Its corners come from `signoff/bitcell.corners.toml`, which the CI study writes, and its limits from `signoff/bitcell.limits.toml`, a locked copy of the specification's limits that signoff compares with the lock on every run and that is never edited here. Items that are not met yet stand in `signoff/pending`, one row each with its reason.
@@ -30,12 +30,13 @@ The package runs as `python -m onqrit` inside the environment.
 
 | Command | Does |
 |---|---|
-| `python -m onqrit study STUDY` | runs a study: cell, device tables and Vth, supplies, write and tau_r, nominal Qcrit, Monte Carlo samples |
-| `python -m onqrit study STUDY --last-stage nominal` | stops after the named stage (nominal or montecarlo) |
+| `python -m onqrit study STUDY` | runs a study: cell, device tables and Vth, supplies, write and tau_r, nominal Qcrit, Monte Carlo samples, P(Q) fit |
+| `python -m onqrit study STUDY --last-stage nominal` | stops after the named stage (nominal, montecarlo or statistics) |
 | `python -m onqrit cell STUDY` | stage 1 only, writing `build/cell/NAME/` for the study named NAME |
 | `python -m onqrit bench nominal --study STUDY` | the strike bench that signoff runs at each corner |
 | `python -m onqrit bench sample --study STUDY` | one of signoff's own mismatch samples, printed as z against the study's samples |
 | `python -m onqrit bench rising --study STUDY` | the least rise of the mean Qcrit from one supply to the next, from the study's tables |
+| `python -m onqrit bench fit --study STUDY` | the erf fit of the study's samples at the corner's supply, made again, with its worst disagreement |
 | `python -m onqrit pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 
 The device tables are read in Python through `onqrit.lookup`: `DrainCurrent` gives |Id| at (|Vgs|, |Vds|) for one device, length and temperature, and `Threshold` gives Vth at (L, temperature) for one device group, method and |Vds|. Both interpolate with scipy and refuse a point outside the table. Plots of every group go to `build/plots/RUN/`.
