@@ -479,7 +479,21 @@ stage 6 of that run               1,736 s        run ``sky130_bitcell_ci-4f3e160
 ``signoff run`` faults            96 s           the same run, three faults
 stage 7, the fit of six cases     2.6 s          run ``sky130_bitcell_ci-c54ac208``, 0.08 s of it
                                                  for the fits
+``.ci/run`` whole, stage 7 built  2,666 s        clean clone of commit 4b1c30a, HOME empty,
+                                                 nothing else running
+pytest of that run, 385 tests     568 s          the same run
+stages 6 and 7 of that run        1,516 s, 2.2 s run ``sky130_bitcell_ci-c54ac208``
+``signoff run`` spec rows         269 s          the same run, with 60 independent samples
+``signoff run`` faults            84 s           the same run, five faults
+default study, 200 samples of     2,034 s        run ``sky130_bitcell-abbace6b`` on 6 of 8 cores,
+all 12 cases                                     1,973 s for the samples; run
+                                                 ``sky130_bitcell-507fa72e`` of the next build
+                                                 read its decks from the cache
 ================================= ============== ==================================================
+
+This machine loads a deck about 2.3 times slower than the machine of section 7.3 of the
+architecture, so the 2,666 s of commit 4b1c30a stand for about 19 minutes there, under the 25 that
+section 7.3 holds CI to.
 
 The figures of the earlier releases follow.
 

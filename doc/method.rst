@@ -33,9 +33,9 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
 stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
-Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-d4c3bb49``,
-``sky130_bitcell_32x512-43cbf4a1``, ``sky130_bitcell_1rw1r_32x256-07cbc371`` and
-``sky130_bitcell_ci-c54ac208``). Only the roles and names of the 0.08 um devices differ on the last
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-d6ee313e``,
+``sky130_bitcell_32x512-041122d3``, ``sky130_bitcell_1rw1r_32x256-0034359d`` and
+``sky130_bitcell_ci-332ce246``). Only the roles and names of the 0.08 um devices differ on the last
 macro. Each of the three runs 50 mismatch samples of the NMOS hit on Q with the seeds of the CI
 study. On the first two macros they equal the CI study's first 50 samples to the last digit, Qcrit,
 write delays and leakage alike. The last macro writes its devices in another order, and the kit
@@ -133,10 +133,10 @@ between the two 10 mV points that bracket the first crossing. The max-gm Vth, at
 only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
 subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
 device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
-run ``sky130_bitcell_ci-c54ac208``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+run ``sky130_bitcell_ci-332ce246``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
 (240). Both are validated against their JSON schemas before they are written. Plots of every group
 go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
-at 25 C from run ``sky130_bitcell_ci-c54ac208``, where a pfet's values are negative.
+at 25 C from run ``sky130_bitcell_ci-332ce246``, where a pfet's values are negative.
 
 ========================================= ============ ============ ============
 Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
@@ -163,7 +163,7 @@ extrapolation flags of the table points that a value is taken from.
 The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
 length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
 TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-c54ac208`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-332ce246`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
 and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
 and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
 0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
@@ -211,7 +211,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-c54ac208``.
+0.08% of the charge in run ``sky130_bitcell_ci-332ce246``.
 
 4. Write and regeneration
 =========================
@@ -239,7 +239,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-c54ac208``.
+``sky130_bitcell_ci-332ce246``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -326,7 +326,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-c54ac208``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-332ce246``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
@@ -398,7 +398,7 @@ sample with the reason ``direct``. A case with more than 2% failed samples is a 
 
 For each case the stage writes the sample mean, the standard deviation over N - 1, sigma/mu and the
 adjusted skewness G1 to ``qcrit_moments.csv``, beside ``qcrit_samples.csv`` and
-``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-c54ac208``.
+``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-332ce246``.
 
 ======== ======== ============ ============ ========== ========== ============ ========
 Point    VDD (V)  Case         Nominal (fC) Mean (fC)  Sigma (fC) Sigma/mu     Skewness
@@ -430,7 +430,7 @@ nom      9 of 100          44 of 100         90 of 100
 No direct strike contradicted its sample's bracket.
 
 The hold leakage of the nominal cell (section ``tt``) agrees with the sum of the device tables'
-off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-c54ac208``, section 8 of its report). The sum adds the
+off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-332ce246``, section 8 of its report). The sum adds the
 fixed 1e-14 A of each reverse-biased junction of the devices that sit at Vds = 0 in hold (X0, X3
 and X12 when Q stores 1, X4, X7 and X13 when it stores 0), without which the core figure misses by
 34.8% at V_NT.
@@ -468,7 +468,7 @@ acceptance region of the fitted P(Q) at its charge for that number of samples, a
 level of 0.27% over the nine charges, split evenly over both tails of each. A count outside is a
 miss with both values, in ``direct_counts.csv`` and on the pending list.
 
-The table gives the fit of run ``sky130_bitcell_ci-c54ac208``. Every case agrees with its moments
+The table gives the fit of run ``sky130_bitcell_ci-332ce246``. Every case agrees with its moments
 and every direct count lies in its region. The fit stage of that run took 2.6 s on 2 cores
 (``taskset -c 0,1``), of which the six fits took 0.08 s and the plots the rest.
 
@@ -485,9 +485,11 @@ nom      pmos_q       100     56.37     56.45     0.14    2.42       2.41       
 ======== ============ ======= ========= ========= ======= ========== ========== ======= ========
 
 The default study runs 200 samples of all four cases at each supply. Its run
-``sky130_bitcell-abbace6b`` took 2,034 s on 6 of the machine's 8 cores (1,973 s for the samples,
-4.3 s for the fit), while a CI run held the other two, and its report is committed beside the CI
-study's. One sample case failed its timestep check (NMOS hit on Q_bar at V_NT, 1 of 200). Every
+``sky130_bitcell-507fa72e`` has its report committed beside the CI study's. Its sample decks were
+simulated once, on 6 of the machine's 8 cores while a CI run held the other two, in 2,034 s
+(1,973 s for the samples, 4.3 s for the fit). That was the build before the last change to the
+benches and the report, which left every deck as it was, so the present run read them from the
+cache and gives the same tables (section 8 of the design review names the run). One sample case failed its timestep check (NMOS hit on Q_bar at V_NT, 1 of 200). Every
 fit agrees with its moments within 1.7% and every direct count lies in its region. The cases on Q
 and on Q_bar agree within their sampling error, as the cell's symmetry leads one to expect. The
 table gives its fit.

@@ -63,6 +63,15 @@ def _drawn(loaded, netlist):
                       loaded.ground_net, loaded.nodes, loaded.role_counts)
 
 
+def _simulation(loaded):
+    """signoff's models line, netlist, run folder, corner and the study's cell, for a bench that simulates."""
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    folder = Path(_environment("SIGNOFF_DIR"))
+    vdd, temp_c = _corner()
+    return f'.include "{header}"', netlist, folder, vdd, temp_c, _drawn(loaded, netlist)
+
+
 def _point(write_rows, vdd):
     """Supply point of the study whose VDD is the corner's."""
     found = [point for point, row in write_rows.items() if math.isclose(row["vdd_v"], vdd, abs_tol=1e-9)]
@@ -76,12 +85,7 @@ def _point(write_rows, vdd):
 # nominal: charge, convergence and symmetry of the nominal cell
 # ----------------------------------------------------------------------------
 def nominal(loaded):
-    header = _environment("SIGNOFF_HEADER")
-    netlist = _environment("SIGNOFF_NETLIST")
-    folder = Path(_environment("SIGNOFF_DIR"))
-    vdd, temp_c = _corner()
-    drawn = _drawn(loaded, netlist)
-    models = f'.include "{header}"'
+    models, netlist, folder, vdd, temp_c, drawn = _simulation(loaded)
 
     # Write deck at this corner, for the window, then the strike deck
     probe = write.render(drawn, models=models, netlist=netlist, vdd=vdd, temp_c=temp_c, reltol=loaded.reltol,
@@ -125,11 +129,7 @@ def z_score(qcrit_fc, sample_rows, point, case):
 
 
 def sample(loaded):
-    header = _environment("SIGNOFF_HEADER")
-    netlist = _environment("SIGNOFF_NETLIST")
-    folder = Path(_environment("SIGNOFF_DIR"))
-    vdd, temp_c = _corner()
-    drawn = _drawn(loaded, netlist)
+    models, netlist, folder, vdd, temp_c, drawn = _simulation(loaded)
     results = results_folder(loaded)
     write_rows = write.read_table(results / "write_nominal.csv")
     point = _point(write_rows, vdd)
@@ -142,7 +142,7 @@ def sample(loaded):
 
     # One parse: the window comes from the study's write table at this supply
     timing = strike.timing_from(write_rows[point], loaded)
-    deck = strike.render(drawn, models=f'.include "{header}"', netlist=netlist, timing=timing, temp_c=temp_c,
+    deck = strike.render(drawn, models=models, netlist=netlist, timing=timing, temp_c=temp_c,
                          reltol=loaded.reltol, write_wordline=loaded.write_wordline, case_list=[hit],
                          bracket=(montecarlo.BRACKET_LOW * nominal_qcrit, montecarlo.BRACKET_HIGH * nominal_qcrit),
                          move_limit=montecarlo.MOVE_LIMIT, label="bench sample")

@@ -366,18 +366,18 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
     for row in leakage_rows or []:
         if row["status"] != "ok":
             lines += ["", f"- leakage cross-check: {row['reason']}"]
-    if samples is not None:
-        missed = montecarlo.misses(samples)
-        lines += ["", "Cases with more than 2% failed samples stand in signoff/pending as below."
-                  if missed else "No Monte Carlo case failed in more than 2% of its samples."]
-        if missed:
-            lines += ["", "```", *missed, "```"]
-    if statistics is not None:
-        missed = fit.misses(statistics)
-        lines += ["", "The fits and direct counts below miss and stand in signoff/pending."
-                  if missed else "Every fit agrees with its sample moments, and every direct count lies in its region."]
-        if missed:
-            lines += ["", "```", *missed, "```"]
+    stages = (
+        (samples, montecarlo.misses, "Cases with more than 2% failed samples stand in signoff/pending as below.",
+         "No Monte Carlo case failed in more than 2% of its samples."),
+        (statistics, fit.misses, "The fits and direct counts below miss and stand in signoff/pending.",
+         "Every fit agrees with its sample moments, and every direct count lies in its region."),
+    )
+    for found, listed, some, none in stages:
+        if found is not None:
+            missed = listed(found)
+            lines += ["", some if missed else none]
+            if missed:
+                lines += ["", "```", *missed, "```"]
 
     lines += ["", "## 12. Run times", "",
               "The table gives the wall time of each deck, its netlist loading time and, for a strike deck, the "
