@@ -2,6 +2,14 @@
 .. design_review.rst  Review findings of the Onqrit design and their cover
 .. ---------------------------------------------------------------------------
 
+.. Magnitudes such as |Vgs| are written as in the field, so each one is
+   defined here as its own text.
+
+.. |Vgs| replace:: \|Vgs\|
+.. |Vds| replace:: \|Vds\|
+.. |Id| replace:: \|Id\|
+.. |Vth| replace:: \|Vth\|
+
 =========================
 Onqrit design review
 =========================
