@@ -25,7 +25,12 @@ MOVE_SHARE = 1e-4
 STRIKE_TAUS = 7
 WINDOW_MARGIN = 1.5
 DOUBLING_LIMIT = 2
+
+# Timestep limits: tau_r / 20 after the strike, and before it the slower
+# nominal write delay, one twentieth of the write window
 STEP_PER_TAU_R = 20
+STEPS_PER_WRITE_WINDOW = 20
+BREAKPOINT_POINTS = 4
 
 STATUS = {0: "ok", 1: "ceiling", 2: "floor", 3: "steps", 4: "timestep", 5: "unsettled", 6: "charge"}
 CONVERGENCE = ("ceiling", "floor", "steps", "timestep", "unsettled")
@@ -73,8 +78,36 @@ class Timing:
         return self.t0 + self.strike_time
 
     @property
-    def max_step(self):
+    def ceiling(self):
+        """Largest step after the strike."""
         return self.tau_r / STEP_PER_TAU_R
+
+    @property
+    def write_step(self):
+        """Largest step that the write and the settling before the strike need."""
+        return self.write_window / STEPS_PER_WRITE_WINDOW
+
+    @property
+    def ceiling_breakpoints(self):
+        """Whether breakpoints after the strike hold the ceiling, so that the write runs at its own step.
+
+        Each breakpoint cuts the next step to a tenth, so a breakpoint
+        interval costs about BREAKPOINT_POINTS time points where a maximum
+        step costs one. The breakpoints are used only where they force fewer
+        points than the ceiling applied from t = 0, counted over the write,
+        the settling and the longest window after the strike.
+        """
+        if self.ceiling >= self.write_step:
+            return False
+        after = self.settle(RESOLUTION_ABS)
+        from_zero = (self.t0 + after) / self.ceiling
+        after_strike = self.t0 / self.write_step + BREAKPOINT_POINTS * after / self.ceiling
+        return after_strike < from_zero
+
+    @property
+    def max_step(self):
+        """Maximum step of the strike transient."""
+        return self.write_step if self.ceiling_breakpoints else self.ceiling
 
     def settle(self, resolution):
         """Regeneration time from one resolution step off the balance point."""
@@ -151,13 +184,18 @@ CASE_FIELDS = ("qcrit", "q_lo", "q_hi", "status", "transients", "reruns", "deepe
 PEAK_FIELDS = ("hold_peak", "upset_peak")
 
 
+# Ceiling source with no breakpoint inside any window
+CEILING_OFF = "0 1 1 1e-12 1e-12 1e-12 4e-12 1"
+
+
 def common_values(timing):
     """Template values that every case block of one supply shares."""
     break_step = timing.tau_b / 10
     return dict(
         t0=spice(timing.t0), tau_a=spice(timing.tau_a), tau_b=spice(timing.tau_b),
         break_step=spice(break_step), break_period=spice(4 * break_step), break_count=break_count(timing),
-        max_step=spice(timing.max_step),
+        max_step=spice(timing.max_step), ceiling=spice(timing.ceiling), ceiling_off=CEILING_OFF,
+        ceiling_train=int(timing.ceiling_breakpoints),
     )
 
 

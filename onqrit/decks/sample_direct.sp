@@ -24,6 +24,13 @@ while direct_done eq 0
   let settle = $window_margin * $tau_r * growth
   let stop_time = $t0 + ($strike_time + settle) * $window_scale * stretch
   let check_time = stop_time - (stop_time - $strike_end) / 4
+
+  * Ceiling after the strike, as breakpoints to the end of the window
+  if ceiling_train
+    let ceiling_period = 4 * ceiling
+    let ceiling_count = floor((stop_time - $strike_end) / ceiling_period) + 1
+    alter @vceil[pulse] = [ 0 1 $strike_end $$&ceiling $$&ceiling $$&ceiling $$&ceiling_period $$&ceiling_count ]
+  end
   let i0 = q * $amps_per_coulomb
   alter @istrike_nmos_a[exp] = [ 0 $$&i0 $t0 $tau_b $t0 $tau_a ]
   tran $print_step $$&stop_time 0 $$&max_step
@@ -61,6 +68,7 @@ while direct_done eq 0
   end
 end
 alter @istrike_nmos_a[exp] = [ 0 0 $t0 $tau_b $t0 $tau_a ]
+alter @vceil[pulse] = [ $ceiling_off ]
 let direct_$name = direct
 let direct_transients_$name = transients
 let direct_charge_error_$name = charge_worst

@@ -12,6 +12,9 @@ alter @istrike_pmos_a[exp] = [ 0 0 $t0 $tau_b $t0 $tau_a ]
 alter @istrike_nmos_b[exp] = [ 0 0 $t0 $tau_b $t0 $tau_a ]
 alter @istrike_pmos_b[exp] = [ 0 0 $t0 $tau_b $t0 $tau_a ]
 let max_step = $max_step
+let ceiling = $ceiling
+let ceiling_train = $ceiling_train
+alter @vceil[pulse] = [ $ceiling_off ]
 $write_delays
 $cases
 $direct

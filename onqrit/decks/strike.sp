@@ -28,6 +28,11 @@ Istrike_pmos_b stk_pmos_b $node_b exp(0 0 $t0 $tau_b $t0 $tau_a)
 Vbreak brk 0 pulse(0 1 $t0 $break_step $break_step $break_step $break_period $break_count)
 Rbreak brk 0 1k
 
+* Breakpoints every ceiling step after the strike, laid before each
+* transient where the supply holds its ceiling this way
+Vceil ceil 0 pulse($ceiling_off)
+Rceil ceil 0 1k
+
 .control
 set num_threads=1
 set numdgt=12
@@ -68,6 +73,10 @@ let upset_peak = 0
 let hold_measured = 0
 let upset_measured = 0
 let max_step = $max_step
+let ceiling = $ceiling
+let ceiling_period = 0
+let ceiling_count = 0
+let ceiling_train = $ceiling_train
 let qcrit = 0
 let write0_delay = 0
 let write1_delay = 0

@@ -67,6 +67,7 @@ while phase lt 6
     * Halve every timestep limit for the timestep check
     if phase eq 4
       let max_step = $max_step / 2
+      let ceiling = $ceiling / 2
       alter @vbreak[pulse] = [ 0 1 $t0 $half_break_step $half_break_step $half_break_step $half_break_period $half_break_count ]
     end
 
@@ -81,6 +82,13 @@ while phase lt 6
     let settle = $window_margin * $tau_r * growth
     let stop_time = $t0 + ($strike_time + settle) * $window_scale * stretch
     let check_time = stop_time - (stop_time - $strike_end) / 4
+
+    * Ceiling after the strike, as breakpoints to the end of the window
+    if ceiling_train
+      let ceiling_period = 4 * ceiling
+      let ceiling_count = floor((stop_time - $strike_end) / ceiling_period) + 1
+      alter @vceil[pulse] = [ 0 1 $strike_end $$&ceiling $$&ceiling $$&ceiling $$&ceiling_period $$&ceiling_count ]
+    end
 
     * Strike with the requested charge
     let i0 = q * $amps_per_coulomb
@@ -199,6 +207,8 @@ end
 
 * Restore the timestep limits
 let max_step = $max_step
+let ceiling = $ceiling
+alter @vceil[pulse] = [ $ceiling_off ]
 alter @vbreak[pulse] = [ 0 1 $t0 $break_step $break_step $break_step $break_period $break_count ]
 alter @$strike_source[exp] = [ 0 0 $t0 $tau_b $t0 $tau_a ]
 
