@@ -2,6 +2,14 @@
 .. method.rst  Datasheet of the Onqrit strike method
 .. ---------------------------------------------------------------------------
 
+.. Magnitudes such as |Vgs| are written as in the field, so each one is
+   defined here as its own text.
+
+.. |Vgs| replace:: \|Vgs\|
+.. |Vds| replace:: \|Vds\|
+.. |Id| replace:: \|Id\|
+.. |Vth| replace:: \|Vth\|
+
 ======================================
 Onqrit critical-charge method
 ======================================
@@ -119,8 +127,8 @@ converged, and the off currents then depended on the sweep by up to 15%. Every o
 that point is written with status ``failed``, no current and the reason. The points at |Vds| = 0
 carry no current and are not off currents. The bulk data leave ngspice through ``wrdata`` files in
 the run folder, and a strict reader checks the header, the row count, every number and every bias
-against the grid within 1e-9 V. A run whose data file is missing fails, and a cached run whose file
-is gone is run again.
+against the grid within 1e-9 V. A run whose data file is missing or does not read fails, and a cached run
+whose file is gone or does not read is simulated again.
 
 Note that the off currents near 1e-14 A are mostly junction current. The netlist gives no junction
 areas, so ngspice's BSIM3 gives every drain junction its fixed saturation current of 1e-14 A
@@ -274,7 +282,10 @@ formula would leave none. The table gives the step limits.
 Quantity                         Value                  Note
 ================================ ====================== =================================
 fine step, t0 to t0 + 7 tau_a    tau_b / 10 (5 ps)      breakpoints of a pulse source
-step ceiling                     tau_r / 20             whole transient
+step ceiling after the strike    tau_r / 20             maximum step, or breakpoints from
+                                                        t0 + 7 tau_a (below)
+write step before the strike     W / 20                 maximum step where the ceiling
+                                                        is laid by breakpoints
 window doublings                 at most 2              a probe still moving, else
                                                         ``unsettled``
 relative tolerance               1e-4                   study file
@@ -282,6 +293,21 @@ relative tolerance               1e-4                   study file
 
 The fine step is forced by a breakpoint source, a pulse whose rise, width and fall are each
 tau_b / 10, repeated over 7 tau_a with ngspice's pulse count.
+
+ngspice has one maximum step per transient, so the ceiling after the strike is held one of two
+ways, chosen per supply. Where tau_r / 20 is below the write step W / 20 (the slower write delay),
+the transient runs at the write step and a second pulse source lays a breakpoint every
+tau_r / 20 from t0 + 7 tau_a to the end of the window, its pulse count set before each transient
+from the window. Each breakpoint cuts the next step to a tenth, so a breakpoint interval costs
+about four time points where a maximum step costs one. The breakpoints are therefore used only
+where they force fewer points than the ceiling applied as the maximum step from t = 0, counted
+over the write, the settling and the longest window after the strike. Elsewhere the ceiling is
+the maximum step of the whole transient, as in the first decks. In the CI study the breakpoints
+are used at V_NOM (tau_r / 20 = 1.92 ps against a write step of 44 ps), and V_MID and V_NT keep
+the ceiling as the maximum step. At V_NOM this cut the time points of a strike transient from
+3,088 to 1,986 and left every nominal Qcrit of run ``sky130_bitcell_ci-332ce246`` unchanged to
+the last digit. The timestep check halves the maximum step, the strike breakpoint spacing and the
+ceiling breakpoint spacing alike.
 
 6. Upset predicate
 ==================
@@ -522,26 +548,41 @@ that ``signoff/pending`` names as fit misses, and it fails where no case is left
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
 ``build/runs/KEY``, with ``set num_threads=1``, on a pool of one worker per available core. KEY
 hashes the rendered text, the content of every file that the deck reaches through ``.include``
-and ``.lib``, the ngspice version and the runner version. A run is read from its ``name = value``
-lines. A missing name, an unparsable or non-finite value, an ngspice error line, a failed
-``meas`` or a non-zero exit fails the run, which is recorded as failed and run again next time.
-A result taken from the cache is read again from its stored log by the present parser, and a log
-that no longer reads clean or gives other values is run again, because the key holds the runner's
-version but not its code. A wall-clock guard of 30 minutes stops a hung process and fails the run.
+and ``.lib``, the ngspice version and the runner version. Paths in the text under the build
+folder, the project folder and ``$PDK_ROOT`` are hashed with a fixed placeholder in place of the
+folder, because the included files are hashed by content anyway, so the same deck rendered in two
+clones, or against the kit at another place, has one key and one cache. A run is read from its
+``name = value`` lines. A missing name, an unparsable or non-finite value, an ngspice error line, a
+failed ``meas`` or a non-zero exit fails the run, which is recorded as failed and run again next
+time. A result taken from the cache is read again from its stored log by the present parser, and a
+record, log or data file that no longer reads clean or gives other values is simulated again with
+a line that names the run folder and the fault, because the key holds the runner's version but not
+its code. A lock on the run folder makes a second process that wants the same run wait and then
+read it from the cache. A wall-clock guard of 30 minutes stops a hung process and fails the run.
 
 A study writes its tables, ``manifest.json`` and its corner file under ``build/results/RUN/``, its
 cell netlist under ``build/cell/NAME/`` (NAME is the study's name, so that studies of other macros
 never share a netlist) and its report to ``build/reports/RUN.md``. RUN is the study name and a hash
-of the study file, the code digest, the kit fingerprint and the ngspice release. The kit
-fingerprint hashes each model file, the macro netlist and the Liberty file by content and by its
-path relative to ``$PDK_ROOT``, so the same kit at another place gives the same run. Only the CI
-study names committed outputs, in its ``[publish]`` table: the corner file
-``signoff/bitcell.corners.toml`` and the report in ``reports/``, both written after every stage has
-passed. ``test_published.py`` requires that ``reports/`` holds one report, made by the present code,
-study file, kit and ngspice, that the corner file names its run, and that the README and this
-datasheet name only runs of the present code. ``.ci/run`` fails when the CI study writes another
-corner file than the committed one. The bench refuses a cell netlist that signoff's netlist does
-not reach or whose ``* Source:`` line names another macro.
+of the study file, the code digest, the kit fingerprint and the ngspice release. The code digest
+hashes the package's source files alone (its modules, ``decks/*.sp`` and ``schemas/*.json``), so a
+stray file in the package moves no run. The kit fingerprint hashes each model file, the macro
+netlist and the Liberty file by content and by its path relative to ``$PDK_ROOT``, so the same kit
+at another place gives the same run. A second study of the same name started on the same build
+folder while the first runs fails at once with an error that names the first (its process, study
+file and start time), because both would write one cell folder.
+
+The report is a function of the code, the study file and the kit. Run times, cache counts and
+netlist loading times change from run to run, so they go to ``build/reports/RUN.times.md`` beside
+it, and the stage times to the manifest. Only the CI study names committed outputs, in its
+``[publish]`` table: the corner file ``signoff/bitcell.corners.toml`` and the report in
+``reports/``. They are copied there only by ``study --publish``, after a whole run whose stages all
+passed, which also removes the earlier report of that study from ``reports/``. In CI the study
+writes under ``build/`` alone, signoff's ``rebuilt`` check holds the committed report to the one
+just built, and ``.ci/run`` fails when the committed files change or the corner file built differs
+from the committed one. ``test_published.py`` requires that ``reports/`` holds one report, made by
+the present code, study file, kit and ngspice, that the corner file names its run, and that the
+README and this datasheet name only runs of the present code. The bench refuses a cell netlist
+that signoff's netlist does not reach or whose ``* Source:`` line names another macro.
 
 12. Checks
 ==========

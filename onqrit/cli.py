@@ -19,6 +19,8 @@ def main(argv=None):
     run.add_argument("--build", default="build")
     run.add_argument("--last-stage", choices=flow.STAGES[flow.STAGES.index("nominal"):], default="statistics",
                      help="stop after this stage")
+    run.add_argument("--publish", action="store_true",
+                     help="copy the report and corner file of a whole run to the places that [publish] names")
     signoff_bench = commands.add_parser("bench", help="run a signoff bench")
     signoff_bench.add_argument("name")
     signoff_bench.add_argument("--study", default=DEFAULT_STUDY)
@@ -31,12 +33,14 @@ def main(argv=None):
 
     try:
         if arguments.command == "study":
-            return flow.run_study(arguments.study, Path(arguments.build), arguments.last_stage)
+            return flow.run_study(arguments.study, Path(arguments.build), arguments.last_stage, arguments.publish)
         if arguments.command == "bench":
             return bench.run(arguments.name, arguments.study)
         if arguments.command == "pending":
             return 1 if pending.check(arguments.path) else 0
-        cell.stage(study.load(arguments.study), Path(arguments.build))
+        loaded = study.load(arguments.study)
+        with flow.hold_cell_folder(loaded, Path(arguments.build)):
+            cell.stage(loaded, Path(arguments.build))
         return 0
     except OnqritError as error:
         print(f"onqrit: error: {error}", file=sys.stderr)

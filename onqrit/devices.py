@@ -434,7 +434,7 @@ def render_table(deck):
         instances="\n".join(instances), sweeps="\n".join(sweeps).rstrip(),
     )
     return Deck(deck.label, text, tuple(outputs), alters_length=any(group.core for group in deck.groups),
-                files=tuple(files))
+                files=tuple(files), reader=lambda folder: read_sweeps(deck, folder))
 
 
 # ----------------------------------------------------------------------------
@@ -502,6 +502,12 @@ def _sweep_data(deck, folder, index, length_index):
         columns = read_data(Path(folder) / data_file(index, length_index, sweep), header, expected)
         found[sweep] = columns[current]
     return found
+
+
+def read_sweeps(deck, folder):
+    """Signed currents of every sweep of the deck, by group and length index."""
+    return {(index, length_index): _sweep_data(deck, folder, index, length_index)
+            for index, group in enumerate(deck.groups) for length_index in range(len(group.lengths))}
 
 
 # ----------------------------------------------------------------------------
@@ -624,12 +630,13 @@ def collect(deck, result):
     if not result.ok:
         raise OnqritError(f"device table {deck.label} failed: {result.reason} (run folder {result.folder})")
     fine, coarse, vdd = deck.fine, deck.coarse, deck.vdd
+    sweeps = result.data if result.data is not None else read_sweeps(deck, result.folder)
     iv, vth = [], []
     for index, group in enumerate(deck.groups):
         for length_index, length_um in enumerate(group.lengths):
             check_length(result.values, length_um, f"{deck.label} {INSTANCE}{index}",
                          length_output(index, length_index))
-            data = _sweep_data(deck, result.folder, index, length_index)
+            data = sweeps[(index, length_index)]
             flags = [reason for reason in (group.length_reason(length_um), temperature_reason(deck.temp_c))
                      if reason]
 

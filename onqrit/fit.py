@@ -152,10 +152,9 @@ def direct_counts(sample_rows, point, case, fitted, nominal_qcrit_fc):
     Only samples whose case passed count, and a strike still moving after
     its last window is left out of its charge's count.
     """
-    columns = ("direct_090", "direct_100", "direct_110")
     mine = [row for row in sample_rows if row["point"] == point and row["case"] == case and row["status"] == "ok"]
     found = []
-    for column, factor in zip(columns, montecarlo.DIRECT_FACTORS):
+    for column, factor in zip(montecarlo.DIRECT_COLUMNS, montecarlo.DIRECT_FACTORS):
         outcomes = [row[column] for row in mine if row[column] in (0, 1)]
         charge = factor * nominal_qcrit_fc
         upsets = sum(outcomes)
@@ -211,7 +210,7 @@ def stage(sample_rows, moment_rows, qcrit_rows, run):
             else:
                 row.update(fit_status="miss", reason=miss_reason(fitted))
         stats_rows.append(row)
-        if any(sample["direct_100"] is not None for sample in rows):
+        if any(sample[montecarlo.DIRECT_COLUMNS[0]] is not None for sample in rows):
             held = fitted if fitted is not None and fitted.agrees else None
             direct_rows += direct_counts(sample_rows, point, case, held, nominal[(point, case)])
     return Statistics(stats_rows, direct_rows, fits)

@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
 # flow.py  One study, stage by stage, and its run name
 # ----------------------------------------------------------------------------
+import fcntl
 import hashlib
 import json
+import os
+import shutil
 import sys
 import time
 from pathlib import Path
@@ -10,6 +13,7 @@ from pathlib import Path
 from onqrit import __version__, cell, devices, fit, leakage, montecarlo, nominal, plots, report, runner, strike
 from onqrit import study
 from onqrit import supplies, tables, write
+from onqrit.errors import OnqritError
 
 CORNER_FILE = "bitcell.corners.toml"
 STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics")
@@ -36,14 +40,28 @@ def kit_fingerprint(loaded):
     return digest.hexdigest()[:12]
 
 
-def code_digest():
-    """Hash of the package's modules, deck templates and schemas."""
-    package = Path(__file__).parent
+# Source files of the package: modules, deck templates and schemas
+SOURCES = ("*.py", "decks/*.sp", "schemas/*.json")
+
+
+def source_files(package=None):
+    """The package's source files; names that no module could carry, such as an editor's .#flow.py, are left out."""
+    package = Path(package or Path(__file__).parent)
+    found = set()
+    for pattern in SOURCES:
+        for path in package.glob(pattern):
+            if path.is_file() and path.stem.replace("-", "_").isidentifier():
+                found.add(path)
+    return sorted(found, key=lambda path: path.relative_to(package).as_posix())
+
+
+def code_digest(package=None):
+    """Hash of the package's source files and version."""
+    package = Path(package or Path(__file__).parent)
     digest = hashlib.sha256(__version__.encode())
-    for path in sorted(package.rglob("*")):
-        if path.suffix in (".py", ".sp", ".json"):
-            digest.update(f"{path.relative_to(package)}\n".encode())
-            digest.update(path.read_bytes())
+    for path in source_files(package):
+        digest.update(f"{path.relative_to(package).as_posix()}\n".encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()[:12]
 
 
@@ -58,12 +76,88 @@ def present_run(loaded):
 
 
 # ----------------------------------------------------------------------------
+# One study at a time per cell folder
+# ----------------------------------------------------------------------------
+def hold_cell_folder(loaded, build):
+    """Lock the study's cell folder for this process, or fail naming the study that holds it.
+
+    The lock is an advisory lock on an open file, so it ends with the
+    process however that ends. The open file is returned and must be kept.
+    """
+    folder = cell.folder(loaded, build)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    path = folder.parent / f"{loaded.name}.lock"
+    handle = open(path, "a+")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip() or "a process that has not yet written its name"
+        handle.close()
+        raise OnqritError(f"study {loaded.name} is already running in {build} ({holder}), and both would write "
+                          f"{folder}: wait for it to end, or give this one another --build folder") from None
+    handle.seek(0)
+    handle.truncate()
+    handle.write(f"pid {os.getpid()}, study file {loaded.path}, started {time.strftime('%Y-%m-%d %H:%M:%S')}\n")
+    handle.flush()
+    return handle
+
+
+def shown_path(path):
+    """A study path as the report gives it: relative to the working folder, or its name alone outside it."""
+    path, here = Path(path).resolve(), Path.cwd().resolve()
+    return path.relative_to(here).as_posix() if path.is_relative_to(here) else path.name
+
+
+# ----------------------------------------------------------------------------
+# Committed outputs
+# ----------------------------------------------------------------------------
+def publish(loaded, name, report_path, corner_path):
+    """Copy the report and corner file of a whole run to the places that the study's [publish] names.
+
+    Earlier reports of the same study in the report folder are removed, so
+    that it holds the present run's report alone.
+    """
+    written = []
+    if loaded.publish_reports:
+        folder = Path(loaded.publish_reports)
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in folder.glob(f"{loaded.name}-*.md"):
+            if stale.name != report_path.name and stale.stem.rsplit("-", 1)[0] == loaded.name:
+                stale.unlink()
+        shutil.copyfile(report_path, folder / report_path.name)
+        written.append(folder / report_path.name)
+    if loaded.publish_corners:
+        target = Path(loaded.publish_corners)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(corner_path, target)
+        written.append(target)
+    return written
+
+
+# ----------------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------------
-def run_study(path, build, last_stage="statistics"):
-    """Every stage of the study up to last_stage; returns the exit status."""
+def run_study(path, build, last_stage="statistics", publishing=False):
+    """Every stage of the study up to last_stage; returns the exit status.
+
+    With publishing, a whole run that passed every stage also copies its
+    report and corner file to the places that the study's [publish] names.
+    """
     started = time.monotonic()
     loaded = study.load(path)
+    if publishing and not (loaded.publish_reports or loaded.publish_corners):
+        raise OnqritError(f"study {loaded.path} has no [publish] table, so --publish has nothing to write")
+    if publishing and last_stage != STAGES[-1]:
+        raise OnqritError(f"--publish writes the outputs of a whole run; --last-stage {last_stage} stops early")
+    lock = hold_cell_folder(loaded, build)
+    try:
+        return _run_stages(loaded, build, last_stage, publishing, started)
+    finally:
+        lock.close()
+
+
+def _run_stages(loaded, build, last_stage, publishing, started):
     version = runner.ngspice_version()
     fingerprint = kit_fingerprint(loaded)
     code = code_digest()
@@ -71,7 +165,7 @@ def run_study(path, build, last_stage="statistics"):
     results_dir = build / "results" / name
     root = build / "runs"
     settings = loaded.montecarlo
-    manifest = {"run": name, "study": str(loaded.path), "study_digest": loaded.digest,
+    manifest = {"run": name, "study": shown_path(loaded.path), "study_digest": loaded.digest,
                 "onqrit": __version__, "code_digest": code, "ngspice": version, "kit_fingerprint": fingerprint,
                 "seeds": [], "decks": {}, "stages": {}, "last_stage": last_stage}
     print(f"onqrit: study {loaded.name}, run {name}", file=sys.stderr)
@@ -116,13 +210,13 @@ def run_study(path, build, last_stage="statistics"):
     write_rows, write_results = write.stage(loaded, drawn, models=strike.models_line(loaded), netlist=str(netlist),
                                             supply_rows=supply_rows, root=root)
     write.write_table(write_rows, results_dir / "write_nominal.csv")
+    write_points = {row["point"]: row for row in write_rows}
     manifest["decks"].update({result.label: result.key for result in write_results})
     manifest["stages"]["write"] = "ok"
     timed("write")
 
     # Stage 5, nominal critical charge
-    table, _, results = nominal.stage(loaded, drawn, str(netlist),
-                                      write.read_table(results_dir / "write_nominal.csv"), root)
+    table, _, results = nominal.stage(loaded, drawn, str(netlist), write_points, root)
     tables.write(table, "qcrit_nominal", results_dir / "qcrit_nominal.csv")
     manifest["decks"].update({result.label: result.key for result in results})
     failed = [f"{row['point']} {row['case']}" for row in table if row["status"] != "ok"]
@@ -133,17 +227,13 @@ def run_study(path, build, last_stage="statistics"):
     # against the device tables
     found, held = None, None
     if "montecarlo" in wanted and not failed:
-        held, held_run = leakage.check_stage(loaded, drawn, netlist=str(netlist),
-                                             write_rows=write.read_table(results_dir / "write_nominal.csv"),
-                                             iv_rows=[row for row in iv_rows if row["temp_c"] == loaded.temp_c],
-                                             root=root)
+        held, held_run = leakage.check_stage(loaded, drawn, netlist=str(netlist), write_rows=write_points,
+                                             iv_rows=iv_rows, root=root)
         manifest["decks"][held_run.label] = held_run.key
         for row in held:
             if row["status"] != "ok":
                 print(f"onqrit: miss: {row['reason']}", file=sys.stderr)
-        found = montecarlo.stage(loaded, drawn, netlist=str(netlist),
-                                 write_rows=write.read_table(results_dir / "write_nominal.csv"),
-                                 qcrit_rows=tables.read(results_dir / "qcrit_nominal.csv", "qcrit_nominal"),
+        found = montecarlo.stage(loaded, drawn, netlist=str(netlist), write_rows=write_points, qcrit_rows=table,
                                  root=root, run=name)
         montecarlo.write_tables(found, results_dir)
         manifest["seeds"] = [settings.seed(sample) for sample in range(settings.samples)]
@@ -175,12 +265,20 @@ def run_study(path, build, last_stage="statistics"):
 
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
-    reports = loaded.publish_reports or build / "reports"
-    written = report.write(name, manifest, supply_rows, write_rows, table, write_results + results, reports,
-                           vth_rows=vth_rows, samples=found, leakage_rows=held, statistics=statistics)
+    written, times = report.write(name, manifest, supply_rows, write_rows, table, write_results + results,
+                                  build / "reports", vth_rows=vth_rows, samples=found, leakage_rows=held,
+                                  statistics=statistics)
+    print(f"onqrit: tables in {results_dir}, report {written}, run times {times}", file=sys.stderr)
+    status = 0 if not failed and not points_failed else 1
 
-    # Committed outputs last, so that a stage that fails leaves them as they were
-    if loaded.publish_corners:
-        supplies.write_corners(supply_rows, placing, name, loaded.publish_corners)
-    print(f"onqrit: tables in {results_dir}, report {written}", file=sys.stderr)
-    return 0 if not failed and not points_failed else 1
+    # Committed outputs last, and only when asked, so that a stage that fails
+    # leaves them as they were
+    if publishing and status == 0:
+        for target in publish(loaded, name, written, results_dir / CORNER_FILE):
+            print(f"onqrit: published {target}", file=sys.stderr)
+    elif publishing:
+        print(f"onqrit: nothing published, because a stage of {loaded.name} failed", file=sys.stderr)
+    elif loaded.publish_reports or loaded.publish_corners:
+        print(f"onqrit: committed outputs of {loaded.name} left as they are (--publish writes them)",
+              file=sys.stderr)
+    return status

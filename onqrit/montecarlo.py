@@ -18,6 +18,7 @@ MOVE_LIMIT   = 5
 
 # Direct strikes of the NMOS hit on the first node
 DIRECT_FACTORS  = (0.9, 1.0, 1.1)
+DIRECT_COLUMNS  = ("direct_090", "direct_100", "direct_110")
 DIRECT_OUTCOMES = {0: "hold", 1: "upset", 2: "unsettled"}
 
 # Leakage operating points
@@ -339,7 +340,7 @@ def sample_rows(sample, seed, found, vdds, run_key):
     for item in found:
         good = item.status == "ok"
         outcome = item.outcome
-        directs = dict(zip(("direct_090", "direct_100", "direct_110"), item.direct or (None, None, None)))
+        directs = dict(zip(DIRECT_COLUMNS, item.direct or (None,) * len(DIRECT_COLUMNS)))
         rows.append({
             "sample": sample,
             "seed": seed,

@@ -149,9 +149,10 @@ def montecarlo_lines(found, manifest, leakage_rows):
         "|---|---|---|---|---|---|",
     ]
     for point in _points(found.samples):
-        rows = [row for row in found.samples if row["point"] == point and row["direct_090"] is not None]
-        counts = [sum(1 for row in rows if row[column] == 1) for column in ("direct_090", "direct_100", "direct_110")]
-        stuck = sum(1 for row in rows for column in ("direct_090", "direct_100", "direct_110") if row[column] == 2)
+        columns = montecarlo.DIRECT_COLUMNS
+        rows = [row for row in found.samples if row["point"] == point and row[columns[0]] is not None]
+        counts = [sum(1 for row in rows if row[column] == 1) for column in columns]
+        stuck = sum(1 for row in rows for column in columns if row[column] == 2)
         lines.append(f"| {point} | {len(rows)} | {counts[0]} | {counts[1]} | {counts[2]} | {stuck} |")
 
     lines += [
@@ -195,28 +196,41 @@ def montecarlo_lines(found, manifest, leakage_rows):
                      f"{_number(row['cell_core_w'] * 1e15, 6)} | {_number(row['device_core_w'] * 1e15, 6)} | "
                      f"{row['core_pct']:+.3f} | {row['status']} |")
 
-    ran = [result for result in found.results if not result.cached]
-    loading = [runner.load_seconds(result.folder) for result in found.results]
-    loading = [value for value in loading if value is not None]
     transients = [row["transients"] for row in found.samples if row["transients"] is not None]
     lines += [
         "",
-        "## 9. Cost of the Monte Carlo stage",
+        "## 9. Transients of the Monte Carlo stage",
+        "",
+        f"The stage ran {len(found.results)} sample decks. Each sample case costs its bracket moves, its halvings, "
+        "two timestep reruns and any window doublings. The figure reads mean, standard deviation, least and "
+        "greatest.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| Transients per sample case | {_spread(transients, 3).replace(' | ', ', ').strip()} |",
+    ]
+    return lines
+
+
+def montecarlo_cost_lines(found, manifest):
+    """Run now or from the cache, loading and wall time of the sample decks, which change from run to run."""
+    ran = [result for result in found.results if not result.cached]
+    loading = [runner.load_seconds(result.folder) for result in found.results]
+    loading = [value for value in loading if value is not None]
+    return [
+        "",
+        "## 2. Cost of the Monte Carlo stage",
         "",
         "The figures below come from the runs of this stage. A run taken from the cache counts with the times "
-        "of the run that made it.",
+        "of the run that made it. Each spread reads mean, standard deviation, least and greatest.",
         "",
         "| Figure | Value |",
         "|---|---|",
         f"| Sample decks (run now, from the cache) | {len(found.results)} ({len(ran)}, {len(found.results) - len(ran)}) |",
         f"| Netlist loading per deck (s) | {_spread(loading, 3).replace(' | ', ', ').strip()} |",
         f"| Seconds per sample deck | {_spread([result.seconds for result in found.results], 3).replace(' | ', ', ').strip()} |",
-        f"| Transients per sample case | {_spread(transients, 3).replace(' | ', ', ').strip()} |",
         f"| Stage wall time (s) | {manifest['stage_seconds'].get('montecarlo', '')} |",
-        "",
-        "Each spread above reads mean, standard deviation, least and greatest.",
     ]
-    return lines
 
 
 def fit_lines(found):
@@ -379,12 +393,36 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
             if missed:
                 lines += ["", "```", *missed, "```"]
 
-    lines += ["", "## 12. Run times", "",
+    lines += ["", f"Run times and the cost of each stage change from run to run, so they are written beside this "
+              f"report as {name}.times.md under build/reports/, and the stage times in the run's manifest."]
+    return "\n".join(lines) + "\n"
+
+
+def times_text(name, manifest, qcrit_rows, results, samples=None):
+    """Run times of one study run: stage times, the Monte Carlo cost and the time of each deck."""
+    lines = [
+        f"# Onqrit run times of {name}",
+        "",
+        "These figures change from run to run and are kept out of the run's report.",
+        "",
+        "## 1. Stage times",
+        "",
+        "The table gives the wall time of each stage that ran, in seconds.",
+        "",
+        "| Stage | Seconds |",
+        "|---|---|",
+    ]
+    lines += [f"| {stage} | {seconds} |" for stage, seconds in manifest.get("stage_seconds", {}).items()]
+    lines.append(f"| whole study | {manifest.get('seconds', '')} |")
+    if samples is not None:
+        lines += montecarlo_cost_lines(samples, manifest)
+
+    lines += ["", "## 3. Deck times", "",
               "The table gives the wall time of each deck, its netlist loading time and, for a strike deck, the "
               "mean time of one strike transient after loading, with the deck's own write transient spread over "
               "them. A deck taken from the cache shows the times of the run that made it.", "",
-              "| Deck | Run folder | Seconds | Loading (s) | Transients | Per transient (s) |",
-              "|---|---|---|---|---|---|"]
+              "| Deck | Run folder | Cached | Seconds | Loading (s) | Transients | Per transient (s) |",
+              "|---|---|---|---|---|---|---|"]
     counts = {}
     for row in qcrit_rows:
         counts[row["run"]] = counts.get(row["run"], 0) + row["transients"]
@@ -392,16 +430,27 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=
         loading = runner.load_seconds(result.folder)
         transients = counts.get(result.key)
         each = (result.seconds - loading) / transients if transients and loading is not None else None
-        lines.append(f"| {result.label} | build/runs/{result.key} | {result.seconds:.1f} | "
-                     f"{_number(loading, 3)} | {transients or ''} | {_number(each, 3)} |")
+        lines.append(f"| {result.label} | build/runs/{result.key} | {'yes' if result.cached else 'no'} | "
+                     f"{result.seconds:.1f} | {_number(loading, 3)} | {transients or ''} | {_number(each, 3)} |")
     return "\n".join(lines) + "\n"
 
 
 def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=(), samples=None,
           leakage_rows=None, statistics=None):
+    """Write the run's report and its run times into folder; returns both paths.
+
+    Earlier reports of the same study in folder are removed first, so that
+    it holds one report per study, the one of the latest run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    study_name = name.rsplit("-", 1)[0]
+    for stale in folder.glob(f"{study_name}-*.md"):
+        if stale.name.split(".")[0].rsplit("-", 1)[0] == study_name:
+            stale.unlink()
     path = folder / f"{name}.md"
     path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows, samples,
                          leakage_rows, statistics))
-    return path
+    times = folder / f"{name}.times.md"
+    times.write_text(times_text(name, manifest, qcrit_rows, results, samples))
+    return path, times

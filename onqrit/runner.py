@@ -2,6 +2,7 @@
 # runner.py  ngspice batch runs, run folders and the result cache
 # ----------------------------------------------------------------------------
 import concurrent.futures
+import fcntl
 import hashlib
 import json
 import math
@@ -15,6 +16,7 @@ import time
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
+from typing import Callable
 
 from onqrit.errors import OnqritError
 
@@ -37,7 +39,10 @@ class Deck:
     optional those that it may print. alters_length allows ngspice's
     'no model available' line, which follows an accepted alter of a length;
     the caller reads the length back. files are the data files that the deck
-    must write into its run folder; the caller reads their content.
+    must write into its run folder. reader, when given, reads them from the
+    run folder and raises OnqritError or ValueError on a garbled file; its
+    return value is the result's data. A fresh run whose files do not read
+    fails, and a cached run whose files do not read is simulated again.
     """
 
     label: str
@@ -46,6 +51,7 @@ class Deck:
     alters_length: bool = False
     optional: tuple = ()
     files: tuple = ()
+    reader: Callable | None = field(default=None, compare=False, repr=False)
 
 
 @dataclass
@@ -58,6 +64,7 @@ class Result:
     folder: str = ""
     cached: bool = False
     seconds: float = 0.0
+    data: object = None
 
     @property
     def ok(self):
@@ -152,18 +159,50 @@ def _file_digest(path, size, mtime):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def run_key(deck, folder="."):
-    """Cache key: deck text, every included file, ngspice version, runner version."""
+def roots(root):
+    """Placeholders of the folders whose place must not move a run key.
+
+    They are the build folder that holds the run folders under root, the
+    project folder (the working folder) and the kit ($PDK_ROOT), each as
+    given and resolved.
+    """
+    folders = [("$BUILD", Path(root).parent), ("$PROJECT", Path.cwd())]
+    if os.environ.get("PDK_ROOT"):
+        folders.append(("$PDK_ROOT", Path(os.environ["PDK_ROOT"])))
+    found = {}
+    for name, folder in folders:
+        for form in (os.path.abspath(folder), str(Path(folder).resolve())):
+            if form != os.sep:
+                found.setdefault(form, name)
+    return tuple(sorted(found.items(), key=lambda item: -len(item[0])))
+
+
+def portable(text, placeholders):
+    """Text with every path under a root replaced by the root's placeholder, longest root first."""
+    for folder, name in placeholders:
+        text = re.sub(re.escape(folder) + r"(?=[/\\\s\"']|$)", lambda _: name, text, flags=re.MULTILINE)
+    return text
+
+
+def run_key(deck, folder=".", placeholders=()):
+    """Cache key: deck text, every included file, ngspice version, runner version.
+
+    Paths under the folders of placeholders (from roots()) are hashed with
+    the placeholder in their place, and an included file by its content, so
+    that the same deck rendered in another clone or against the kit at
+    another place gets the same key.
+    """
     digest = hashlib.sha256()
     digest.update(f"runner {RUNNER_VERSION}\nngspice {ngspice_version()}\n".encode())
-    digest.update(deck.text.encode())
+    digest.update(portable(deck.text, placeholders).encode())
     digest.update(" ".join(deck.outputs + ("|",) + tuple(deck.optional)).encode())
     digest.update(str(deck.alters_length).encode())
     if deck.files:
         digest.update(("files " + " ".join(deck.files)).encode())
     for path in included_files(deck.text, folder):
         stat = path.stat()
-        digest.update(f"\n{path}\n{_file_digest(str(path), stat.st_size, stat.st_mtime_ns)}".encode())
+        name = portable(str(path), placeholders)
+        digest.update(f"\n{name}\n{_file_digest(str(path), stat.st_size, stat.st_mtime_ns)}".encode())
     return digest.hexdigest()[:20]
 
 
@@ -222,43 +261,69 @@ def _load_cached(folder, deck):
     """An ok result of an earlier run, read again from its log by the present parser.
 
     The key holds the deck but not the parser, so a parser that has learnt a
-    new error line must still see the old log. A log that no longer reads
-    clean, or reads other values, is run again.
+    new error line must still see the old log. A record or log that no
+    longer reads clean, reads other values, or whose data files do not read,
+    is no cache hit: the second item of the answer says why, and the run is
+    simulated again.
     """
     result_file = folder / "result.json"
     log_file = folder / "ngspice.log"
-    if not result_file.is_file() or not log_file.is_file():
-        return None
+    if not result_file.is_file():
+        return None, ""
     try:
-        data = json.loads(result_file.read_text())
-    except json.JSONDecodeError:
-        return None
+        data = json.loads(result_file.read_text(errors="replace"))
+    except json.JSONDecodeError as error:
+        return None, f"result.json does not read ({error})"
+    if not isinstance(data, dict) or not isinstance(data.get("values"), dict):
+        return None, "result.json holds no record of values"
     if data.get("status") != "ok":
-        return None
+        return None, ""
+    if not log_file.is_file():
+        return None, "ngspice.log is missing"
     try:
         values = parse_output(log_file.read_text(errors="replace"), deck.outputs, deck.alters_length, deck.optional)
-    except ValueError:
-        return None
-    if values != data.get("values"):
-        return None
-    if _missing_files(folder, deck):
-        return None
-    return data
+    except ValueError as error:
+        return None, f"ngspice.log does not read ({error})"
+    if values != data["values"]:
+        return None, "ngspice.log gives other values than result.json"
+    missing = _missing_files(folder, deck)
+    if missing:
+        return None, f"data file {missing[0]} is missing"
+    if deck.reader is not None:
+        try:
+            data["data"] = deck.reader(folder)
+        except (OnqritError, ValueError) as error:
+            return None, f"a data file does not read ({error})"
+    return data, ""
 
 
 def _missing_files(folder, deck):
     return [name for name in deck.files if not (Path(folder) / name).is_file()]
 
 
-def run_one(deck, root, key=None):
-    """Run a deck in root/KEY, or take its cached ok result."""
-    key = key or run_key(deck)
-    folder = Path(root) / key
-    cached = _load_cached(folder, deck)
-    if cached is not None:
-        return Result(deck.label, key, "ok", cached["values"], "", str(folder), True, cached.get("seconds", 0.0))
+def run_one(deck, root, key=None, placeholders=None, stream=None):
+    """Run a deck in root/KEY, or take its cached ok result.
 
+    A lock on the run folder makes a second process that wants the same run
+    wait for the first and then take its result from the cache.
+    """
+    key = key or run_key(deck, placeholders=roots(root) if placeholders is None else placeholders)
+    folder = Path(root) / key
     folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        return _run_locked(deck, folder, key, stream)
+
+
+def _run_locked(deck, folder, key, stream):
+    cached, garbled = _load_cached(folder, deck)
+    if cached is not None:
+        return Result(deck.label, key, "ok", cached["values"], "", str(folder), True, cached.get("seconds", 0.0),
+                      cached.get("data"))
+    if garbled:
+        print(f"onqrit: cached run {folder} of {deck.label} is garbled ({garbled}); simulating it again",
+              file=stream or sys.stderr, flush=True)
+
     (folder / "deck.sp").write_text(deck.text)
     for name in ("result.json", *deck.files):
         stale = folder / name
@@ -277,6 +342,7 @@ def run_one(deck, root, key=None):
     seconds = time.monotonic() - start
     (folder / "ngspice.log").write_text(log)
 
+    data = None
     if code is None:
         status, values, reason = "failed", {}, f"hung: no end after {HANG_GUARD_S} s"
     elif code != 0:
@@ -291,10 +357,15 @@ def run_one(deck, root, key=None):
         if status == "ok" and missing:
             noun = "data file" if len(missing) == 1 else "data files"
             status, values, reason = "failed", {}, f"{noun} {', '.join(missing)} not written"
+        if status == "ok" and deck.reader is not None:
+            try:
+                data = deck.reader(folder)
+            except (OnqritError, ValueError) as error:
+                status, values, reason = "failed", {}, str(error)
     record = {"label": deck.label, "status": status, "values": values, "reason": reason,
               "seconds": round(seconds, 3), "command": shlex.join(command)}
     (folder / "result.json").write_text(json.dumps(record, indent=1))
-    return Result(deck.label, key, status, values, reason, str(folder), False, seconds)
+    return Result(deck.label, key, status, values, reason, str(folder), False, seconds, data)
 
 
 # ----------------------------------------------------------------------------
@@ -308,13 +379,14 @@ def run_all(decks, root, stage, stream=sys.stderr):
     """Run decks on one worker per available core; results in deck order."""
     ngspice_version()
     root = Path(root)
-    keys = [run_key(deck) for deck in decks]
+    placeholders = roots(root)
+    keys = [run_key(deck, placeholders=placeholders) for deck in decks]
     if len(set(keys)) != len(keys):
         raise OnqritError(f"stage {stage}: two decks render the same text")
     results = [None] * len(decks)
     counts = {"done": 0, "cached": 0, "failed": 0}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
-        futures = {pool.submit(run_one, deck, root, key): index
+        futures = {pool.submit(run_one, deck, root, key, placeholders, stream): index
                    for index, (deck, key) in enumerate(zip(decks, keys))}
         for future in concurrent.futures.as_completed(futures):
             result = future.result()

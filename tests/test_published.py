@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import re
 import shlex
+import shutil
 import tomllib
 from pathlib import Path
 
@@ -113,3 +114,40 @@ def test_misses_of_the_committed_report_stand_on_the_pending_list():
     assert set(named) <= listed, f"misses of {report.name} not on signoff/pending: {sorted(set(named) - listed)}"
     stale = {key for key in listed if key.startswith(kinds)} - set(named)
     assert not stale, f"signoff/pending names misses that {report.name} does not: {sorted(stale)}"
+
+
+# ----------------------------------------------------------------------------
+# Code digest over the package's source files alone
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def package_copy(tmp_path):
+    copy = tmp_path / "onqrit"
+    shutil.copytree(Path(flow.__file__).parent, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+@pytest.mark.parametrize("stray", ["notes.txt", ".#flow.py", "flow.py~", "decks/old/strike.sp", "decks/strike.sp.orig",
+                                   "schemas/draft/qcrit_nominal.json", "__pycache__/flow.cpython-311.pyc",
+                                   "build/results.json"])
+def test_stray_file_leaves_the_code_digest(stray, package_copy):
+    before = flow.code_digest(package_copy)
+    assert before == flow.code_digest()
+    path = package_copy / stray
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("stray\n")
+    assert flow.code_digest(package_copy) == before
+
+
+@pytest.mark.parametrize("source", ["decks/strike_case.sp", "schemas/qcrit_nominal.json", "strike.py"])
+def test_changed_source_moves_the_code_digest(source, package_copy):
+    before = flow.code_digest(package_copy)
+    path = package_copy / source
+    path.write_text(path.read_text() + "\n")
+    assert flow.code_digest(package_copy) != before
+
+
+def test_source_files_are_the_shipped_ones():
+    package = Path(flow.__file__).parent
+    names = {path.relative_to(package).as_posix() for path in flow.source_files()}
+    assert {"flow.py", "runner.py", "decks/strike.sp", "decks/strike_case.sp", "schemas/qcrit_nominal.json"} <= names
+    assert all(name.endswith((".py", ".sp", ".json")) for name in names)

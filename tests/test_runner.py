@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_runner.py  Runner output rules, cache key and failures
 # ----------------------------------------------------------------------------
+import concurrent.futures
 import json
 import os
 import stat
@@ -182,3 +183,120 @@ def test_ngspice_missing_or_old_fails(script, message, tmp_path, monkeypatch):
     monkeypatch.setenv("ONQRIT_NGSPICE", str(fake))
     with pytest.raises(OnqritError, match=message):
         runner.ngspice_version()
+
+
+# ----------------------------------------------------------------------------
+# Garbled or missing cache records
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("record", ['{"label": "divider", "status": "ok", "val', "[1, 2]", '{"status": "ok"}', None],
+                         ids=["cut short", "no object", "no values", "missing"])
+def test_garbled_or_missing_record_is_simulated_again(record, tmp_path, capsys):
+    deck = divider_deck(tmp_path)
+    first = runner.run_one(deck, tmp_path / "runs")
+    result_file = tmp_path / "runs" / first.key / "result.json"
+    if record is None:
+        result_file.unlink()
+    else:
+        result_file.write_text(record)
+    again = runner.run_one(deck, tmp_path / "runs")
+    assert again.ok and not again.cached and again.values == first.values
+    assert json.loads(result_file.read_text())["status"] == "ok"
+    assert runner.run_one(deck, tmp_path / "runs").cached
+    if record is not None:
+        assert "garbled" in capsys.readouterr().err
+
+
+def read_ratio(folder):
+    """Reader of the divider's data file: the value on its one line."""
+    text = (folder / "ratio.dat").read_text().split()
+    if len(text) != 2:
+        raise ValueError(f"ratio.dat holds {len(text)} fields, not 2")
+    return float(text[1])
+
+
+def test_garbled_data_file_is_simulated_again(tmp_path, capsys):
+    deck = divider_deck(tmp_path)
+    written = runner.Deck("divider_data", deck.text.replace("print ratio", "print ratio\nwrdata ratio.dat ratio"),
+                          ("ratio",), files=("ratio.dat",), reader=read_ratio)
+    first = runner.run_one(written, tmp_path / "runs")
+    assert first.ok and first.data == pytest.approx(0.5)
+    data = tmp_path / "runs" / first.key / "ratio.dat"
+    data.write_text(data.read_text()[:3])
+    again = runner.run_one(written, tmp_path / "runs")
+    assert again.ok and not again.cached and again.data == pytest.approx(0.5)
+    assert "ratio.dat holds 1 fields, not 2" in capsys.readouterr().err
+    assert runner.run_one(written, tmp_path / "runs").cached
+
+
+def test_fresh_run_whose_data_file_does_not_read_fails(tmp_path):
+    deck = divider_deck(tmp_path)
+    written = runner.Deck("divider_text", deck.text.replace("print ratio", "print ratio\necho garbled > ratio.dat"),
+                          ("ratio",), files=("ratio.dat",), reader=read_ratio)
+    result = runner.run_one(written, tmp_path / "runs")
+    assert result.status == "failed" and "not 2" in result.reason and result.data is None
+
+
+def test_two_runs_of_one_key_at_once_simulate_it_once(tmp_path):
+    deck = divider_deck(tmp_path)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda _: runner.run_one(deck, tmp_path / "runs"), range(2)))
+    assert sorted(result.cached for result in found) == [False, True]
+    assert found[0].values == found[1].values
+
+
+# ----------------------------------------------------------------------------
+# Keys that do not depend on where the clone or the kit lies
+# ----------------------------------------------------------------------------
+def clone_deck(clone, body=HALF):
+    """The divider deck of one clone, its netlist under the clone's build folder."""
+    netlist = clone / "build" / "cell" / "divider.sp"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(body)
+    return runner.Deck("divider", DIVIDER.format(include=netlist), ("ratio",))
+
+
+def test_same_deck_in_two_clones_gets_one_key(tmp_path, monkeypatch):
+    keys = []
+    for name in ("first", "second/deeper"):
+        clone = tmp_path / name
+        deck = clone_deck(clone)
+        monkeypatch.chdir(tmp_path)
+        keys.append(runner.run_key(deck, placeholders=runner.roots(clone / "build" / "runs")))
+    assert keys[0] == keys[1]
+
+    # A run made in the first clone is a cache hit for the second, when both
+    # share one run folder
+    shared = tmp_path / "shared" / "runs"
+    first = runner.run_one(clone_deck(tmp_path / "first"), shared, placeholders=runner.roots(tmp_path / "first" / "build" / "runs"))
+    second = runner.run_one(clone_deck(tmp_path / "second"), shared,
+                            placeholders=runner.roots(tmp_path / "second" / "build" / "runs"))
+    assert second.key == first.key and second.cached
+
+
+def test_changed_included_file_moves_the_portable_key(tmp_path):
+    clone = tmp_path / "clone"
+    placeholders = runner.roots(clone / "build" / "runs")
+    before = runner.run_key(clone_deck(clone), placeholders=placeholders)
+    after = runner.run_key(clone_deck(clone, HALF.replace("R2 out 0 1k", "R2 out 0 3k")), placeholders=placeholders)
+    assert before != after
+
+
+def test_kit_at_another_place_keeps_the_key(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "divider.sp").write_text(HALF)
+    link = tmp_path / "elsewhere"
+    link.symlink_to(kit, target_is_directory=True)
+    keys = []
+    for root in (kit, link):
+        monkeypatch.setenv("PDK_ROOT", str(root))
+        deck = runner.Deck("divider", DIVIDER.format(include=root / "divider.sp"), ("ratio",))
+        keys.append(runner.run_key(deck, placeholders=runner.roots(tmp_path / "build" / "runs")))
+    assert keys[0] == keys[1]
+
+
+def test_placeholder_takes_whole_folder_names_only():
+    placeholders = (("/work/clone", "$BUILD"),)
+    assert runner.portable('.include "/work/clone/cell/x.sp"', placeholders) == '.include "$BUILD/cell/x.sp"'
+    assert runner.portable('.include "/work/clone2/cell/x.sp"', placeholders) == '.include "/work/clone2/cell/x.sp"'
+    assert runner.portable("/work/clone", placeholders) == "$BUILD"
