@@ -1,16 +1,21 @@
 # ----------------------------------------------------------------------------
 # conftest.py  Shared fixtures of the test suite
 # ----------------------------------------------------------------------------
+import contextlib
+import fcntl
+import os
+import pickle
 from pathlib import Path
 
 import pytest
 
-from onqrit import cell, strike, study
+from onqrit import cell, devices, strike, study
 
 CASES = Path(__file__).parent / "cases"
 CI_STUDY = Path(__file__).resolve().parents[1] / "studies" / "sky130_bitcell_ci.toml"
 PORTS = ("BL0", "BR0", "BL1", "BR1", "WL0", "WL1", "VDD", "GND")
 ACCESS = {"WL0": {"Q": "BL0", "Q_bar": "BR0"}, "WL1": {"Q": "BL1", "Q_bar": "BR1"}}
+KIT_VDD = 1.8
 
 
 def behavioural_cell(name):
@@ -27,10 +32,69 @@ def timing():
                          node_cap=2e-15, vdd=1.8)
 
 
-@pytest.fixture(scope="module")
+# ----------------------------------------------------------------------------
+# Values computed once for every xdist worker
+# ----------------------------------------------------------------------------
+def shared_folder(tmp_path_factory):
+    """Folder of this session's pytest tmp folder that every xdist worker sees."""
+    base = tmp_path_factory.getbasetemp()
+    root = base.parent if "PYTEST_XDIST_WORKER" in os.environ else base
+    folder = root / "shared"
+    folder.mkdir(exist_ok=True)
+    return folder
+
+
+@contextlib.contextmanager
+def held(folder, name):
+    with open(folder / f"{name}.lock", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def computed_once(tmp_path_factory, name, compute):
+    """compute(folder) in the first worker that asks; every later caller reads its value.
+
+    The kit takes some 5 s to load in each ngspice run, so a fixture that
+    several workers need runs its decks once. The lock is held while the
+    value is computed, so a second worker waits for it rather than running
+    the same decks into the same folder.
+    """
+    folder = shared_folder(tmp_path_factory)
+    saved = folder / f"{name}.pickle"
+    with held(folder, name):
+        if saved.is_file():
+            return pickle.loads(saved.read_bytes())
+        value = compute(folder / name)
+        saved.write_bytes(pickle.dumps(value))
+        return value
+
+
+# ----------------------------------------------------------------------------
+# CI study on the kit's bitcell
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="session")
 def kit_cell(tmp_path_factory):
-    """The CI study, its cell from stage 1, the cell netlist and a run folder."""
-    loaded = study.load(CI_STUDY)
-    build = tmp_path_factory.mktemp("build")
-    drawn = cell.stage(loaded, build)
-    return loaded, drawn, str(cell.netlist_path(loaded, build)), build / "runs"
+    """The CI study, its cell from stage 1, the cell netlist and a run folder.
+
+    Every worker gets the same netlist path, so equal decks of two tests share
+    their cached run. A module fixture that runs decks into the run folder
+    must go through computed_once, so that two workers never run one deck at
+    the same time.
+    """
+    def build(folder):
+        loaded = study.load(CI_STUDY)
+        drawn = cell.stage(loaded, folder)
+        return loaded, drawn, str(cell.netlist_path(loaded, folder)), folder / "runs"
+
+    return computed_once(tmp_path_factory, "kit_cell", build)
+
+
+@pytest.fixture(scope="session")
+def kit_tables(kit_cell, tmp_path_factory):
+    """Device table and Vth rows of the kit cell at 25 C and 1.8 V, from stage 2's own decks."""
+    loaded, drawn, _, runs = kit_cell
+    return computed_once(tmp_path_factory, "kit_tables",
+                         lambda folder: devices.stage(loaded, drawn, KIT_VDD, runs, temps=(25.0,)))

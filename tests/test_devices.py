@@ -12,6 +12,8 @@ import pytest
 from onqrit import cell, devices, runner, study, tables
 from onqrit.errors import OnqritError
 
+from conftest import computed_once
+
 REPO = Path(__file__).resolve().parents[1]
 LEVEL1 = REPO / "tests" / "cases" / "level1_device.sp"
 NO_LEAKAGE = REPO / "tests" / "cases" / "level1_no_leakage.sp"
@@ -42,7 +44,7 @@ def bitcell():
 
 
 @pytest.fixture(scope="module")
-def kit_cell(bitcell):
+def drawn_cell(bitcell):
     text = cell.extract(bitcell.macro_netlist, bitcell.cell)
     return cell.parse(text, bitcell.cell, bitcell.supply_net, bitcell.ground_net, bitcell.nodes,
                       bitcell.role_counts)
@@ -169,15 +171,17 @@ def test_bad_model_file(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def kit_runs(bitcell, runs):
+def kit_runs(bitcell, tmp_path_factory):
     sweeps = {
         "nfet_alter": kit(bitcell, NFET, 0.21, 0.15, "nfet_l0.15_alter0.14", 0.14),
         "nfet_0.14": kit(bitcell, NFET, 0.21, 0.14, "nfet_l0.14"),
         "nfet_0.15": kit(bitcell, NFET, 0.21, 0.15, "nfet_l0.15"),
         "pfet_below": kit(bitcell, PFET, 0.14, 0.15, "pfet_l0.15_alter0.1275", 0.1275),
         "pfet_above": kit(bitcell, PFET, 0.14, 0.15, "pfet_l0.15_alter0.16", 0.16),
+        "pfet_0.15": kit(bitcell, PFET, 0.14, 0.15, "pfet_l0.15"),
     }
-    return dict(zip(sweeps, devices.run(list(sweeps.values()), runs)))
+    return computed_once(tmp_path_factory, "kit_runs",
+                         lambda folder: dict(zip(sweeps, devices.run(list(sweeps.values()), folder))))
 
 
 def test_alter_matches_netlist_length(kit_runs):
@@ -236,11 +240,6 @@ def level1_run(runs):
     return deck, runner.run_one(devices.render_table(deck), runs)
 
 
-@pytest.fixture(scope="module")
-def kit_tables(bitcell, kit_cell, runs):
-    return devices.stage(bitcell, kit_cell, 1.8, runs, temps=(25.0,))
-
-
 def test_level1_vth_two_ways(level1_tables):
     # In the linear region the tangent meets Id = 0 at VTO + |Vds| / 2
     _, rows = level1_tables
@@ -296,7 +295,7 @@ def test_gmin_rerun_takes_effect(runs):
     assert len(vth) == 3
 
 
-def test_kit_tables(bitcell, kit_tables, runs, tmp_path):
+def test_kit_tables(kit_tables, kit_runs, tmp_path):
     iv, vth = kit_tables
     nfet = [row["l_um"] for row in select(vth, model=NFET, netlist_l_um=0.15, method="max_gm")]
     assert nfet == [0.1275, 0.135, 0.1425, 0.15, 0.1575, 0.165, 0.1725]
@@ -330,8 +329,7 @@ def test_kit_tables(bitcell, kit_tables, runs, tmp_path):
     assert all(abs(first - second) <= SHARED_REL * max(first, second) for first, second in shared)
 
     # The supply points rest on this Vth, so the 10 mV table must give the 1 mV value
-    fine = devices.run([kit(bitcell, NFET, 0.21, 0.15, "nfet_l0.15"), kit(bitcell, PFET, 0.14, 0.15, "pfet_l0.15")],
-                       runs)
+    fine = (kit_runs["nfet_0.15"], kit_runs["pfet_0.15"])
     for model, values in zip((NFET, PFET), fine):
         row, = [row for row in select(vth, model=model, l_um=0.15, method="constant_current")
                 if abs(row["vds_v"]) == 1.8]
@@ -342,9 +340,9 @@ def test_kit_tables(bitcell, kit_tables, runs, tmp_path):
     assert tables.read(path, "device_vth") == vth
 
 
-def test_hot_rows_are_flagged(bitcell, kit_cell, runs, tmp_path):
+def test_hot_rows_are_flagged(bitcell, drawn_cell, runs, tmp_path):
     hot = dataclasses.replace(bitcell, temp_c=150.0)
-    iv, vth = devices.stage(hot, kit_cell, 1.8, runs, temps=(150.0,), models=(PFET,))
+    iv, vth = devices.stage(hot, drawn_cell, 1.8, runs, temps=(150.0,), models=(PFET,))
     for row in iv + vth:
         assert row["extrapolated"] and study.TEMP_REASON in row["flag"].split("; ")
     assert {row["temp_c"] for row in iv + vth} == {150.0}
@@ -366,14 +364,14 @@ def test_model_missing_from_kit(bitcell, tmp_path):
     assert not (tmp_path / "runs").exists()
 
 
-def test_missing_section(bitcell, kit_cell, tmp_path):
+def test_missing_section(bitcell, drawn_cell, tmp_path):
     raises(r"model library .*sky130.lib.spice has no section nokit",
-           devices.stage, dataclasses.replace(bitcell, section="nokit"), kit_cell, 1.8, tmp_path / "runs")
+           devices.stage, dataclasses.replace(bitcell, section="nokit"), drawn_cell, 1.8, tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
 
 
-def test_bad_table_inputs(bitcell, kit_cell, tmp_path):
-    raises("has no device of model nokit", devices.stage, bitcell, kit_cell, 1.8, tmp_path, None, ("nokit",))
+def test_bad_table_inputs(bitcell, drawn_cell, tmp_path):
+    raises("has no device of model nokit", devices.stage, bitcell, drawn_cell, 1.8, tmp_path, None, ("nokit",))
     groups = level1_groups(made_device("X1", "nfet", "pull_down"))
     raises("1.75 V is not a whole number of 0.1 V steps", devices.table_decks, groups, "", (25.0,), 1.75)
     raises("temperature nan", devices.table_decks, groups, "", (math.nan,), 1.8)

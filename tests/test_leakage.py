@@ -6,8 +6,10 @@ import math
 
 import pytest
 
-from onqrit import devices, leakage, montecarlo, runner, strike
+from onqrit import leakage, montecarlo, runner, strike
 from onqrit.errors import OnqritError
+
+from conftest import computed_once
 
 NFET = "sky130_fd_pr__special_nfet_latch"
 PFET = "sky130_fd_pr__special_pfet_latch"
@@ -69,15 +71,15 @@ def deck_values(pair=VDD, total=1e-12, core=5e-13):
 # CI study and one run of the leakage-only deck
 # ----------------------------------------------------------------------------
 @pytest.fixture(scope="module")
-def study_rows(kit_cell):
+def study_rows(kit_cell, kit_tables):
     """Device table rows of the kit cell at the study temperature, from stage 2's own decks."""
-    loaded, drawn, _, runs = kit_cell
-    iv_rows, _ = devices.stage(loaded, drawn, VDD, runs, temps=[loaded.temp_c])
+    assert kit_cell[0].temp_c == 25.0
+    iv_rows, _ = kit_tables
     return iv_rows
 
 
 @pytest.fixture(scope="module")
-def hold_run(kit_cell):
+def hold_run(kit_cell, tmp_path_factory):
     """The leakage-only sample deck on section tt, no mismatch, at the three supplies of the CI study."""
     loaded, drawn, netlist, runs = kit_cell
     timings = {point: strike.Timing(write_window=window, tau_a=loaded.tau_a, tau_b=loaded.tau_b, tau_r=tau_r,
@@ -86,7 +88,7 @@ def hold_run(kit_cell):
     deck = montecarlo.render(drawn, models=strike.models_line(loaded), netlist=netlist, timings=timings,
                              nominal={}, temp_c=loaded.temp_c, reltol=loaded.reltol,
                              write_wordline=loaded.write_wordline, cases=[], direct=False, label="leakage")
-    result = runner.run_one(deck, runs)
+    result = computed_once(tmp_path_factory, "hold_run", lambda folder: runner.run_one(deck, runs))
     assert result.ok, result.reason
     return result.values, {point: timing.vdd for point, timing in timings.items()}
 

@@ -6,13 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from onqrit import cell, devices, lookup, plots, runner, study, tables
+from onqrit import lookup, plots, runner, tables
 from onqrit.decks import spice
 from onqrit.errors import OnqritError
 from onqrit.runner import Deck
 
 REPO = Path(__file__).resolve().parents[1]
-CI_STUDY = REPO / "studies" / "sky130_bitcell_ci.toml"
 NFET = "sky130_fd_pr__special_nfet_latch"
 VDD = 1.8
 
@@ -252,13 +251,12 @@ print id_a
 
 
 @pytest.fixture(scope="module")
-def latch(tmp_path_factory):
-    """Stage 2 rows of the nfet latch at 25 C."""
-    loaded = study.load(CI_STUDY)
-    build = tmp_path_factory.mktemp("build")
-    drawn = cell.stage(loaded, build)
-    iv, vth = devices.stage(loaded, drawn, VDD, build / "runs", temps=(25.0,), models=(NFET, PFET))
-    return loaded, iv, vth, build / "runs"
+def latch(kit_cell, kit_tables, tmp_path_factory):
+    """Stage 2 rows of the nfet and pfet latch at 25 C."""
+    loaded, drawn = kit_cell[:2]
+    assert {device.model for device in drawn.devices} == {NFET, PFET}
+    iv, vth = kit_tables
+    return loaded, iv, vth, tmp_path_factory.mktemp("runs")
 
 
 @pytest.mark.parametrize("vgs, vds", BIASES)

@@ -10,6 +10,8 @@ from onqrit import bench, devices, montecarlo, runner, strike, tables, write
 from onqrit.errors import OnqritError
 from onqrit.runner import Result
 
+from conftest import computed_once
+
 V_NOM = 1.8
 CASE_NAMES = ("nmos_q", "pmos_q")
 
@@ -36,16 +38,19 @@ def leakage_deck(kit_cell, models, label):
 def seeded(kit_cell, tmp_path_factory):
     """Seed 7 run twice in two folders and once more from the cache, and seed 8 once."""
     loaded = kit_cell[0]
-    first = tmp_path_factory.mktemp("first")
-    second = tmp_path_factory.mktemp("second")
     deck = leakage_deck(kit_cell, montecarlo.models_line(loaded, 7), "seed 7")
     other = leakage_deck(kit_cell, montecarlo.models_line(loaded, 8), "seed 8")
-    return {
-        "fresh": runner.run_one(deck, first),
-        "again": runner.run_one(deck, second),
-        "cached": runner.run_one(deck, first),
-        "other": runner.run_one(other, second),
-    }
+
+    def run(folder):
+        first, second = folder / "first", folder / "second"
+        return {
+            "fresh": runner.run_one(deck, first),
+            "again": runner.run_one(deck, second),
+            "cached": runner.run_one(deck, first),
+            "other": runner.run_one(other, second),
+        }
+
+    return computed_once(tmp_path_factory, "seeded", run)
 
 
 def test_same_seed_gives_the_same_sample(seeded):
