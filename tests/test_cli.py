@@ -1,14 +1,19 @@
 # ----------------------------------------------------------------------------
 # test_cli.py  Command line: bad input and a whole study out of range
 # ----------------------------------------------------------------------------
+import contextlib
 import csv
+import io
 import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from unittest import mock
 
 import pytest
+
+from onqrit import cli
 
 REPO = Path(__file__).resolve().parents[1]
 CI_STUDY = REPO / "studies" / "sky130_bitcell_ci.toml"
@@ -26,6 +31,23 @@ def onqrit(arguments, tmp_path, **environment):
             env[key] = value
     return subprocess.run([sys.executable, "-m", "onqrit", *arguments], cwd=tmp_path, env=env,
                           capture_output=True, text=True, timeout=600)
+
+
+def onqrit_in_process(arguments, tmp_path, **environment):
+    """The command line in this worker's own interpreter, with the exit status and stderr of onqrit().
+
+    A new interpreter takes some 2 s to import the package, which is most of
+    a check that fails on its input.
+    """
+    errors = io.StringIO()
+    with mock.patch.dict(os.environ), contextlib.chdir(tmp_path), contextlib.redirect_stderr(errors):
+        for key, value in environment.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+        status = cli.main(arguments)
+    return subprocess.CompletedProcess(arguments, status, "", errors.getvalue())
 
 
 def study_file(tmp_path, old=None, new=None, source=CI_STUDY):
@@ -48,7 +70,7 @@ def study_file(tmp_path, old=None, new=None, source=CI_STUDY):
 def test_bad_pdk_root(environment, message, tmp_path):
     if environment["PDK_ROOT"] is not None:
         environment = {"PDK_ROOT": str(tmp_path / environment["PDK_ROOT"])}
-    done = onqrit(["cell", str(study_file(tmp_path))], tmp_path, **environment)
+    done = onqrit_in_process(["cell", str(study_file(tmp_path))], tmp_path, **environment)
     assert done.returncode == 2 and message in done.stderr
 
 
@@ -79,7 +101,7 @@ def test_bad_pdk_root(environment, message, tmp_path):
     ("cases     =", "seeds = 1\ncases     =", "unknown keys ['seeds']"),
 ])
 def test_bad_study(old, new, message, tmp_path):
-    done = onqrit(["cell", str(study_file(tmp_path, old, new))], tmp_path)
+    done = onqrit_in_process(["cell", str(study_file(tmp_path, old, new))], tmp_path)
     assert done.returncode == 2 and message in done.stderr
 
 
@@ -94,7 +116,7 @@ CASES = REPO / "tests" / "cases"
 def test_bad_supply_inputs(liberty, message, tmp_path):
     # An absolute path in the study file takes the Liberty file from outside the kit
     path = study_file(tmp_path, LIBERTY, f'liberty = "{CASES / liberty}"')
-    done = onqrit(["study", str(path)], tmp_path)
+    done = onqrit_in_process(["study", str(path)], tmp_path)
     assert done.returncode == 2 and message in done.stderr
 
 
@@ -108,25 +130,26 @@ def test_model_missing_from_the_kit(tmp_path):
     nokit.write_text(cell.replace("sky130_fd_pr__special_pfet_latch", "nokit_fd_pr__special_pfet_latch") + "\n")
 
     path = study_file(tmp_path, f"libs.ref/sky130_sram_macros/spice/{MACRO}", str(nokit))
-    done = onqrit(["study", str(path)], tmp_path)
+    done = onqrit_in_process(["study", str(path)], tmp_path)
     assert done.returncode == 2
     assert "nokit_fd_pr__special_pfet_latch.pm3.spice of nokit_fd_pr__special_pfet_latch not found" in done.stderr
     assert not list((tmp_path / "build").glob("results/*/*.csv"))
 
 
 def test_missing_study_file(tmp_path):
+    # One check of bad input goes through python -m onqrit, as a user runs it
     done = onqrit(["study", str(tmp_path / "none.toml")], tmp_path)
     assert done.returncode == 2 and "not found" in done.stderr
 
 
 def test_ngspice_missing(tmp_path):
-    done = onqrit(["study", str(study_file(tmp_path))], tmp_path, ONQRIT_NGSPICE=str(tmp_path / "nongspice"))
+    done = onqrit_in_process(["study", str(study_file(tmp_path))], tmp_path, ONQRIT_NGSPICE=str(tmp_path / "nongspice"))
     assert done.returncode == 2 and "ngspice" in done.stderr and "not found" in done.stderr
 
 
 def test_bench_refuses_another_cell(tmp_path):
     path = study_file(tmp_path)
-    assert onqrit(["cell", str(path)], tmp_path).returncode == 0
+    assert onqrit_in_process(["cell", str(path)], tmp_path).returncode == 0
     written = tmp_path / "build" / "cell" / "sky130_bitcell_ci" / "sky130_fd_bd_sram__openram_dp_cell.sp"
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
@@ -138,19 +161,19 @@ def test_bench_refuses_another_cell(tmp_path):
     other = tmp_path / "other.sp"
     other.write_text(written.read_text())
     cells.write_text(f'.include "{other}"\n')
-    done = onqrit(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
+    done = onqrit_in_process(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
     assert done.returncode == 2 and "does not reach the study's cell netlist" in done.stderr
 
     # and that netlist must come from the study's macro
     cells.write_text(f'.include "{written}"\n')
     written.write_text(written.read_text().replace("sky130_sram_1kbyte_1rw1r_32x256_8.spice",
                                                    "sram_1rw1r_32_256_8_sky130.spice"))
-    done = onqrit(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
+    done = onqrit_in_process(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
     assert done.returncode == 2 and "was extracted from" in done.stderr and "run stage 1" in done.stderr
 
 
 def test_bench_outside_signoff(tmp_path):
-    done = onqrit(["bench", "nominal", "--study", str(study_file(tmp_path))], tmp_path,
+    done = onqrit_in_process(["bench", "nominal", "--study", str(study_file(tmp_path))], tmp_path,
                   SIGNOFF_HEADER=None)
     assert done.returncode == 2 and "SIGNOFF_HEADER is not set" in done.stderr
 
