@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from onqrit import cell, devices, strike, study
+from onqrit import cell, devices, runner, strike, study, write
 
 CASES = Path(__file__).parent / "cases"
 CI_STUDY = Path(__file__).resolve().parents[1] / "studies" / "sky130_bitcell_ci.toml"
@@ -98,3 +98,24 @@ def kit_tables(kit_cell, tmp_path_factory):
     loaded, drawn, _, runs = kit_cell
     return computed_once(tmp_path_factory, "kit_tables",
                          lambda folder: devices.stage(loaded, drawn, KIT_VDD, runs, temps=(25.0,)))
+
+
+@pytest.fixture(scope="session")
+def kit_nominal(kit_cell, tmp_path_factory):
+    """Write deck of the kit cell at 1.8 V, its timing and the strike deck of every case."""
+    loaded, drawn, netlist, runs = kit_cell
+    models = strike.models_line(loaded)
+
+    def run(folder):
+        probe = write.render(drawn, models=models, netlist=netlist, vdd=KIT_VDD, temp_c=loaded.temp_c,
+                             reltol=loaded.reltol, write_wordline=loaded.write_wordline)
+        measured = runner.run_one(probe, runs)
+        if not measured.ok:
+            return measured, None, None
+        timing = strike.timing_measured(write.figures(measured.values, "write", KIT_VDD), KIT_VDD, loaded)
+        deck = strike.render(drawn, models=models, netlist=netlist, timing=timing, temp_c=loaded.temp_c,
+                             reltol=loaded.reltol, write_wordline=loaded.write_wordline,
+                             case_list=strike.cases(drawn.nodes))
+        return measured, timing, runner.run_one(deck, runs)
+
+    return computed_once(tmp_path_factory, "kit_nominal", run)

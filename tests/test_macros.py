@@ -190,9 +190,23 @@ def nominal(macro, runs):
     return {outcome.case.name: outcome for outcome in strike.outcomes(result.values, case_list)}
 
 
+# Fields of the default macro's study that its write and strike decks read
+DECK_FIELDS = ("pdk_root", "pdk", "models", "section", "macro_netlist", "liberty", "cell", "supply_net",
+               "ground_net", "nodes", "write_wordline", "role_counts", "temp_c", "tau_a", "tau_b", "reltol")
+
+
 @pytest.fixture(scope="module")
-def default_nominal(tmp_path_factory):
-    return nominal(DEFAULT, tmp_path_factory.mktemp("default_nominal"))
+def default_nominal(kit_cell, kit_nominal):
+    # The CI study draws the default macro's bitcell too, and its decks at
+    # V_NOM are shared with test_write.py
+    loaded, drawn = kit_cell[:2]
+    assert all(getattr(loaded, name) == getattr(load(DEFAULT), name) for name in DECK_FIELDS)
+    assert supplies.nominal_voltage(loaded.liberty) == Decimal(str(V_NOM))
+    measured, _, result = kit_nominal
+    assert measured.ok, measured.reason
+    assert result.ok, result.reason
+    case_list = strike.cases(drawn.nodes)
+    return {outcome.case.name: outcome for outcome in strike.outcomes(result.values, case_list)}
 
 
 def test_lower_case_macro_matches_default_qcrit(default_nominal, tmp_path):

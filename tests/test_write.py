@@ -26,19 +26,17 @@ def write_deck(bitcell, vdd=VDD):
 # ----------------------------------------------------------------------------
 # Write delays against the strike deck's own write
 # ----------------------------------------------------------------------------
-def test_write_deck_against_strike_deck(bitcell):
-    loaded, drawn, netlist, runs = bitcell
-    alone = runner.run_one(write_deck(bitcell), runs)
+def test_write_deck_against_strike_deck(bitcell, kit_nominal):
+    loaded = bitcell[0]
+    alone, timing, struck = kit_nominal
     assert alone.ok, alone.reason
+    assert alone.key == runner.run_key(write_deck(bitcell))
     found = write.figures(alone.values, "write deck", VDD)
     assert found["write1_delay"] > found["write0_delay"] > 0
 
-    # The strike deck measures the same writes with its strike branches and breakpoints in place
-    timing = strike.timing_measured(found, VDD, loaded)
-    deck = strike.render(drawn, models=strike.models_line(loaded), netlist=netlist, timing=timing,
-                         temp_c=loaded.temp_c, reltol=loaded.reltol, write_wordline=loaded.write_wordline,
-                         case_list=strike.cases(drawn.nodes)[:1])
-    struck = runner.run_one(deck, runs)
+    # The strike deck, of every case, measures the same writes with its
+    # strike branches and breakpoints in place
+    assert timing == strike.timing_measured(found, VDD, loaded)
     assert struck.ok, struck.reason
     for name in ("write0_delay", "write1_delay"):
         assert struck.values[name] == pytest.approx(alone.values[name], rel=0.02)
