@@ -10,6 +10,8 @@ import pytest
 
 from onqrit import devices, runner, study
 
+from conftest import computed_once
+
 REPO = Path(__file__).resolve().parents[1]
 PFET = "sky130_fd_pr__special_pfet_latch"
 
@@ -26,18 +28,44 @@ def emission_coefficient(model_file):
     return float(found.pop())
 
 
-@pytest.mark.parametrize("forward_v", [0.6, 0.765])
-def test_drain_junction_of_a_netlist_device(forward_v, tmp_path):
+# One operating point per forward bias, so that the kit loads once for both
+FORWARD_V = (0.6, 0.765)
+PROBE = """\
+alter vdrain dc = {drain}
+op
+let junction_{index}_a = @m.xdut.msky130_fd_pr__special_pfet_latch[ibd]
+let drain_{index}_a = -i(vdrain)
+print junction_{index}_a drain_{index}_a
+"""
+
+
+@pytest.fixture(scope="module")
+def bitcell():
+    return study.load(REPO / "studies" / "sky130_bitcell.toml")
+
+
+@pytest.fixture(scope="module")
+def probed(bitcell, tmp_path_factory):
+    """Junction and drain current of the probe at every forward bias."""
+    probes = "".join(PROBE.format(index=index, drain=1.8 + forward_v) for index, forward_v in enumerate(FORWARD_V))
+    text = string.Template((REPO / "tests" / "cases" / "junction_probe.sp").read_text()).substitute(
+        models=devices.kit_models(bitcell), probes=probes.rstrip())
+    outputs = tuple(f"{name}_{index}_a" for index in range(len(FORWARD_V)) for name in ("junction", "drain"))
+    result = computed_once(tmp_path_factory, "junction_probe",
+                           lambda folder: runner.run_one(runner.Deck("junction", text, outputs), folder))
+    assert result.ok, result.reason
+    return {forward_v: (result.values[f"junction_{index}_a"], result.values[f"drain_{index}_a"])
+            for index, forward_v in enumerate(FORWARD_V)}
+
+
+@pytest.mark.parametrize("forward_v", FORWARD_V)
+def test_drain_junction_of_a_netlist_device(forward_v, bitcell, probed):
     # The macro netlist gives no AD, AS, PD or PS, so the drain junction has
     # no capacitance but still conducts, as a diode of 1e-14 A
-    bitcell = study.load(REPO / "studies" / "sky130_bitcell.toml")
     nj = emission_coefficient(devices.model_file(bitcell, PFET))
-    text = string.Template((REPO / "tests" / "cases" / "junction_probe.sp").read_text()).substitute(
-        models=devices.kit_models(bitcell), drain=1.8 + forward_v)
-    result = runner.run_one(runner.Deck(f"junction {forward_v}", text, ("junction_a", "drain_a")), tmp_path)
-    assert result.ok, result.reason
+    junction_a, drain_a = probed[forward_v]
 
     thermal_v = BOLTZMANN * 298.15 / CHARGE
     expected = FALLBACK_SATURATION_A * math.exp(forward_v / (nj * thermal_v))
-    assert result.values["junction_a"] == pytest.approx(expected, rel=0.02)
-    assert result.values["drain_a"] >= result.values["junction_a"]
+    assert junction_a == pytest.approx(expected, rel=0.02)
+    assert drain_a >= junction_a

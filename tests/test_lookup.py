@@ -11,6 +11,8 @@ from onqrit.decks import spice
 from onqrit.errors import OnqritError
 from onqrit.runner import Deck
 
+from conftest import computed_once
+
 REPO = Path(__file__).resolve().parents[1]
 NFET = "sky130_fd_pr__special_nfet_latch"
 VDD = 1.8
@@ -232,21 +234,27 @@ SWEEP_REL = 0.07
 PFET = "sky130_fd_pr__special_pfet_latch"
 
 OP_DECK = """\
-* Onqrit direct operating point of one device
+* Onqrit direct operating points of one device
 .lib "{models}" tt
 .temp 25
 .options gmin=1e-18
-Vd d 0 {vds}
-Vg g 0 {vgs}
+Vd d 0 0
+Vg g 0 0
 Xdut d g 0 0 {model} w=0.21 l=0.15
 .control
 set num_threads=1
 set numdgt=12
-op
-let id_a = -i(vd)
-print id_a
-.endc
+{points}.endc
 .end
+"""
+
+# One operating point per bias, so that the kit loads once for all of them
+OP_POINT = """\
+alter vd dc = {vds}
+alter vg dc = {vgs}
+op
+let id_{index}_a = -i(vd)
+print id_{index}_a
 """
 
 
@@ -259,13 +267,24 @@ def latch(kit_cell, kit_tables, tmp_path_factory):
     return loaded, iv, vth, tmp_path_factory.mktemp("runs")
 
 
-@pytest.mark.parametrize("vgs, vds", BIASES)
-def test_current_against_ngspice(latch, vgs, vds):
-    loaded, iv, _, runs = latch
-    text = OP_DECK.format(models=loaded.models, model=NFET, vgs=spice(vgs), vds=spice(vds))
-    result = runner.run_one(Deck(f"op_{spice(vgs)}_{spice(vds)}", text, ("id_a",)), runs)
+@pytest.fixture(scope="module")
+def direct_currents(latch, tmp_path_factory):
+    """|Id| of the nfet latch at every bias of BIASES, from ngspice's own operating point."""
+    loaded = latch[0]
+    points = "".join(OP_POINT.format(index=index, vgs=spice(vgs), vds=spice(vds))
+                     for index, (vgs, vds) in enumerate(BIASES))
+    text = OP_DECK.format(models=loaded.models, model=NFET, points=points)
+    outputs = tuple(f"id_{index}_a" for index in range(len(BIASES)))
+    result = computed_once(tmp_path_factory, "direct_currents",
+                           lambda folder: runner.run_one(Deck("op", text, outputs), folder))
     assert result.ok, result.reason
-    direct = result.values["id_a"]
+    return {bias: result.values[name] for bias, name in zip(BIASES, outputs)}
+
+
+@pytest.mark.parametrize("vgs, vds", BIASES)
+def test_current_against_ngspice(latch, direct_currents, vgs, vds):
+    _, iv, _, _ = latch
+    direct = direct_currents[vgs, vds]
 
     table = lookup.DrainCurrent.from_rows(iv, NFET, 0.21, 0.15, 25.0, netlist_l_um=0.15)
     assert abs(table(vgs, vds) / direct - 1) < DIRECT_REL

@@ -7,15 +7,12 @@ $models
 
 * Gate, source and body on the supply, drain lifted above it
 Vsupply vdd 0 1.8
-Vdrain d 0 $drain
+Vdrain d 0 1.8
 Xdut d vdd vdd vdd sky130_fd_pr__special_pfet_latch w=0.14 l=0.15
 
 .control
 set num_threads=1
 set numdgt=12
-op
-let junction_a = @m.xdut.msky130_fd_pr__special_pfet_latch[ibd]
-let drain_a = -i(vdrain)
-print junction_a drain_a
+$probes
 .endc
 .end
