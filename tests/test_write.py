@@ -9,6 +9,8 @@ import pytest
 from onqrit import decks, runner, strike, write
 from onqrit.errors import OnqritError
 
+from conftest import behavioural_cell
+
 VDD = 1.8
 
 
@@ -69,9 +71,13 @@ def test_cold_balance_point(bitcell):
     assert 0.2 < found["balance_v"] < 1.2 and found["tau_r"] > 0
 
 
-def test_write_from_the_wrong_state_fails(bitcell):
-    # The first pulse writes 0 as well, so write 0 finds no falling edge
-    deck = write_deck(bitcell)
+def test_write_from_the_wrong_state_fails(tmp_path):
+    # The first pulse writes 0 as well, so write 0 finds no falling edge. The
+    # capacitor cell takes both writes, so the kit is not needed here.
+    drawn, path = behavioural_cell("capacitor_cell")
+    deck = write.render(drawn, models="", netlist=str(path), vdd=VDD, temp_c=25.0, reltol=1e-4,
+                        write_wordline="WL0")
+    assert runner.run_one(deck, tmp_path).ok
     _, first, second, _ = write.write_sequence(VDD)
     wrong_first = [(0.0, 0.0), (first[1][0], 0.0)] + first[2:]
     wrong_second = [(0.0, VDD), (second[1][0], VDD)] + second[2:]
@@ -79,7 +85,7 @@ def test_write_from_the_wrong_state_fails(bitcell):
         decks.pwl(second), decks.pwl(wrong_second))
     assert text != deck.text
     wrong = dataclasses.replace(deck, text=text)
-    result = runner.run_one(wrong, bitcell[3])
+    result = runner.run_one(wrong, tmp_path)
     assert result.status == "failed" and "node_0" in result.reason
 
 
