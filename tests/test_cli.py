@@ -181,7 +181,12 @@ def test_bench_outside_signoff(tmp_path):
 # ----------------------------------------------------------------------------
 # A temperature outside -40 to 125 C is run and flagged
 # ----------------------------------------------------------------------------
-def test_hot_study_flags_every_row(tmp_path):
+def test_hot_study_flags_every_row(tmp_path, kit_table_runs, hot_pfet_table):
+    # The cache holds the decks of the device tables at 25 C and of the pfet
+    # latch at 150 C, which other tests ran, so the study takes them from there
+    for folder in kit_table_runs[2] + hot_pfet_table[2]:
+        shutil.copytree(folder, tmp_path / "build" / "runs" / Path(folder).name)
+
     path = study_file(tmp_path, "temp_c = 25", "temp_c = 150", source=DEFAULT_STUDY)
     path.write_text(path.read_text().replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]'))
     done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
