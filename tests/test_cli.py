@@ -143,7 +143,8 @@ def test_missing_study_file(tmp_path):
 
 
 def test_ngspice_missing(tmp_path):
-    done = onqrit_in_process(["study", str(study_file(tmp_path))], tmp_path, ONQRIT_NGSPICE=str(tmp_path / "nongspice"))
+    done = onqrit_in_process(["study", str(study_file(tmp_path))], tmp_path,
+                             ONQRIT_NGSPICE=str(tmp_path / "nongspice"))
     assert done.returncode == 2 and "ngspice" in done.stderr and "not found" in done.stderr
 
 
@@ -174,7 +175,7 @@ def test_bench_refuses_another_cell(tmp_path):
 
 def test_bench_outside_signoff(tmp_path):
     done = onqrit_in_process(["bench", "nominal", "--study", str(study_file(tmp_path))], tmp_path,
-                  SIGNOFF_HEADER=None)
+                             SIGNOFF_HEADER=None)
     assert done.returncode == 2 and "SIGNOFF_HEADER is not set" in done.stderr
 
 
