@@ -106,6 +106,7 @@ def test_bad_study(old, new, message, tmp_path):
 
 
 LIBERTY = 'liberty = "libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"'
+MODELS = 'models  = "libs.tech/combined/sky130.lib.spice"'
 CASES = REPO / "tests" / "cases"
 
 
@@ -114,8 +115,13 @@ CASES = REPO / "tests" / "cases"
     ("liberty_low_nominal.lib", "so the supply is at or below the constant-current Vth"),
 ])
 def test_bad_supply_inputs(liberty, message, tmp_path):
-    # An absolute path in the study file takes the Liberty file from outside the kit
+    # Absolute paths in the study file take the Liberty file and the model
+    # library from outside the kit. The level-1 stand-ins load in a fraction
+    # of the kit's 5 s per deck, and the check of the supply needs no more.
     path = study_file(tmp_path, LIBERTY, f'liberty = "{CASES / liberty}"')
+    text = path.read_text()
+    assert MODELS in text
+    path.write_text(text.replace(MODELS, f'models = "{CASES / "level1_latch_lib.spice"}"'))
     done = onqrit_in_process(["study", str(path)], tmp_path)
     assert done.returncode == 2 and message in done.stderr
 
