@@ -2,7 +2,6 @@
 # conftest.py  Shared fixtures of the test suite
 # ----------------------------------------------------------------------------
 import contextlib
-import dataclasses
 import fcntl
 import os
 import pickle
@@ -14,8 +13,6 @@ from onqrit import cell, devices, runner, strike, study, write
 
 CASES = Path(__file__).parent / "cases"
 CI_STUDY = Path(__file__).resolve().parents[1] / "studies" / "sky130_bitcell_ci.toml"
-DEFAULT_STUDY = CI_STUDY.with_name("sky130_bitcell.toml")
-PFET = "sky130_fd_pr__special_pfet_latch"
 PORTS = ("BL0", "BR0", "BL1", "BR1", "WL0", "WL1", "VDD", "GND")
 ACCESS = {"WL0": {"Q": "BL0", "Q_bar": "BR0"}, "WL1": {"Q": "BL1", "Q_bar": "BR1"}}
 KIT_VDD = 1.8
@@ -95,38 +92,12 @@ def kit_cell(tmp_path_factory):
     return computed_once(tmp_path_factory, "kit_cell", build)
 
 
-def table_runs(stage, *arguments, **options):
-    """Rows of a device stage, with the run folders of its decks."""
-    results = []
-    iv, vth = stage(*arguments, **options, runs=results)
-    return iv, vth, tuple(result.folder for result in results)
-
-
 @pytest.fixture(scope="session")
-def kit_table_runs(kit_cell, tmp_path_factory):
-    """Device table and Vth rows of the kit cell at 25 C and 1.8 V, and the run folders of their decks."""
+def kit_tables(kit_cell, tmp_path_factory):
+    """Device table and Vth rows of the kit cell at 25 C and 1.8 V, from stage 2's own decks."""
     loaded, drawn, _, runs = kit_cell
     return computed_once(tmp_path_factory, "kit_tables",
-                         lambda folder: table_runs(devices.stage, loaded, drawn, KIT_VDD, runs, temps=(25.0,)))
-
-
-@pytest.fixture(scope="session")
-def kit_tables(kit_table_runs):
-    """Device table and Vth rows of the kit cell at 25 C and 1.8 V, from stage 2's own decks."""
-    return kit_table_runs[:2]
-
-
-@pytest.fixture(scope="session")
-def hot_pfet_table(tmp_path_factory):
-    """Rows of the default study's pfet latch at 150 C, and the run folder of their deck."""
-    def run(folder):
-        bitcell = study.load(DEFAULT_STUDY)
-        drawn = cell.parse(cell.extract(bitcell.macro_netlist, bitcell.cell), bitcell.cell, bitcell.supply_net,
-                           bitcell.ground_net, bitcell.nodes, bitcell.role_counts)
-        hot = dataclasses.replace(bitcell, temp_c=150.0)
-        return table_runs(devices.stage, hot, drawn, KIT_VDD, folder, temps=(150.0,), models=(PFET,))
-
-    return computed_once(tmp_path_factory, "hot_pfet_table", run)
+                         lambda folder: devices.stage(loaded, drawn, KIT_VDD, runs, temps=(25.0,)))
 
 
 @pytest.fixture(scope="session")

@@ -108,6 +108,7 @@ def test_bad_study(old, new, message, tmp_path):
 LIBERTY = 'liberty = "libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"'
 MODELS = 'models  = "libs.tech/combined/sky130.lib.spice"'
 CASES = REPO / "tests" / "cases"
+STAND_INS = f'models = "{CASES / "level1_latch_lib.spice"}"'
 
 
 @pytest.mark.parametrize("liberty, message", [
@@ -121,7 +122,7 @@ def test_bad_supply_inputs(liberty, message, tmp_path):
     path = study_file(tmp_path, LIBERTY, f'liberty = "{CASES / liberty}"')
     text = path.read_text()
     assert MODELS in text
-    path.write_text(text.replace(MODELS, f'models = "{CASES / "level1_latch_lib.spice"}"'))
+    path.write_text(text.replace(MODELS, STAND_INS))
     done = onqrit_in_process(["study", str(path)], tmp_path)
     assert done.returncode == 2 and message in done.stderr
 
@@ -188,14 +189,14 @@ def test_bench_outside_signoff(tmp_path):
 # ----------------------------------------------------------------------------
 # A temperature outside -40 to 125 C is run and flagged
 # ----------------------------------------------------------------------------
-def test_hot_study_flags_every_row(tmp_path, kit_table_runs, hot_pfet_table):
-    # The cache holds the decks of the device tables at 25 C and of the pfet
-    # latch at 150 C, which other tests ran, so the study takes them from there
-    for folder in kit_table_runs[2] + hot_pfet_table[2]:
-        shutil.copytree(folder, tmp_path / "build" / "runs" / Path(folder).name)
-
+def test_hot_study_flags_every_row(tmp_path):
+    # The study runs on the level-1 stand-ins for the latch devices, which take
+    # a fraction of the kit's time. The flags, the publishing and the cache do
+    # not depend on the models.
     path = study_file(tmp_path, "temp_c = 25", "temp_c = 150", source=DEFAULT_STUDY)
-    path.write_text(path.read_text().replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]'))
+    text = path.read_text()
+    assert MODELS in text
+    path.write_text(text.replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]').replace(MODELS, STAND_INS))
     done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
     assert done.returncode == 0, done.stderr
     tables = list((tmp_path / "build" / "results").glob("*/*.csv"))

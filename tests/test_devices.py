@@ -340,9 +340,9 @@ def test_kit_tables(kit_tables, kit_runs, tmp_path):
     assert tables.read(path, "device_vth") == vth
 
 
-def test_hot_rows_are_flagged(hot_pfet_table, tmp_path):
-    # The pfet latch of the default study at 150 C, by devices.stage
-    iv, vth, _ = hot_pfet_table
+def test_hot_rows_are_flagged(bitcell, drawn_cell, runs, tmp_path):
+    hot = dataclasses.replace(bitcell, temp_c=150.0)
+    iv, vth = devices.stage(hot, drawn_cell, 1.8, runs, temps=(150.0,), models=(PFET,))
     for row in iv + vth:
         assert row["extrapolated"] and study.TEMP_REASON in row["flag"].split("; ")
     assert {row["temp_c"] for row in iv + vth} == {150.0}
