@@ -1,14 +1,19 @@
 # ----------------------------------------------------------------------------
 # test_cli.py  Command line: bad input and a whole study out of range
 # ----------------------------------------------------------------------------
+import contextlib
 import csv
+import io
 import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from unittest import mock
 
 import pytest
+
+from onqrit import cli
 
 REPO = Path(__file__).resolve().parents[1]
 CI_STUDY = REPO / "studies" / "sky130_bitcell_ci.toml"
@@ -26,6 +31,23 @@ def onqrit(arguments, tmp_path, **environment):
             env[key] = value
     return subprocess.run([sys.executable, "-m", "onqrit", *arguments], cwd=tmp_path, env=env,
                           capture_output=True, text=True, timeout=600)
+
+
+def onqrit_in_process(arguments, tmp_path, **environment):
+    """The command line in this worker's own interpreter, with the exit status and stderr of onqrit().
+
+    A new interpreter takes some 2 s to import the package, which is most of
+    a check that fails on its input.
+    """
+    errors = io.StringIO()
+    with mock.patch.dict(os.environ), contextlib.chdir(tmp_path), contextlib.redirect_stderr(errors):
+        for key, value in environment.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+        status = cli.main(arguments)
+    return subprocess.CompletedProcess(arguments, status, "", errors.getvalue())
 
 
 def study_file(tmp_path, old=None, new=None, source=CI_STUDY):
@@ -48,7 +70,7 @@ def study_file(tmp_path, old=None, new=None, source=CI_STUDY):
 def test_bad_pdk_root(environment, message, tmp_path):
     if environment["PDK_ROOT"] is not None:
         environment = {"PDK_ROOT": str(tmp_path / environment["PDK_ROOT"])}
-    done = onqrit(["cell", str(study_file(tmp_path))], tmp_path, **environment)
+    done = onqrit_in_process(["cell", str(study_file(tmp_path))], tmp_path, **environment)
     assert done.returncode == 2 and message in done.stderr
 
 
@@ -79,12 +101,14 @@ def test_bad_pdk_root(environment, message, tmp_path):
     ("cases     =", "seeds = 1\ncases     =", "unknown keys ['seeds']"),
 ])
 def test_bad_study(old, new, message, tmp_path):
-    done = onqrit(["cell", str(study_file(tmp_path, old, new))], tmp_path)
+    done = onqrit_in_process(["cell", str(study_file(tmp_path, old, new))], tmp_path)
     assert done.returncode == 2 and message in done.stderr
 
 
 LIBERTY = 'liberty = "libs.ref/sky130_sram_macros/lib/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib"'
+MODELS = 'models  = "libs.tech/combined/sky130.lib.spice"'
 CASES = REPO / "tests" / "cases"
+STAND_INS = f'models = "{CASES / "level1_latch_lib.spice"}"'
 
 
 @pytest.mark.parametrize("liberty, message", [
@@ -92,9 +116,14 @@ CASES = REPO / "tests" / "cases"
     ("liberty_low_nominal.lib", "so the supply is at or below the constant-current Vth"),
 ])
 def test_bad_supply_inputs(liberty, message, tmp_path):
-    # An absolute path in the study file takes the Liberty file from outside the kit
+    # Absolute paths in the study file take the Liberty file and the model
+    # library from outside the kit. The level-1 stand-ins load in a fraction
+    # of the kit's 5 s per deck, and the check of the supply needs no more.
     path = study_file(tmp_path, LIBERTY, f'liberty = "{CASES / liberty}"')
-    done = onqrit(["study", str(path)], tmp_path)
+    text = path.read_text()
+    assert MODELS in text
+    path.write_text(text.replace(MODELS, STAND_INS))
+    done = onqrit_in_process(["study", str(path)], tmp_path)
     assert done.returncode == 2 and message in done.stderr
 
 
@@ -108,25 +137,27 @@ def test_model_missing_from_the_kit(tmp_path):
     nokit.write_text(cell.replace("sky130_fd_pr__special_pfet_latch", "nokit_fd_pr__special_pfet_latch") + "\n")
 
     path = study_file(tmp_path, f"libs.ref/sky130_sram_macros/spice/{MACRO}", str(nokit))
-    done = onqrit(["study", str(path)], tmp_path)
+    done = onqrit_in_process(["study", str(path)], tmp_path)
     assert done.returncode == 2
     assert "nokit_fd_pr__special_pfet_latch.pm3.spice of nokit_fd_pr__special_pfet_latch not found" in done.stderr
     assert not list((tmp_path / "build").glob("results/*/*.csv"))
 
 
 def test_missing_study_file(tmp_path):
+    # One check of bad input goes through python -m onqrit, as a user runs it
     done = onqrit(["study", str(tmp_path / "none.toml")], tmp_path)
     assert done.returncode == 2 and "not found" in done.stderr
 
 
 def test_ngspice_missing(tmp_path):
-    done = onqrit(["study", str(study_file(tmp_path))], tmp_path, ONQRIT_NGSPICE=str(tmp_path / "nongspice"))
+    done = onqrit_in_process(["study", str(study_file(tmp_path))], tmp_path,
+                             ONQRIT_NGSPICE=str(tmp_path / "nongspice"))
     assert done.returncode == 2 and "ngspice" in done.stderr and "not found" in done.stderr
 
 
 def test_bench_refuses_another_cell(tmp_path):
     path = study_file(tmp_path)
-    assert onqrit(["cell", str(path)], tmp_path).returncode == 0
+    assert onqrit_in_process(["cell", str(path)], tmp_path).returncode == 0
     written = tmp_path / "build" / "cell" / "sky130_bitcell_ci" / "sky130_fd_bd_sram__openram_dp_cell.sp"
     header = tmp_path / "header.spice"
     header.write_text("* models\n")
@@ -138,20 +169,20 @@ def test_bench_refuses_another_cell(tmp_path):
     other = tmp_path / "other.sp"
     other.write_text(written.read_text())
     cells.write_text(f'.include "{other}"\n')
-    done = onqrit(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
+    done = onqrit_in_process(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
     assert done.returncode == 2 and "does not reach the study's cell netlist" in done.stderr
 
     # and that netlist must come from the study's macro
     cells.write_text(f'.include "{written}"\n')
     written.write_text(written.read_text().replace("sky130_sram_1kbyte_1rw1r_32x256_8.spice",
                                                    "sram_1rw1r_32_256_8_sky130.spice"))
-    done = onqrit(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
+    done = onqrit_in_process(["bench", "nominal", "--study", str(path)], tmp_path, **environment)
     assert done.returncode == 2 and "was extracted from" in done.stderr and "run stage 1" in done.stderr
 
 
 def test_bench_outside_signoff(tmp_path):
-    done = onqrit(["bench", "nominal", "--study", str(study_file(tmp_path))], tmp_path,
-                  SIGNOFF_HEADER=None)
+    done = onqrit_in_process(["bench", "nominal", "--study", str(study_file(tmp_path))], tmp_path,
+                             SIGNOFF_HEADER=None)
     assert done.returncode == 2 and "SIGNOFF_HEADER is not set" in done.stderr
 
 
@@ -159,8 +190,13 @@ def test_bench_outside_signoff(tmp_path):
 # A temperature outside -40 to 125 C is run and flagged
 # ----------------------------------------------------------------------------
 def test_hot_study_flags_every_row(tmp_path):
+    # The study runs on the level-1 stand-ins for the latch devices, which take
+    # a fraction of the kit's time. The flags, the publishing and the cache do
+    # not depend on the models.
     path = study_file(tmp_path, "temp_c = 25", "temp_c = 150", source=DEFAULT_STUDY)
-    path.write_text(path.read_text().replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]'))
+    text = path.read_text()
+    assert MODELS in text
+    path.write_text(text.replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]').replace(MODELS, STAND_INS))
     done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
     assert done.returncode == 0, done.stderr
     tables = list((tmp_path / "build" / "results").glob("*/*.csv"))

@@ -9,6 +9,8 @@ import pytest
 from onqrit import decks, runner, strike, write
 from onqrit.errors import OnqritError
 
+from conftest import behavioural_cell
+
 VDD = 1.8
 
 
@@ -26,19 +28,17 @@ def write_deck(bitcell, vdd=VDD):
 # ----------------------------------------------------------------------------
 # Write delays against the strike deck's own write
 # ----------------------------------------------------------------------------
-def test_write_deck_against_strike_deck(bitcell):
-    loaded, drawn, netlist, runs = bitcell
-    alone = runner.run_one(write_deck(bitcell), runs)
+def test_write_deck_against_strike_deck(bitcell, kit_nominal):
+    loaded = bitcell[0]
+    alone, timing, struck = kit_nominal
     assert alone.ok, alone.reason
+    assert alone.key == runner.run_key(write_deck(bitcell))
     found = write.figures(alone.values, "write deck", VDD)
     assert found["write1_delay"] > found["write0_delay"] > 0
 
-    # The strike deck measures the same writes with its strike branches and breakpoints in place
-    timing = strike.timing_measured(found, VDD, loaded)
-    deck = strike.render(drawn, models=strike.models_line(loaded), netlist=netlist, timing=timing,
-                         temp_c=loaded.temp_c, reltol=loaded.reltol, write_wordline=loaded.write_wordline,
-                         case_list=strike.cases(drawn.nodes)[:1])
-    struck = runner.run_one(deck, runs)
+    # The strike deck, of every case, measures the same writes with its
+    # strike branches and breakpoints in place
+    assert timing == strike.timing_measured(found, VDD, loaded)
     assert struck.ok, struck.reason
     for name in ("write0_delay", "write1_delay"):
         assert struck.values[name] == pytest.approx(alone.values[name], rel=0.02)
@@ -71,9 +71,13 @@ def test_cold_balance_point(bitcell):
     assert 0.2 < found["balance_v"] < 1.2 and found["tau_r"] > 0
 
 
-def test_write_from_the_wrong_state_fails(bitcell):
-    # The first pulse writes 0 as well, so write 0 finds no falling edge
-    deck = write_deck(bitcell)
+def test_write_from_the_wrong_state_fails(tmp_path):
+    # The first pulse writes 0 as well, so write 0 finds no falling edge. The
+    # capacitor cell takes both writes, so the kit is not needed here.
+    drawn, path = behavioural_cell("capacitor_cell")
+    deck = write.render(drawn, models="", netlist=str(path), vdd=VDD, temp_c=25.0, reltol=1e-4,
+                        write_wordline="WL0")
+    assert runner.run_one(deck, tmp_path).ok
     _, first, second, _ = write.write_sequence(VDD)
     wrong_first = [(0.0, 0.0), (first[1][0], 0.0)] + first[2:]
     wrong_second = [(0.0, VDD), (second[1][0], VDD)] + second[2:]
@@ -81,7 +85,7 @@ def test_write_from_the_wrong_state_fails(bitcell):
         decks.pwl(second), decks.pwl(wrong_second))
     assert text != deck.text
     wrong = dataclasses.replace(deck, text=text)
-    result = runner.run_one(wrong, bitcell[3])
+    result = runner.run_one(wrong, tmp_path)
     assert result.status == "failed" and "node_0" in result.reason
 
 
