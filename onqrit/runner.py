@@ -375,9 +375,10 @@ def workers():
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def run_all(decks, root, stage, stream=sys.stderr):
+def run_all(decks, root, stage, stream=None):
     """Run decks on one worker per available core; results in deck order."""
     ngspice_version()
+    stream = stream or sys.stderr
     root = Path(root)
     placeholders = roots(root)
     keys = [run_key(deck, placeholders=placeholders) for deck in decks]

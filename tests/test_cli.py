@@ -220,10 +220,12 @@ def test_hot_study_flags_every_row(tmp_path):
     # A study without [publish] writes under build/ alone
     assert sorted(entry.name for entry in tmp_path.iterdir()) == ["build", "study.toml"]
     results, = (tmp_path / "build" / "results").iterdir()
-    assert [report.name for report in (tmp_path / "build" / "reports").iterdir()] == [f"{results.name}.md"]
+    assert sorted(report.name for report in (tmp_path / "build" / "reports").iterdir()) == [
+        f"{results.name}.md", f"{results.name}.times.md"]
     assert (results / "bitcell.corners.toml").is_file()
 
-    # With [publish], the same runs from the cache, and the corner file and report go where it says
+    # With [publish] but no --publish, the same runs come from the cache and
+    # the committed outputs are left as they are
     owner = tmp_path / "owner"
     owner.mkdir()
     (owner / "study.toml").write_text(path.read_text()
@@ -231,16 +233,20 @@ def test_hot_study_flags_every_row(tmp_path):
     done = onqrit(["study", "study.toml", "--build", str(tmp_path / "build"), "--last-stage", "nominal"], owner)
     assert done.returncode == 0, done.stderr
     assert ", 0 cached" not in done.stderr
-    published, = (owner / "reports").iterdir()
-    corners = (tmp_path / "build" / "results" / published.stem / "bitcell.corners.toml").read_text()
-    assert (owner / "signoff" / "corners.toml").read_text() == corners
-    assert sorted(entry.name for entry in owner.iterdir()) == ["reports", "signoff", "study.toml"]
+    assert "committed outputs of" in done.stderr and "left as they are" in done.stderr
+    assert sorted(entry.name for entry in owner.iterdir()) == ["study.toml"]
+    assert len(list((tmp_path / "build" / "reports").glob("*.times.md"))) == 1
 
-    # A truncated sweep output in the cache stops the study, and no table is written
+    # A truncated sweep output in the cache is simulated again, and the study
+    # writes its tables
     data = sorted((tmp_path / "build" / "runs").glob("*/dut0_l0_id_vd.dat"))[0]
-    data.write_text(data.read_text()[:1000])
+    whole = data.read_text()
+    data.write_text(whole[:1000])
     shutil.rmtree(tmp_path / "build" / "results")
     done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
-    assert done.returncode == 2 and f"data file {data.relative_to(tmp_path)}" in done.stderr
+    assert done.returncode == 0, done.stderr
+    assert f"cached run {data.parent.relative_to(tmp_path)} of" in done.stderr and "is garbled" in done.stderr
     assert "expected 3439" in done.stderr
-    assert not list((tmp_path / "build").glob("results/*/*.csv"))
+    assert data.read_text() == whole
+    assert {table.name for table in (tmp_path / "build").glob("results/*/*.csv")} == {
+        "device_iv.csv", "device_vth.csv", "supplies.csv", "write_nominal.csv", "qcrit_nominal.csv"}

@@ -379,12 +379,17 @@ def test_bad_table_inputs(bitcell, drawn_cell, tmp_path):
 
 
 def damaged(level1_run, tmp_path, name, change):
+    """A copy of the run folder with one data file changed, and the run's result pointed at it.
+
+    The result carries no data read by the runner, so that collect reads the
+    changed file itself.
+    """
     deck, result = level1_run
     folder = tmp_path / "copy"
     shutil.copytree(result.folder, folder)
     path = folder / name
     path.write_text(change(path.read_text()))
-    return deck, dataclasses.replace(result, folder=str(folder)), path
+    return deck, dataclasses.replace(result, folder=str(folder), data=None), path
 
 
 def test_truncated_data_file(level1_run, tmp_path):

@@ -384,8 +384,10 @@ def test_study_seeds_lie_apart_from_signoffs(kit_cell):
     # make the independent rows draw the study's own cells
     import tomllib
     from pathlib import Path
-    config = tomllib.loads((Path(__file__).resolve().parents[1] / "signoff" / "bitcell.toml").read_text())
-    largest = max(row.get("samples", 0) for row in config["spec"])
+    repo = Path(__file__).resolve().parents[1]
+    config = tomllib.loads((repo / "signoff" / "bitcell.toml").read_text())
+    rows = [row for name in config["include"] for row in tomllib.loads((repo / name).read_text()).get("spec", [])]
+    largest = max(row.get("samples", 0) for row in rows + config.get("spec", []))
     assert largest == 60
     settings = kit_cell[0].montecarlo
     assert settings.seed(0) > largest

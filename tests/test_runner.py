@@ -267,9 +267,10 @@ def test_same_deck_in_two_clones_gets_one_key(tmp_path, monkeypatch):
     # A run made in the first clone is a cache hit for the second, when both
     # share one run folder
     shared = tmp_path / "shared" / "runs"
-    first = runner.run_one(clone_deck(tmp_path / "first"), shared, placeholders=runner.roots(tmp_path / "first" / "build" / "runs"))
-    second = runner.run_one(clone_deck(tmp_path / "second"), shared,
-                            placeholders=runner.roots(tmp_path / "second" / "build" / "runs"))
+    found = [runner.run_one(clone_deck(tmp_path / name), shared,
+                            placeholders=runner.roots(tmp_path / name / "build" / "runs"))
+             for name in ("first", "second")]
+    first, second = found
     assert second.key == first.key and second.cached
 
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import math
+from pathlib import Path
 
 import pytest
 
@@ -32,7 +33,7 @@ def test_write_deck_against_strike_deck(bitcell, kit_nominal):
     loaded = bitcell[0]
     alone, timing, struck = kit_nominal
     assert alone.ok, alone.reason
-    assert alone.key == runner.run_key(write_deck(bitcell))
+    assert alone.key == runner.run_key(write_deck(bitcell), placeholders=runner.roots(Path(alone.folder).parent))
     found = write.figures(alone.values, "write deck", VDD)
     assert found["write1_delay"] > found["write0_delay"] > 0
 
