@@ -296,8 +296,9 @@ def test_kit_at_another_place_keeps_the_key(tmp_path, monkeypatch):
     assert keys[0] == keys[1]
 
 
-def test_placeholder_takes_whole_folder_names_only():
-    placeholders = (("/work/clone", "$BUILD"),)
-    assert runner.portable('.include "/work/clone/cell/x.sp"', placeholders) == '.include "$BUILD/cell/x.sp"'
-    assert runner.portable('.include "/work/clone2/cell/x.sp"', placeholders) == '.include "/work/clone2/cell/x.sp"'
-    assert runner.portable("/work/clone", placeholders) == "$BUILD"
+def test_placeholder_takes_whole_folder_names_only(tmp_path):
+    clone = str(tmp_path / "clone")
+    placeholders = ((clone, "$BUILD"),)
+    assert runner.portable(f'.include "{clone}/cell/x.sp"', placeholders) == '.include "$BUILD/cell/x.sp"'
+    assert runner.portable(f'.include "{clone}2/cell/x.sp"', placeholders) == f'.include "{clone}2/cell/x.sp"'
+    assert runner.portable(clone, placeholders) == "$BUILD"
