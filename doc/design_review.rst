@@ -528,3 +528,53 @@ transient at V_NOM                       0.122 s      the same run, 66 transient
 
 The first release's measurement, on commit b942921 with the nominal supply alone, was 110 s. Its
 nominal deck loaded in 4.4 s and ran 66 transients at 0.083 s each.
+
+
+9. Measurements of the review repairs
+=====================================
+
+The repairs of the test time, the committed report, the step ceiling and the cache were timed on
+this machine, which loads the write deck of stage 4 in 6.7 to 7.8 s on 2 cores (``rusage
+netloadtime`` of runs ``sky130_bitcell_ci-332ce246`` and ``sky130_bitcell_ci-8f8fd9e6`` below), so
+about 1.4 times faster than the slowest machine of section 7.3 of the architecture. Other work held
+the remaining cores during every run. The table gives the figures and the runs that made them.
+
+======================================== ============ ===========================================
+Figure                                   Value        Run
+======================================== ============ ===========================================
+pytest at commit ec57f2d, 385 tests      324 s        ``taskset -c 0,1``, ``-n 2``, a clone of
+                                                      ec57f2d
+the same, two more runs                  266, 324 s   ``taskset -c 6,7``, alternating with the
+                                                      next line
+pytest of the shared kit fixtures and    144, 151 s   the test branch of this build, 385 tests,
+level-1 stand-ins                                     ``taskset -c 6,7``
+stage 6 before the step change           1,030.6 s    ``sky130_bitcell_ci-332ce246``, a clone of
+                                                      ec57f2d, ``taskset -c 0,1``, 20.1 s per deck
+stage 6 after the step change            899.3 s      ``sky130_bitcell_ci-8f8fd9e6``, this build
+                                                      before its last change of code, the same
+                                                      decks, ``taskset -c 0,1``, 17.5 s per deck
+stage 7 after the step change            1.1 s        the same run
+default study, 200 samples of 12 cases   1,506 s      ``sky130_bitcell-b200ae61``, the decks of
+                                                      ``sky130_bitcell-dfc08e27``, 4 cores
+======================================== ============ ===========================================
+
+The step ceiling of the strike transient was compared on the nominal decks of commit ec57f2d and of
+this build, each deck run three times alone on one core beside its pair, with ``rusage trantime``
+and ``rusage tranpoints`` after the write transient and at the end of the deck. The table gives the
+mean time and the time points of one strike transient.
+
+======== ============== ============== ============== ==============
+Point    Time before    Time after     Points before  Points after
+======== ============== ============== ============== ==============
+nt       0.102 s        0.098 s        1,593          1,593
+mid      0.093 s        0.096 s        1,686          1,686
+nom      0.169 s        0.113 s        3,088          2,007
+======== ============== ============== ============== ==============
+
+Only V_NOM lays its ceiling by breakpoints, so the decks of V_NT and V_MID run the same points and
+their difference is the spread of the timing. All 12 nominal Qcrit values are the same to the last
+digit. Of the 600 sample cases of the CI study, two moved (the NMOS hit on Q at V_NOM of samples 19
+and 36, from 7.7501 to 7.7579 fC and from 7.3610 to 7.3688 fC), each by half a resolution step, and
+the mean of that case moved from 7.99999 to 8.00015 fC. A first construction that laid the
+breakpoints at every supply cost 13% more time per transient at V_MID, where the window after the
+strike is longer than the write, which is why the choice is made per supply.

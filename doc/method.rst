@@ -497,8 +497,9 @@ level of 0.27% over the nine charges, split evenly over both tails of each. A co
 miss with both values, in ``direct_counts.csv`` and on the pending list.
 
 The table gives the fit of run ``sky130_bitcell_ci-62444e1e``. Every case agrees with its moments
-and every direct count lies in its region. The fit stage of that run took 2.6 s on 2 cores
-(``taskset -c 0,1``), of which the six fits took 0.08 s and the plots the rest.
+and every direct count lies in its region. The fit stage took 1.1 s on 2 cores (``taskset -c 0,1``)
+in the timed run of this build, and the six fits took 0.08 s of the 2.6 s of an earlier one, the
+plots the rest (sections 8 and 9 of the design review name both runs).
 
 ======== ============ ======= ========= ========= ======= ========== ========== ======= ========
 Point    Case         Passing Mean (fC) Fitted mu mu (%)  Sigma (fC) Fitted     Sigma   Skewness
