@@ -276,8 +276,8 @@ def _points(rows):
     return [point for point in ("nt", "mid", "nom") if any(row["point"] == point for row in rows)]
 
 
-def text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows=(), samples=None,
-         leakage_rows=None, statistics=None):
+def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), samples=None, leakage_rows=None,
+         statistics=None):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -449,8 +449,8 @@ def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, 
         if stale.name.split(".")[0].rsplit("-", 1)[0] == study_name:
             stale.unlink()
     path = folder / f"{name}.md"
-    path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, results, vth_rows, samples,
-                         leakage_rows, statistics))
+    path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows, samples, leakage_rows,
+                         statistics))
     times = folder / f"{name}.times.md"
     times.write_text(times_text(name, manifest, qcrit_rows, results, samples))
     return path, times

@@ -101,8 +101,8 @@ class Timing:
             return False
         after = self.settle(RESOLUTION_ABS)
         from_zero = (self.t0 + after) / self.ceiling
-        after_strike = self.t0 / self.write_step + BREAKPOINT_POINTS * after / self.ceiling
-        return after_strike < from_zero
+        by_breakpoints = self.t0 / self.write_step + BREAKPOINT_POINTS * after / self.ceiling
+        return by_breakpoints < from_zero
 
     @property
     def max_step(self):
