@@ -38,15 +38,18 @@ def validate(rows, name):
 
 
 def write(rows, name, path):
-    """Validate rows, then write them as CSV. A table that fails is not written."""
+    """Validate rows, then write them as CSV. A table that fails is not written.
+
+    Every schema refuses a column that it does not name, so after the
+    validation each row is written as a plain list in the schema's order.
+    """
     rows = [dict(row) for row in rows]
     table_schema = validate(rows, name)
     columns = _columns(table_schema)
     buffer = io.StringIO()
-    writer = csv.DictWriter(buffer, fieldnames=columns, lineterminator="\n")
-    writer.writeheader()
-    for row in rows:
-        writer.writerow({key: _cell(row.get(key)) for key in columns})
+    writer = csv.writer(buffer, lineterminator="\n")
+    writer.writerow(columns)
+    writer.writerows([_cell(row.get(key)) for key in columns] for row in rows)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(buffer.getvalue())

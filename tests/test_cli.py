@@ -224,8 +224,12 @@ def test_hot_study_flags_every_row(tmp_path):
         f"{results.name}.md", f"{results.name}.times.md"]
     assert (results / "bitcell.corners.toml").is_file()
 
-    # With [publish] but no --publish, the same runs come from the cache and
-    # the committed outputs are left as they are
+    # With [publish] but no --publish, the committed outputs are left as they
+    # are. The runs come from the cache but for a truncated sweep output,
+    # which is simulated again, and the study writes its tables.
+    data = sorted((tmp_path / "build" / "runs").glob("*/dut0_l0_id_vd.dat"))[0]
+    whole = data.read_text()
+    data.write_text(whole[:1000])
     owner = tmp_path / "owner"
     owner.mkdir()
     (owner / "study.toml").write_text(path.read_text()
@@ -237,16 +241,9 @@ def test_hot_study_flags_every_row(tmp_path):
     assert sorted(entry.name for entry in owner.iterdir()) == ["study.toml"]
     assert len(list((tmp_path / "build" / "reports").glob("*.times.md"))) == 1
 
-    # A truncated sweep output in the cache is simulated again, and the study
-    # writes its tables
-    data = sorted((tmp_path / "build" / "runs").glob("*/dut0_l0_id_vd.dat"))[0]
-    whole = data.read_text()
-    data.write_text(whole[:1000])
-    shutil.rmtree(tmp_path / "build" / "results")
-    done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert f"cached run {data.parent.relative_to(tmp_path)} of" in done.stderr and "is garbled" in done.stderr
+    assert f"cached run {data.parent} of" in done.stderr and "is garbled" in done.stderr
     assert "expected 3439" in done.stderr
     assert data.read_text() == whole
-    assert {table.name for table in (tmp_path / "build").glob("results/*/*.csv")} == {
+    owned, = [folder for folder in (tmp_path / "build" / "results").iterdir() if folder != results]
+    assert {table.name for table in owned.glob("*.csv")} == {
         "device_iv.csv", "device_vth.csv", "supplies.csv", "write_nominal.csv", "qcrit_nominal.csv"}
