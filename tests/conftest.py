@@ -58,9 +58,9 @@ def computed_once(tmp_path_factory, name, compute):
     """compute(folder) in the first worker that asks; every later caller reads its value.
 
     The kit takes some 5 s to load in each ngspice run, so a fixture that
-    several workers need runs its decks once. The lock is held while the
-    value is computed, so a second worker waits for it rather than running
-    the same decks into the same folder.
+    several workers need runs its decks and reads their output once. The
+    lock is held while the value is computed, so a second worker waits and
+    then reads the saved value.
     """
     folder = shared_folder(tmp_path_factory)
     saved = folder / f"{name}.pickle"
@@ -79,10 +79,9 @@ def computed_once(tmp_path_factory, name, compute):
 def kit_cell(tmp_path_factory):
     """The CI study, its cell from stage 1, the cell netlist and a run folder.
 
-    Every worker gets the same netlist path, so equal decks of two tests share
-    their cached run. A module fixture that runs decks into the run folder
-    must go through computed_once, so that two workers never run one deck at
-    the same time.
+    Every worker gets the same netlist path and run folder, so equal decks of
+    two tests share one cached run, and the runner's lock on a run folder makes
+    a second worker wait for a deck that the first is running.
     """
     def build(folder):
         loaded = study.load(CI_STUDY)

@@ -9,7 +9,6 @@ import pytest
 from onqrit import leakage, montecarlo, runner, strike
 from onqrit.errors import OnqritError
 
-from conftest import computed_once
 
 NFET = "sky130_fd_pr__special_nfet_latch"
 PFET = "sky130_fd_pr__special_pfet_latch"
@@ -79,7 +78,7 @@ def study_rows(kit_cell, kit_tables):
 
 
 @pytest.fixture(scope="module")
-def hold_run(kit_cell, tmp_path_factory):
+def hold_run(kit_cell):
     """The leakage-only sample deck on section tt, no mismatch, at the three supplies of the CI study."""
     loaded, drawn, netlist, runs = kit_cell
     timings = {point: strike.Timing(write_window=window, tau_a=loaded.tau_a, tau_b=loaded.tau_b, tau_r=tau_r,
@@ -88,7 +87,7 @@ def hold_run(kit_cell, tmp_path_factory):
     deck = montecarlo.render(drawn, models=strike.models_line(loaded), netlist=netlist, timings=timings,
                              nominal={}, temp_c=loaded.temp_c, reltol=loaded.reltol,
                              write_wordline=loaded.write_wordline, cases=[], direct=False, label="leakage")
-    result = computed_once(tmp_path_factory, "hold_run", lambda folder: runner.run_one(deck, runs))
+    result = runner.run_one(deck, runs)
     assert result.ok, result.reason
     return result.values, {point: timing.vdd for point, timing in timings.items()}
 

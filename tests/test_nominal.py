@@ -7,17 +7,16 @@ import pytest
 
 from onqrit import runner, strike, write
 
-from conftest import computed_once
 
 V_NT = 0.94
 
 
 @pytest.fixture(scope="module")
-def near_threshold(kit_cell, tmp_path_factory):
+def near_threshold(kit_cell):
     loaded, drawn, netlist, runs = kit_cell
     probe = write.render(drawn, models=strike.models_line(loaded), netlist=netlist, vdd=V_NT,
                          temp_c=loaded.temp_c, reltol=loaded.reltol, write_wordline=loaded.write_wordline)
-    measured = computed_once(tmp_path_factory, "near_threshold", lambda folder: runner.run_one(probe, runs))
+    measured = runner.run_one(probe, runs)
     assert measured.ok, measured.reason
     timing = strike.timing_measured(write.figures(measured.values, "write", V_NT), V_NT, loaded)
     return loaded, drawn, netlist, runs, timing
@@ -35,8 +34,8 @@ def nmos_q(near_threshold, timing=None, **options):
 
 
 @pytest.fixture(scope="module")
-def base(near_threshold, tmp_path_factory):
-    outcome = computed_once(tmp_path_factory, "near_threshold_base", lambda folder: nmos_q(near_threshold))
+def base(near_threshold):
+    outcome = nmos_q(near_threshold)
     assert outcome.ok
     return outcome
 
