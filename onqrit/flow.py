@@ -122,9 +122,8 @@ def publish(loaded, name, report_path, corner_path):
     if loaded.publish_reports:
         folder = Path(loaded.publish_reports)
         folder.mkdir(parents=True, exist_ok=True)
-        for stale in folder.glob(f"{loaded.name}-*.md"):
-            if stale.name != report_path.name and stale.stem.rsplit("-", 1)[0] == loaded.name:
-                stale.unlink()
+        for stale in report.study_reports(folder, loaded.name):
+            stale.unlink()
         shutil.copyfile(report_path, folder / report_path.name)
         written.append(folder / report_path.name)
     if loaded.publish_corners:

@@ -435,6 +435,12 @@ def times_text(name, manifest, qcrit_rows, results, samples=None):
     return "\n".join(lines) + "\n"
 
 
+def study_reports(folder, study_name):
+    """Reports and run-time files of one study in folder, whatever their run."""
+    return [path for path in Path(folder).glob(f"{study_name}-*.md")
+            if path.name.split(".")[0].rsplit("-", 1)[0] == study_name]
+
+
 def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=(), samples=None,
           leakage_rows=None, statistics=None):
     """Write the run's report and its run times into folder; returns both paths.
@@ -444,10 +450,8 @@ def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, 
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    study_name = name.rsplit("-", 1)[0]
-    for stale in folder.glob(f"{study_name}-*.md"):
-        if stale.name.split(".")[0].rsplit("-", 1)[0] == study_name:
-            stale.unlink()
+    for stale in study_reports(folder, name.rsplit("-", 1)[0]):
+        stale.unlink()
     path = folder / f"{name}.md"
     path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows, samples, leakage_rows,
                          statistics))
