@@ -555,7 +555,7 @@ stage 6 after the step change            899.3 s      ``sky130_bitcell_ci-8f8fd9
                                                       decks, ``taskset -c 0,1``, 17.5 s per deck
 stage 7 after the step change            1.1 s        the same run
 default study, 200 samples of 12 cases   1,506 s      ``sky130_bitcell-b200ae61``, the decks of
-                                                      ``sky130_bitcell-b7eb0f0d``, 4 cores
+                                                      ``sky130_bitcell-a9ff004a``, 4 cores
 ======================================== ============ ===========================================
 
 The step ceiling of the strike transient was compared on the nominal decks of commit ec57f2d and of
