@@ -15,7 +15,7 @@ import sys
 import time
 from dataclasses import dataclass, field
 from functools import lru_cache
-from pathlib import Path
+from pathlib import Path, PurePosixPath
 from typing import Callable
 
 from onqrit.errors import OnqritError
@@ -199,11 +199,21 @@ def run_key(deck, folder=".", placeholders=()):
     digest.update(str(deck.alters_length).encode())
     if deck.files:
         digest.update(("files " + " ".join(deck.files)).encode())
-    for path in included_files(deck.text, folder):
+    for name, path in portable_order(included_files(deck.text, folder), placeholders):
         stat = path.stat()
-        name = portable(str(path), placeholders)
         digest.update(f"\n{name}\n{_file_digest(str(path), stat.st_size, stat.st_mtime_ns)}".encode())
     return digest.hexdigest()[:20]
+
+
+def portable_order(paths, placeholders):
+    """Each path with its portable name, the kit's files first and then the rest, each by that name.
+
+    The order must not follow the absolute paths: a clone at /ci sorts
+    before a kit at /opt and one at /work after it, and the key hashes the
+    files in this order. Names compare folder by folder, as paths do.
+    """
+    named = [(portable(str(path), placeholders), path) for path in paths]
+    return sorted(named, key=lambda item: (not item[0].startswith("$PDK_ROOT/"), PurePosixPath(item[0]).parts))
 
 
 # ----------------------------------------------------------------------------

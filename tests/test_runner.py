@@ -296,6 +296,25 @@ def test_kit_at_another_place_keeps_the_key(tmp_path, monkeypatch):
     assert keys[0] == keys[1]
 
 
+def test_clones_on_either_side_of_the_kit_get_one_key(tmp_path, monkeypatch):
+    """A clone whose path sorts before the kit's and one that sorts after it hash their files in one order."""
+    kit = tmp_path / "m_kit"
+    kit.mkdir()
+    (kit / "models.sp").write_text("* models of the kit\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    keys = []
+    for name in ("a_clone", "z_clone"):
+        clone = tmp_path / name
+        netlist = clone / "build" / "cell" / "divider.sp"
+        netlist.parent.mkdir(parents=True)
+        netlist.write_text(HALF)
+        text = DIVIDER.format(include=netlist).replace(".include", f'.include "{kit / "models.sp"}"\n.include', 1)
+        deck = runner.Deck("divider", text, ("ratio",))
+        monkeypatch.chdir(clone)
+        keys.append(runner.run_key(deck, placeholders=runner.roots(clone / "build" / "runs")))
+    assert keys[0] == keys[1]
+
+
 def test_placeholder_takes_whole_folder_names_only(tmp_path):
     clone = str(tmp_path / "clone")
     placeholders = ((clone, "$BUILD"),)
