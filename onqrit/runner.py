@@ -210,7 +210,9 @@ def portable_order(paths, placeholders):
 
     The order must not follow the absolute paths: a clone at /ci sorts
     before a kit at /opt and one at /work after it, and the key hashes the
-    files in this order. Names compare folder by folder, as paths do.
+    files in this order. Names compare folder by folder, as paths do, and
+    the kit's files come first, which keeps the keys that a clone sorting
+    after the kit had before, and with them its cache.
     """
     named = [(portable(str(path), placeholders), path) for path in paths]
     return sorted(named, key=lambda item: (not item[0].startswith("$PDK_ROOT/"), PurePosixPath(item[0]).parts))
