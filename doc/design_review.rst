@@ -9,6 +9,7 @@
 .. |Vds| replace:: \|Vds\|
 .. |Id| replace:: \|Id\|
 .. |Vth| replace:: \|Vth\|
+.. |vth0| replace:: \|vth0\|
 
 =========================
 Onqrit design review
@@ -28,8 +29,9 @@ DR-01  high     charge checked against I0 (tau_a - tau_b)     the deck gets the 
                 compared I0 with itself, so I0 x 1000 passed  from the peak current and checks the        ``with_requested_charge`` (1.1% fails on either
                                                               integral against it                         side, 0.9% passes); fault ``charge_scale``
                                                                                                           fails spec row ``charge`` in ``signoff run``
-DR-02  high     a Vth design at +/-3 sigma pushes the         +/-1 sigma design, curvature sweep over     not built: ``onqrit:sensitivity:stage``
-                pull-up into weak inversion at V_NT           +/-3 sigma                                  and ``onqrit:spec:playback``
+DR-02  high     a Vth design at +/-3 sigma pushes the         +/-1 sigma design, curvature sweep over     the sweep of the CI case at V_NT, section 11
+                pull-up into weak inversion at V_NT           +/-3 sigma                                  of the CI report; not built:
+                                                                                                          ``onqrit:spec:playback``
 DR-03  medium   a write from the wrong start state gave no    the write transient writes the opposite     ``test_write.py::test_write_deck_against_strike``
                 edge or a short delay                         state first; a write stage feeds the rest   ``_deck`` (2%, write-1 above write-0),
                                                                                                           ``test_write_from_the_wrong_state_fails`` and
@@ -131,17 +133,16 @@ simulation that could show it. The table gives the outcome.
 No.    Case                                              Run and finding                                  Status
 ====== ================================================= ================================================ =====================
 1      a plus shift of a pull-up's Vth through           pfet latch at |Vgs| = |Vds| = 0.94 V, a one-off  fixed: dVth is the
-       ``delvto`` makes it stronger, so b_i of the       operating-point deck not kept: delvto +38 mV     change of |Vth| and
-       pull-ups would ship with the wrong sense          raised |Id| from 313 nA to 494 nA, so the case   ``devices.delvto``
-                                                         holds
-                                                                                                          turns its sign for a
-                                                                                                          pfet
-                                                                                                          (``test_positive_``
-                                                                                                          ``dvth_weakens_either_``
-                                                                                                          ``kind``); the b_i fit
-                                                                                                          is
-                                                                                                          ``onqrit:sensitivity``
-                                                                                                          ``:stage``
+       ``delvto`` makes it stronger, so b_i of the       operating-point deck not kept: delvto +38 mV     change of |vth0|, and
+       pull-ups would ship with the wrong sense          raised |Id| from 313 nA to 494 nA, so the case   stage 2 measures the
+                                                         holds                                            sign of ``delvto``
+                                                                                                          per model
+                                                                                                          (``test_shifts.py::``
+                                                                                                          ``test_delvto_moves_``
+                                                                                                          ``vth_as_the_model_``
+                                                                                                          ``copy_does``, pfet
+                                                                                                          sign -1); the b_i
+                                                                                                          fit is stage 8
 2      no check compares the Monte Carlo sigma or the    no run can show a missing check; the plan        rows
        Leff-only sigma with anything independent         holds no such check                              ``independent_mean``
                                                                                                           and ``independent_``
@@ -578,3 +579,88 @@ and 36, from 7.7501 to 7.7579 fC and from 7.3610 to 7.3688 fC), each by half a r
 the mean of that case moved from 7.99999 to 8.00015 fC. A first construction that laid the
 breakpoints at every supply cost 13% more time per transient at V_MID, where the window after the
 strike is longer than the write, which is why the choice is made per supply.
+
+10. Findings of the review of revision 4
+========================================
+
+Revision 4 of the architecture reordered stages 8 to 10 and repriced them, and its review found
+DR-18 to DR-23. The table gives each finding with its fix and the test or run that covers it, or
+the pending row that holds a part not built. DR-24 to DR-37 belong to the later release and stay
+with its issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-18
+     - high
+     - The new CI lines were priced at the one-deck rate and as if one session could use both
+       cores, so sensitivity took 440 to 469 s and the total passed 60 minutes.
+     - Each sensitivity case runs two sessions (length and threshold), the curvature sweeps run on
+       one CI case, and the stage is measured on 2 cores against its line of 400 s.
+     - stage 8 of the CI study on 2 cores, section 11 below; the test-time repair of section 9
+   * - DR-19
+     - high
+     - The Leff-only run gave the pull-ups a length spread that the kit's pfet latch does not have.
+     - sigma_L of each device from its own model's ``lint_diff`` term, the pull-ups at drawn
+       length.
+     - not built: ``onqrit:variance:stage``
+   * - DR-20
+     - medium
+     - A replay that turned the sign of a pfet's read-back shift would pass every listed check.
+     - An end-to-end replay check per split case through the model copy's ``vth0``.
+     - not built: ``onqrit:variance:stage``
+   * - DR-21
+     - medium
+     - On the BSIM3 latch models a ``delvto`` of 30 mV moves the pfet's constant-current Vth by
+       28.4 to 28.6 mV, so a 1 mV check of Vth against ``delvto`` fails a correct build.
+     - dVth_i is the shift of the magnitude of ``vth0`` and b_i is per volt of it. Stage 2
+       measures the sign and factor of ``delvto`` onto |Vth| per model and checks ``delvto``
+       against the same move of the model copy's ``vth0`` within 0.1 mV.
+     - ``test_shifts.py::test_delvto_moves_vth_as_the_model_copy_does`` on the kit (sign +1 and
+       factor 0.9942 for the nfet latch, sign -1 and factor 0.9477 for the pfet latch, route
+       errors 0.0009 and 0.0005 mV); ``test_route_error_just_inside_and_just_past_a_tenth_of_a_``
+       ``millivolt``; ``device_shift.csv`` and section 11 of the CI report
+   * - DR-22
+     - low
+     - A start from the predicted Qcrit moves a value by up to one resolution step, so every
+       Vth-only value depends on the coefficients within that step.
+     - The uncertainty of the paired difference includes the step.
+     - not built: ``onqrit:variance:stage``
+   * - DR-23
+     - low
+     - Stage 8 wrote the coefficient table and the split used it before playback had judged it.
+     - The order is sensitivity, playback, split. Stage 8 writes the fitted coefficients alone
+       (``sensitivity_fit.csv``), and playback writes ``sensitivity.csv``.
+     - the stage list of ``flow.py`` (sensitivity last of the built stages, no ``sensitivity.csv``
+       written); playback and its table: ``onqrit:playback:stage``
+
+11. Measurements of the sensitivity stage
+=========================================
+
+Stage 8 was timed on this machine with ``taskset -c 0,1`` in a build folder that held the runs of
+stages 1 to 7 and none of stage 8, while the default study ran on the other 6 cores. The machine
+loads the write deck of stage 4 in about 6.2 s, against 7.9 to 10.9 s on the slowest machine of
+section 7.3 of the architecture. The table gives the figures and the run that made them.
+
+======================================== ============ ===========================================
+Figure                                   Value        Run
+======================================== ============ ===========================================
+stage 8, three CI cases, six sessions    255.0 s      ``sky130_bitcell_ci-c6651dab``, the decks
+                                                      of the present build
+session, NMOS hit on Q at V_NT (swept)   80.0, 79.4 s length, threshold; 39 points each
+session, NMOS hit on Q at V_NOM          85.5, 97.1 s length, threshold; 35 points each
+session, PMOS hit on Q at V_MID          76.9, 73.3 s length, threshold; 35 points each
+stage 2 mapping decks, two models        8.9, 8.5 s   the same run
+======================================== ============ ===========================================
+
+Scaled by the ratio of the write-deck loading times (1.3 to 1.8), the stage would take 330 to
+450 s on the slowest machine, so it may overrun its line of 400 s there by up to 50 s. The
+sessions are already balanced over the two cores (242 and 250 s of session time each), and the
+stage cannot be cut without trimming a design, so the overrun, if it occurs, is reported with the
+CI time of the closing note rather than made up here.

@@ -9,6 +9,7 @@
 .. |Vds| replace:: \|Vds\|
 .. |Id| replace:: \|Id\|
 .. |Vth| replace:: \|Vth\|
+.. |vth0| replace:: \|vth0\|
 
 ======================================
 Onqrit critical-charge method
@@ -179,11 +180,34 @@ and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 
 them. A supply at or below the Vth of a latch device fails the stage, because the sweep then never
 reaches the constant current.
 
-A threshold shift dVth is a change of |Vth| for both kinds and goes into ngspice as ``delvto``,
-which adds to the signed ``vth0``. A pfet therefore takes delvto = -dVth. On the pfet latch at
-|Vgs| = |Vds| = 0.94 V a delvto of +38 mV raised |Id| from 313 nA to 494 nA (a one-off
-operating-point deck, not kept), so the opposite sign would ship a pull-up sensitivity of the
-wrong sense. ``test_devices.py::test_positive_dvth_weakens_either_kind`` holds the rule.
+A threshold shift dVth is a change of the magnitude of the model's ``vth0``, so a positive shift
+weakens a device of either kind, and it goes into ngspice as ``delvto``. The sign and factor that
+map ``delvto`` onto the constant-current |Vth| are measured, never assumed, because they depend
+on the model. Stage 2 runs one mapping deck per core device model at its cell width and length,
+25 C and |Vds| = 0.05 V. The deck reads the ``delvto`` that the tt instance carries and the
+``vth0`` of the instance's own model copy, then sweeps Id-Vg with ``delvto`` at that value plus 0,
+plus 30 and minus 30 mV, and with the model copy's ``vth0`` moved by plus and minus 30 mV
+(``altermod``). Every applied value is read back. The two routes must give the same |Vth| within
+0.1 mV, and the setting that raises |vth0| must lower |Id| at the nominal supply, or the stage
+fails. Stage 2 also records each model's mismatch route. The kit draws the mismatch of both latch
+models into the model copy's ``vth0`` through a term MC_MM_SWITCH x AGAUSS(0, 1, 1) x slope /
+sqrt(L W mult), and a model whose ``vth0`` carries no such term has no known route and fails.
+``device_shift.csv`` holds one row per model. Run ``sky130_bitcell_ci-c6651dab`` gave the table
+below.
+
+================================ ===== ======== ======== ============= ======== ==================
+Model                            Kind  |Vth|    Sign     Factor        Route    Slope (V um)
+                                       (V)               (|Vth| per V  error
+                                                         of delvto)    (mV)
+================================ ===== ======== ======== ============= ======== ==================
+special_nfet_latch               nfet  0.6755   +1       0.9942        0.0009   5.289e-3
+special_pfet_latch               pfet  0.9404   -1       0.9477        0.0005   5.567e-3
+================================ ===== ======== ======== ============= ======== ==================
+
+A positive ``delvto`` therefore lowers |Vth| of the pfet latch, which is BSIM3's rule, and a pfet
+takes delvto = -dVth from the measured sign. A model whose positive ``delvto`` raises |Vth| for
+both kinds, as PSP does, gets a sign of +1 from the same measurement. b_i is per volt of |vth0|,
+and dividing it by the factor gives it per volt of the constant-current |Vth|.
 
 Lengths are changed through ``alter`` after parsing, given in micrometres without a unit suffix
 (the kit sets ``.option scale=1e-6``) and read back after the first analysis, because ``@dev[l]``
@@ -544,7 +568,78 @@ The signoff rows ``fit_mu`` and ``fit_sigma`` fit the CI study's samples of each
 again with the same code and hold the worst disagreement to 5%. The bench leaves out the cases
 that ``signoff/pending`` names as fit misses, and it fails where no case is left to judge.
 
-11. Runs
+11. Sensitivity coefficients
+============================
+
+Stage 8 fits, for each case that the study names, the per-transistor linear models
+
+    Qcrit = K sum(a_i dL_i) + C,    dL_i = (L_i - L_i,drawn) / L_i,drawn
+
+    Qcrit = K sum(b_i dVth_i) + C,  dVth_i in volts of |vth0|
+
+with K the nominal Qcrit of the case, C the fitted intercept and i over the 10 core devices of
+section 1, found by role. The dummies and taps get no factor. Each model has its own design, a
+two-level fractional factorial 2^(10-5) of resolution IV with the generators F = ABCD, G = ABCE,
+H = ABDE, J = ACDE and K = BCDE (32 runs), plus the centre point. Lengths take 85% and 115% of
+drawn, and threshold shifts plus and minus 1 sigma_vth0 of each device. sigma_vth0 is the kit's
+own, its slope divided by sqrt(L W mult) at the device's geometry, evaluated from the kit's files
+at run time: 29.80 mV for the nfet latch (0.21 um by 0.15 um) and 38.42 mV for the pfet latch
+(0.14 um by 0.15 um). The fit is ordinary least squares over the 33 points of a design, and a
+case with a failed design point gets no coefficients and is a listed miss.
+
+The restoring device of a case holds the struck node against the strike: its pull-up for an NMOS
+hit and its pull-downs, both fingers together, for a PMOS hit. A case with curvature sweeps moves
+that device alone over 7 steps, from -3 to +3 sigma_vth0 and from 85% to 115% of its length. The
+one-at-a-time check takes the two points of that device at its design levels (plus and minus 15%
+of length, plus and minus 1 sigma_vth0), from the sweep or as a pair of their own. Their finite
+difference must agree with the fitted K a_i or K b_i, fingers summed, within 10% and with the same
+sign, and the weaker device must give the lower Qcrit. A case that misses is listed by name with
+both figures and stands in ``signoff/pending``.
+
+Each design of a case is one tt session, so a case is two sessions that run side by side. The
+session alters the length (unit-less micrometres) or the ``delvto`` of every core device at each
+point, bisects the case as in section 7 from 0.6 and 1.6 times its nominal Qcrit with five moves
+and the timestep check, and reads every applied value back after the bisection. An applied
+``delvto`` is the value that the instance carries in tt plus the shift with the measured sign,
+because a plain replacement would drop a tt offset that some kit devices carry, and the read-back
+must equal that sum within 1 nV. A length outside the bound bin is flagged with its side in
+``sensitivity_points.csv`` and on the coefficient in ``sensitivity_fit.csv``. Every length
+coefficient of the cell is such a coefficient, because the pull-ups' bin holds 0.15 um alone and
+115% of the nfets' length lies above their bin. ``sensitivity_oat.csv`` holds the checks. These
+are the fitted coefficients. The written coefficient table, ``sensitivity.csv``, comes with the
+playback gate of stage 9.
+
+The CI study runs the three CI cases, the NMOS hit on Q at V_NT and at V_NOM and the PMOS hit on Q at
+V_MID, with the sweeps on the first. The table gives the restoring device of each in run
+``sky130_bitcell_ci-c6651dab``, with the Qcrit change over the design's half range (K a_i x 0.15
+and K b_i x sigma_vth0, fingers summed) and the one-at-a-time error.
+
+======== ======== ========= ========= ========== ========= ========== ========= ========
+Point    Case     Restoring a_i       Change on  b_i (1/V) Change on  OAT L (%) OAT Vth
+                                      L (fC)               Vth (fC)             (%)
+======== ======== ========= ========= ========== ========= ========== ========= ========
+nt       nmos_q   X9        -0.7836   -0.2481    -2.977    -0.2414    0.74      0.31
+nom      nmos_q   X9        -0.6219   -0.7434    -1.088    -0.3332    0.29      1.31
+mid      pmos_q   X1, X2    -0.4834   -2.757     -1.627    -1.844     0.00      0.19
+======== ======== ========= ========= ========== ========= ========== ========= ========
+
+In every CI case the restoring device dominates, with the opposite pull-up (or, for the PMOS hit,
+the opposite pull-up and pull-downs) next, and the access devices, whose wordlines are low, move
+Qcrit by less than 0.01 fC. The coefficients of the restoring device are negative on length and on
+|vth0|, so a longer or higher-threshold restoring device lowers Qcrit, as Section III of Ding, Luo
+and Xie (Impact of Process Variation on Soft Error Vulnerability for Nanometer VLSI Circuits) found
+for the device that restores the flip. Over the design's ranges the length factor moves Qcrit more
+than the threshold factor in all three cases, which agrees with that paper's finding that gate
+length is the most important source, although its threshold range (13% of Vth) is some three
+times the 1 sigma_vth0 used here. At V_NT the two are close (0.248 and 0.241 fC). The one-at-a-time
+error of the PMOS case on length is below 1e-10 %: a bisected value lies on a grid of the bracket
+divided by a power of 2, and the mean differences of that case's design and its pair landed on the
+same multiple. The sweep at V_NT is convex in both factors. At drawn length Qcrit lies 1.8% below
+the fitted length line, and at +3 sigma_vth0 it lies 4.0% above the fitted threshold line, against
+0.3% at +1 sigma, so the linear model holds over the design's range and bends beyond it. Section 11
+of the design review gives the time of the stage on 2 cores.
+
+12. Runs
 ========
 
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
@@ -589,7 +684,7 @@ the present code, study file, kit and ngspice, that the corner file names its ru
 README and this datasheet name only runs of the present code. The bench refuses a cell netlist
 that signoff's netlist does not reach or whose ``* Source:`` line names another macro.
 
-12. Checks
+13. Checks
 ==========
 
 Each figure that signoff does not simulate again is compared once with a hand value or a second
@@ -625,8 +720,19 @@ Window and doublings     stall cell whose pair moves until a set time, just insi
                          just past each second reading                                      doublings
 Window at V_NT           Qcrit with the window doubled, and probes within 0.002% of         resolution
                          Qcrit decided with the normal window                               plus e
-Sign of dVth             +38 mV and -38 mV on both latch models at 0.94 V                   current falls
-                                                                                            with dVth
+delvto route             |Vth| of the nfet and pfet latch under delvto of plus and minus    0.1 mV, and
+                         30 mV against the model copy's vth0 moved alike; route errors      current falls
+                         just inside and past the bound                                     with |vth0|
+tt delvto offset         stand-in latch models in ``tests/cases/`` whose tt instances       1 nV
+                         carry -10.3 and +7.1 mV: the applied value is the offset plus
+                         the shift, and a plain replacement fails the read-back
+Design                   every main effect against every other column and every             no alias
+                         two-factor interaction; F = AB and a repeated generator fail
+Sensitivity fit          a linear function of the 10 factors on the design, and the         1e-12, and 4
+                         same with noise of 0.01 fC                                         standard errors
+One-at-a-time check      differences 9.9% and 10.1% from the fit on both sides, and the     10%
+                         pair in both orders (sign turned)
+sigma_vth0               the kit's slope over sqrt(L W) by hand, both latch models          exact
 Hold and upset peaks     series cell in ``tests/cases/`` (1 fF, 2 MOhm, 1 fF), closed-form  1% of VDD
                          peak of the two-capacitor network, both hits; lone capacitor,
                          V0 -/+ q/C
@@ -676,7 +782,7 @@ of z must lie from -0.5 to 0.5 and its standard deviation from 0.71 to 1.41. A s
 bisection fails prints no z and fails both rows. The planted fault ``fit_swap`` exchanges mu and
 sigma in the values that the fit returns and must fail both fit rows.
 
-13. Hazards
+14. Hazards
 ===========
 
 Four ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that

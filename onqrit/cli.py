@@ -17,7 +17,7 @@ def main(argv=None):
     run = commands.add_parser("study", help="run a study")
     run.add_argument("study", nargs="?", default=DEFAULT_STUDY)
     run.add_argument("--build", default="build")
-    run.add_argument("--last-stage", choices=flow.STAGES[flow.STAGES.index("nominal"):], default="statistics",
+    run.add_argument("--last-stage", choices=flow.STAGES[flow.STAGES.index("nominal"):], default=flow.STAGES[-1],
                      help="stop after this stage")
     run.add_argument("--publish", action="store_true",
                      help="copy the report and corner file of a whole run to the places that [publish] names")

@@ -46,9 +46,8 @@ class Sweep:
 
     Voltages are magnitudes, and lengths and widths are in um. l_um is the
     netlist length. length_um, when given, is applied by alter after parsing,
-    and the Vth current then uses it. dvth_v is a change of |Vth|, applied
-    through delvto. points are (name, |Vgs|) pairs at which |Id| is printed
-    as id_<name>_a.
+    and the Vth current then uses it. points are (name, |Vgs|) pairs at which
+    |Id| is printed as id_<name>_a.
     """
 
     subckt: str
@@ -62,7 +61,6 @@ class Sweep:
     length_um: float | None = None
     points: tuple = ()
     label: str = "device"
-    dvth_v: float = 0.0
 
     @property
     def run_length_um(self):
@@ -86,17 +84,6 @@ class Bin:
     lmax_um: float
     wmin_um: float
     wmax_um: float
-
-
-def delvto(kind, dvth_v):
-    """delvto that changes |Vth| by dvth_v.
-
-    delvto adds to the signed vth0, which is negative for a pfet, so a pfet
-    takes the opposite sign. A positive dvth_v weakens either kind.
-    """
-    if kind not in KINDS:
-        raise OnqritError(f"kind {kind!r} is neither nfet nor pfet")
-    return dvth_v if kind == "nfet" else -dvth_v
 
 
 # ----------------------------------------------------------------------------
@@ -159,8 +146,6 @@ def render(sweep):
     alter = ""
     if sweep.length_um is not None:
         alter = f"\n* Length change\nalter @{path}[l] = {spice(sweep.length_um)}\n"
-    if sweep.dvth_v:
-        alter += f"\n* Threshold shift\nalter @{path}[delvto] = {spice(delvto(sweep.kind, sweep.dvth_v))}\n"
 
     lines = ["", "* Current at named points"] if sweep.points else []
     for name, vgs in sweep.points:

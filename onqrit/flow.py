@@ -10,13 +10,13 @@ import sys
 import time
 from pathlib import Path
 
-from onqrit import __version__, cell, devices, fit, leakage, montecarlo, nominal, plots, report, runner, strike
-from onqrit import study
+from onqrit import __version__, cell, devices, fit, leakage, montecarlo, nominal, plots, report, runner, sensitivity
+from onqrit import shifts, strike, study
 from onqrit import supplies, tables, write
 from onqrit.errors import OnqritError
 
 CORNER_FILE = "bitcell.corners.toml"
-STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics")
+STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics", "sensitivity")
 
 
 # ----------------------------------------------------------------------------
@@ -137,7 +137,7 @@ def publish(loaded, name, report_path, corner_path):
 # ----------------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------------
-def run_study(path, build, last_stage="statistics", publishing=False):
+def run_study(path, build, last_stage=STAGES[-1], publishing=False):
     """Every stage of the study up to last_stage; returns the exit status.
 
     With publishing, a whole run that passed every stage also copies its
@@ -192,6 +192,13 @@ def _run_stages(loaded, build, last_stage, publishing, started):
     manifest["decks"].update({result.label: result.key for result in device_runs})
     devices.write_iv_table(iv_rows, results_dir / "device_iv.csv")
     devices.write_vth_table(vth_rows, results_dir / "device_vth.csv")
+
+    # The delvto mapping serves the threshold shifts of stage 8 alone
+    shift_runs, shift_rows = [], []
+    if loaded.sensitivity is not None:
+        shift_rows = shifts.stage(loaded, drawn, float(v_nom), root, runs=shift_runs)
+        manifest["decks"].update({result.label: result.key for result in shift_runs})
+        shifts.write_table(shift_rows, results_dir / "device_shift.csv")
     drawings = plots.write(iv_rows, vth_rows, build / "plots" / name)
     points_failed = [row for row in iv_rows if row["status"] != "ok"]
     manifest["stages"]["devices"] = "ok" if not points_failed else f"failed points: {len(points_failed)}"
@@ -262,11 +269,34 @@ def _run_stages(loaded, build, last_stage, publishing, started):
         for row in missed:
             print(f"onqrit: miss: {row}", file=sys.stderr)
 
+    # Stage 8, per-transistor coefficients on length and Vth
+    coefficients = None
+    if "sensitivity" in wanted and loaded.sensitivity is None:
+        manifest["stages"]["sensitivity"] = "not run: the study has no [sensitivity] table"
+    elif "sensitivity" in wanted and not failed:
+        bins = {model: devices.model_bins(devices.model_file(loaded, model), model)
+                for model in sorted({device.model for device in drawn.devices})}
+        coefficients = sensitivity.stage(loaded, drawn, str(netlist), write_points, table, shift_rows, root, bins)
+        sensitivity.write_tables(coefficients, results_dir)
+        manifest["decks"].update({result.label: result.key for result in coefficients.results})
+        drawings = plots.write_sweeps(coefficients, build / "plots" / name)
+        missed = sensitivity.misses(coefficients)
+        manifest["stages"]["sensitivity"] = "ok" if not missed else f"misses: {len(missed)}"
+        timed("sensitivity")
+        print(f"onqrit: sensitivity: {len(coefficients.cases)} cases, "
+              f"{sum(len(item.fits) for item in coefficients.cases)} fits, {len(drawings)} plots", file=sys.stderr)
+        for row in missed:
+            print(f"onqrit: miss: {row}", file=sys.stderr)
+    elif "sensitivity" in wanted:
+        manifest["stages"]["sensitivity"] = "not run: a nominal case failed"
+
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
-    written, times = report.write(name, manifest, supply_rows, write_rows, table, write_results + results,
+    sessions = list(coefficients.results) if coefficients is not None else []
+    written, times = report.write(name, manifest, supply_rows, write_rows, table,
+                                  write_results + results + shift_runs + sessions,
                                   build / "reports", vth_rows=vth_rows, samples=found, leakage_rows=held,
-                                  statistics=statistics)
+                                  statistics=statistics, shift_rows=shift_rows, coefficients=coefficients)
     print(f"onqrit: tables in {results_dir}, report {written}, run times {times}", file=sys.stderr)
     status = 0 if not failed and not points_failed else 1
 

@@ -200,3 +200,33 @@ def write_fits(found, folder):
                       "o", color="tab:red", label="direct strikes")
         _save(figure, axes, folder / f"upset_probability_{point}_{case}.png", written)
     return written
+
+
+# ----------------------------------------------------------------------------
+# Sensitivity sweeps
+# ----------------------------------------------------------------------------
+def write_sweeps(found, folder):
+    """Qcrit over the sweep of each swept case's restoring device, with the fitted line; returns the paths."""
+    from onqrit import sensitivity
+
+    folder = _folder(folder)
+    written = []
+    rows = sensitivity.sweep_rows(found)
+    units = {"length": ("relative change of length", 1.0), "vth": ("change of |vth0| (mV)", 1e3)}
+    for item in found.cases:
+        for design_name, (label, scale) in units.items():
+            chosen = [row for row in rows if (row["point"], row["case"], row["design"]) ==
+                      (item.point, item.case.name, design_name) and row["kind"] in ("sweep", "centre")]
+            if not any(row["kind"] == "sweep" for row in chosen):
+                continue
+            devices = "+".join(found.factors[index].device for index in item.rest)
+            figure, axes = _figure(f"{item.case.name} at {item.point}: sweep of {devices}", label, "Qcrit (fC)")
+            passing = [row for row in chosen if row["qcrit_fc"] is not None]
+            axes.plot([row["shift"] * scale for row in passing], [row["qcrit_fc"] for row in passing], "o",
+                      color=_colours(1)[0], label="ngspice")
+            fitted = [row for row in chosen if row["predicted_fc"] is not None]
+            if fitted:
+                axes.plot([row["shift"] * scale for row in fitted], [row["predicted_fc"] for row in fitted], "-",
+                          color="black", label="fitted model")
+            _save(figure, axes, folder / f"sweep_{design_name}_{item.point}_{item.case.name}.png", written)
+    return written

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import statistics
 
-from onqrit import fit, montecarlo, runner
+from onqrit import design, fit, montecarlo, runner, sensitivity, shifts
 
 
 def _number(value, digits=4):
@@ -272,12 +272,160 @@ def fit_lines(found):
     return lines
 
 
+def sensitivity_lines(found, shift_rows):
+    """Coefficients of every case, the delvto mapping, the one-at-a-time check and the sweeps."""
+    generators = ", ".join(f"{letter} = {word}" for letter, word in design.GENERATORS.items())
+    lines = [
+        "",
+        "## 11. Sensitivity coefficients",
+        "",
+        "Each case is fitted as Qcrit = K sum(a_i dL_i) + C on length and Qcrit = K sum(b_i dVth_i) + C on "
+        "threshold, with K its nominal Qcrit, dL_i the relative change of length and dVth_i the change of the "
+        "magnitude of the model's vth0 in volts, so a positive shift weakens a device of either kind. The "
+        f"designs are the 2^(10-5) fractional factorial of resolution {design.resolution()} ({generators}) at "
+        f"{100 * (1 - sensitivity.LENGTH_STEP):g}% and {100 * (1 + sensitivity.LENGTH_STEP):g}% of drawn length "
+        f"and at plus and minus {found.vth_sigmas:g} sigma_vth0, each with its centre point, fitted by ordinary "
+        "least squares. Every point is bisected in a tt session from "
+        f"{sensitivity.BRACKET_LOW:g} and {sensitivity.BRACKET_HIGH:g} times the nominal Qcrit of its case.",
+        "",
+        "The kit draws the mismatch of these models into each instance's own model copy of vth0. The table "
+        "below gives each model's route, the kit's slope of that draw, and the measured mapping of delvto onto "
+        "the magnitude of the constant-current Vth at |Vds| = 0.05 V, from delvto of plus and minus "
+        f"{shifts.SHIFT_V * 1e3:g} mV. Every shift is applied as delvto with that sign, added to the delvto that "
+        "the instance carries in tt, and read back. The route error is the largest difference of |Vth| between "
+        "delvto and the same move of the model copy's vth0.",
+        "",
+        "| Model | Kind | Route | Slope (V um) | \\|Vth\\| (V) | Sign | Factor | Route error (mV) | Run |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in shift_rows:
+        lines.append(f"| {row['model']} | {row['kind']} | {row['route']} | {row['slope_v_um']:g} | "
+                     f"{row['vth_v']:.4f} | {row['sign']:+d} | {row['factor']:.4f} | "
+                     f"{row['route_error_mv']:.4f} | {row['run']} |")
+
+    lines += [
+        "",
+        "The factors are the core devices below, found by role. sigma_vth0 is the kit's slope divided by "
+        "sqrt(L W mult), evaluated at run time.",
+        "",
+        "| Device | Role | Node | Model | sigma_vth0 (mV) |",
+        "|---|---|---|---|---|",
+    ]
+    for factor in found.factors:
+        lines.append(f"| {factor.device} | {factor.role} | {factor.node} | {factor.model} | "
+                     f"{factor.sigma_v * 1e3:.2f} |")
+
+    for item in found.cases:
+        where = f"{item.case.name} at {item.point} ({item.vdd_v:.2f} V)"
+        lines += ["", f"### {where}", ""]
+        if len(item.fits) < len(sensitivity.DESIGNS):
+            left = ", ".join(name for name in sensitivity.DESIGNS if name not in item.fits)
+            lines += [f"No coefficients of the {left} design, because a design point failed.", ""]
+        if not item.fits:
+            continue
+        length, vth = item.fits.get("length"), item.fits.get("vth")
+        parts = [f"K = {_number(item.k_fc, 5)} fC"]
+        if length:
+            parts.append(f"C = {_number(length.c_fc, 5)} fC on length (largest residual "
+                         f"{_number(length.residual_max, 3)} fC, run {item.runs['length']})")
+        if vth:
+            parts.append(f"C = {_number(vth.c_fc, 5)} fC on threshold (largest residual "
+                         f"{_number(vth.residual_max, 3)} fC, run {item.runs['vth']})")
+        lines += [", ".join(parts) + ". The change columns give K c_i times the design step, in fC.", "",
+                  "| Device | Role | a_i | Change on L (fC) | b_i (1/V) | Change on Vth (fC) | Restoring |",
+                  "|---|---|---|---|---|---|---|"]
+        for index, factor in enumerate(found.factors):
+            cells = []
+            for fitted, design_name in ((length, "length"), (vth, "vth")):
+                if fitted is None:
+                    cells += ["", ""]
+                    continue
+                coefficient = fitted.coefficients[index]
+                cells += [f"{coefficient:.4f}",
+                          f"{fitted.k_fc * coefficient * factor.step(design_name, found.vth_sigmas):+.4f}"]
+            lines.append(f"| {factor.device} | {factor.role} | {' | '.join(cells)} | "
+                         f"{'yes' if index in item.rest else ''} |")
+
+    flagged = {}
+    for row in sensitivity.fit_rows(found):
+        if row["extrapolated"]:
+            flagged.setdefault(row["flag"], set()).add(row["device"])
+    if flagged:
+        groups = "; ".join(f"{', '.join(sorted(names))} ({flag})" for flag, names in sorted(flagged.items()))
+        lines += ["", "A length outside the bin that the netlist length binds is model extrapolation. These length "
+                  f"coefficients rest on such points and are flagged in sensitivity_fit.csv: {groups}."]
+    lines += [
+        "",
+        "The one-at-a-time check moves the restoring device alone (both fingers of a pull-down together) to its "
+        "two design levels. Its finite difference must agree with the fitted K a_i or K b_i, fingers summed, "
+        f"within {100 * sensitivity.OAT_TOLERANCE:g}% with the same sign, and the weaker device must give the "
+        "lower Qcrit. Both columns are in fC per unit of shift (per relative length, per volt).",
+        "",
+        "| Point | Case | Design | Devices | Difference | Fit | Error (%) | Status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in sensitivity.check_rows(found):
+        lines.append(f"| {row['point']} | {row['case']} | {row['design']} | {row['devices']} | "
+                     f"{row['difference_fc']:.4f} | {row['fitted_fc']:.4f} | {row['error_pct']:.2f} | "
+                     f"{'pass' if row['passed'] else 'miss: ' + row['reason']} |")
+
+    sweeps = [row for row in sensitivity.sweep_rows(found) if row["kind"] in ("sweep", "centre")]
+    swept = sorted({(row["point"], row["case"]) for row in sweeps if row["kind"] == "sweep"})
+    if swept:
+        lines += [
+            "",
+            "The curvature sweeps move the restoring device alone over 7 steps, from -3 to +3 sigma_vth0 and from "
+            f"{100 * (1 - sensitivity.LENGTH_STEP):g}% to {100 * (1 + sensitivity.LENGTH_STEP):g}% of its length. "
+            "The fitted column is the linear model at the same point. Plots are in build/plots/RUN/.",
+            "",
+            "| Point | Case | Design | Step | Shift | Qcrit (fC) | Fitted (fC) | Difference (%) |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for row in sweeps:
+            if (row["point"], row["case"]) not in swept:
+                continue
+            shift = f"{row['shift']:+.3f}" if row["design"] == "length" else f"{row['shift'] * 1e3:+.2f} mV"
+            difference = (100 * (row["qcrit_fc"] - row["predicted_fc"]) / row["predicted_fc"]
+                          if row["qcrit_fc"] is not None and row["predicted_fc"] else None)
+            lines.append(f"| {row['point']} | {row['case']} | {row['design']} | {row['level']:+d} | {shift} | "
+                         f"{_number(row['qcrit_fc'], 5)} | {_number(row['predicted_fc'], 5)} | "
+                         f"{_number(difference, 3)} |")
+
+    lines += [
+        "",
+        "Section III of Ding, Luo and Xie (Impact of Process Variation on Soft Error Vulnerability for Nanometer "
+        "VLSI Circuits) found gate length the most important source on a 6T cell at plus and minus 15% of length "
+        "against 13% of Vth, and a negative length coefficient for the device that restores the flip. The table "
+        "below sets this study's cases beside those findings. The threshold design here moves each device by "
+        f"{found.vth_sigmas:g} sigma_vth0, some 4% to 5% of its |Vth|, so the two ranges are not the paper's.",
+        "",
+        "| Point | Case | Largest on L (fC) | Largest on Vth (fC) | Dominant | Restoring a_i | Paper |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for item in found.cases:
+        largest = sensitivity.dominant(found, item)
+        if len(largest) < len(sensitivity.DESIGNS):
+            continue
+        (l_device, l_change), (v_device, v_change) = largest["length"], largest["vth"]
+        dominant = "length" if abs(l_change) > abs(v_change) else "threshold"
+        restoring = sum(item.fits["length"].coefficients[index] for index in item.rest)
+        agrees = dominant == "length" and restoring < 0
+        notes = []
+        if dominant != "length":
+            notes.append("threshold dominates, unlike the paper")
+        notes.append("restoring a_i negative, as in the paper" if restoring < 0
+                     else "restoring a_i not negative, unlike the paper")
+        lines.append(f"| {item.point} | {item.case.name} | {l_device} {l_change:+.4f} | {v_device} {v_change:+.4f} | "
+                     f"{dominant} | {restoring:+.4f} | {'agrees' if agrees else 'differs'}: {', '.join(notes)} |")
+    return lines
+
+
 def _points(rows):
     return [point for point in ("nt", "mid", "nom") if any(row["point"] == point for row in rows)]
 
 
 def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), samples=None, leakage_rows=None,
-         statistics=None):
+         statistics=None, shift_rows=(), coefficients=None):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -369,8 +517,11 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
     if statistics is not None:
         lines += fit_lines(statistics)
 
+    if coefficients is not None:
+        lines += sensitivity_lines(coefficients, shift_rows)
+
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 11. Misses", ""]
+    lines += ["", "## 12. Misses", ""]
     if misses:
         lines.append("The nominal cases below failed and have no value.")
         lines.append("")
@@ -385,6 +536,8 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
          "No Monte Carlo case failed in more than 2% of its samples."),
         (statistics, fit.misses, "The fits and direct counts below miss and stand in signoff/pending.",
          "Every fit agrees with its sample moments, and every direct count lies in its region."),
+        (coefficients, sensitivity.misses, "The sensitivity points and checks below miss and stand in "
+         "signoff/pending.", "Every sensitivity point converged, and every one-at-a-time check passed."),
     )
     for found, listed, some, none in stages:
         if found is not None:
@@ -398,7 +551,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
     return "\n".join(lines) + "\n"
 
 
-def times_text(name, manifest, qcrit_rows, results, samples=None):
+def times_text(name, manifest, qcrit_rows, results, samples=None, coefficients=None):
     """Run times of one study run: stage times, the Monte Carlo cost and the time of each deck."""
     lines = [
         f"# Onqrit run times of {name}",
@@ -426,6 +579,9 @@ def times_text(name, manifest, qcrit_rows, results, samples=None):
     counts = {}
     for row in qcrit_rows:
         counts[row["run"]] = counts.get(row["run"], 0) + row["transients"]
+    if coefficients is not None:
+        for row in sensitivity.point_rows(coefficients):
+            counts[row["run"]] = counts.get(row["run"], 0) + row["transients"]
     for result in results:
         loading = runner.load_seconds(result.folder)
         transients = counts.get(result.key)
@@ -442,7 +598,7 @@ def study_reports(folder, study_name):
 
 
 def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=(), samples=None,
-          leakage_rows=None, statistics=None):
+          leakage_rows=None, statistics=None, shift_rows=(), coefficients=None):
     """Write the run's report and its run times into folder; returns both paths.
 
     Earlier reports of the same study in folder are removed first, so that
@@ -454,7 +610,7 @@ def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, 
         stale.unlink()
     path = folder / f"{name}.md"
     path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows, samples, leakage_rows,
-                         statistics))
+                         statistics, shift_rows, coefficients))
     times = folder / f"{name}.times.md"
-    times.write_text(times_text(name, manifest, qcrit_rows, results, samples))
+    times.write_text(times_text(name, manifest, qcrit_rows, results, samples, coefficients))
     return path, times

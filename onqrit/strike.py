@@ -256,21 +256,28 @@ def render(cell, *, models, netlist, timing, temp_c, reltol, write_wordline,
     vdd = timing.vdd
     strike_pulse = decks.wordline_pulses(vdd, [(decks.WORDLINE_DELAY, timing.write_window)])
     ports = decks.port_plan(cell, write_wordline, vdd, strike_pulse)
-    node_a, node_b = cell.nodes
     brackets = {case.name: bracket for case in case_list}
     blocks, outputs, optional = case_blocks(cell, ports, timing, case_list, brackets, move_limit)
 
     lengths, readback, length_outputs = length_lines(cell, overrides)
-    text = decks.template("strike.sp").substitute(
-        common_values(timing),
-        models=models, netlist=netlist, temp_c=spice(temp_c), reltol=spice(reltol),
-        vdd=spice(vdd), port_sources="\n".join(ports.sources), port_nets=" ".join(ports.nets), cell=cell.name,
-        node_a=node_vector(node_a), node_b=node_vector(node_b),
-        length_overrides="\n".join(lengths), write_delays=write.write_block(cell, ports, vdd, strike_pulse),
-        cases="\n".join(blocks), length_readback="\n".join(readback),
-    )
+    text = deck_text(cell, ports, timing, models=models, netlist=netlist, temp_c=temp_c, reltol=reltol,
+                     setup=lengths, write_delays=write.write_block(cell, ports, vdd, strike_pulse),
+                     blocks=blocks, readback=readback)
     outputs = ["write0_delay", "write1_delay"] + length_outputs + outputs
     return Deck(label, text, tuple(outputs), alters_length=bool(overrides), optional=tuple(optional))
+
+
+def deck_text(cell, ports, timing, *, models, netlist, temp_c, reltol, setup, write_delays, blocks, readback):
+    """Text of a strike deck at one supply: setup lines, the write delays, the case blocks, then readback."""
+    node_a, node_b = cell.nodes
+    return decks.template("strike.sp").substitute(
+        common_values(timing),
+        models=models, netlist=netlist, temp_c=spice(temp_c), reltol=spice(reltol),
+        vdd=spice(timing.vdd), port_sources="\n".join(ports.sources), port_nets=" ".join(ports.nets),
+        cell=cell.name, node_a=node_vector(node_a), node_b=node_vector(node_b),
+        length_overrides="\n".join(setup), write_delays=write_delays,
+        cases="\n".join(blocks), length_readback="\n".join(readback),
+    )
 
 
 # ----------------------------------------------------------------------------

@@ -31,6 +31,16 @@ class MonteCarlo:
 
 
 @dataclass(frozen=True)
+class Sensitivity:
+    """Cases of stage 8 as (supply point, case), those with the curvature sweeps, and the Vth level."""
+
+    cases: tuple
+    sweeps: tuple
+    vth_sigmas: float
+    devices: tuple | None = None
+
+
+@dataclass(frozen=True)
 class Study:
     path: Path
     name: str
@@ -53,6 +63,7 @@ class Study:
     reltol: float
     supplies: tuple
     montecarlo: MonteCarlo | None = None
+    sensitivity: Sensitivity | None = None
     publish_corners: Path | None = None
     publish_reports: Path | None = None
 
@@ -154,6 +165,10 @@ def load(path):
         raise OnqritError(f"{where}: reltol {reltol} out of range")
 
     montecarlo = _montecarlo(_section(data, "montecarlo", where), nodes, where + " [montecarlo]")
+    sensitivity = None
+    if "sensitivity" in data:
+        sensitivity = _sensitivity(_section(data, "sensitivity", where), nodes, supplies,
+                                   where + " [sensitivity]")
 
     # Committed outputs, which only the study that owns them names
     publish = data.get("publish", {})
@@ -187,6 +202,7 @@ def load(path):
         reltol=reltol,
         supplies=supplies,
         montecarlo=montecarlo,
+        sensitivity=sensitivity,
         publish_corners=published.get("corners"),
         publish_reports=published.get("reports"),
     )
@@ -224,3 +240,42 @@ def _montecarlo(table, nodes, where):
     if known[0] not in names:
         raise OnqritError(f"{where}: cases must hold {known[0]}, whose bracket the direct strikes check")
     return MonteCarlo(seed_base=seed_base, samples=samples, cases=tuple(names))
+
+
+def _case_pairs(names, known, supplies, key, where):
+    """Entries 'point:case' as (point, case) pairs, each known and distinct."""
+    pairs = []
+    for name in names:
+        parts = name.split(":") if isinstance(name, str) else []
+        if len(parts) != 2 or parts[0] not in supplies or parts[1] not in known:
+            raise OnqritError(f"{where}: {key} entry {name!r} is not 'point:case' with a point from "
+                              f"{list(supplies)} and a case from {known}")
+        pairs.append(tuple(parts))
+    if len(set(pairs)) != len(pairs):
+        raise OnqritError(f"{where}: {key} names a case twice")
+    return tuple(pairs)
+
+
+def _sensitivity(table, nodes, supplies, where):
+    """Cases, sweeps, Vth level and optional factor order of stage 8."""
+    unknown = sorted(set(table) - {"cases", "sweeps", "vth_sigmas", "devices"})
+    if unknown:
+        raise OnqritError(f"{where}: unknown keys {unknown}")
+    known = [f"{polarity}_{node.lower()}" for node in nodes for polarity in POLARITIES]
+    cases = _case_pairs(_get(table, "cases", list, where), known, supplies, "cases", where)
+    if not cases:
+        raise OnqritError(f"{where}: cases is empty")
+    sweeps = _case_pairs(_get(table, "sweeps", list, where), known, supplies, "sweeps", where)
+    outside = [f"{point}:{case}" for point, case in sweeps if (point, case) not in cases]
+    if outside:
+        raise OnqritError(f"{where}: sweeps {outside} are not among the cases")
+    sigmas = _get(table, "vth_sigmas", float, where)
+    if not 0 < sigmas <= 3:
+        raise OnqritError(f"{where}: vth_sigmas must lie above 0 and at most 3, got {sigmas}: "
+                          f"a shift of zero sigma moves no device")
+    devices = None
+    if "devices" in table:
+        devices = tuple(_get(table, "devices", list, where))
+        if not all(isinstance(name, str) and name for name in devices):
+            raise OnqritError(f"{where}: devices must be instance names")
+    return Sensitivity(cases=cases, sweeps=sweeps, vth_sigmas=sigmas, devices=devices)

@@ -196,6 +196,9 @@ def test_hot_study_flags_every_row(tmp_path):
     path = study_file(tmp_path, "temp_c = 25", "temp_c = 150", source=DEFAULT_STUDY)
     text = path.read_text()
     assert MODELS in text
+    # The level-1 stand-ins take no delvto, so the sensitivity stage and its
+    # mapping are left out with the table
+    text = text[:text.index("[sensitivity]")]
     path.write_text(text.replace('supplies = ["nt", "mid", "nom"]', 'supplies = ["nom"]').replace(MODELS, STAND_INS))
     done = onqrit(["study", str(path), "--last-stage", "nominal"], tmp_path)
     assert done.returncode == 0, done.stderr

@@ -467,26 +467,3 @@ def test_schema_rules(table, change, message):
     tables.validate([rows[table]], table)
     with pytest.raises(OnqritError, match=f"table {table}: {message}"):
         tables.validate([{**rows[table], **change}], table)
-
-
-# ----------------------------------------------------------------------------
-# Sign of a threshold shift
-# ----------------------------------------------------------------------------
-def test_delvto_sign():
-    assert devices.delvto("nfet", 0.038) == 0.038
-    assert devices.delvto("pfet", 0.038) == -0.038
-    raises("neither nfet nor pfet", devices.delvto, "nmos", 0.038)
-
-
-@pytest.mark.parametrize("model, w_um", [(NFET, 0.21), (PFET, 0.14)])
-def test_positive_dvth_weakens_either_kind(bitcell, runs, model, w_um):
-    # At |Vgs| = |Vds| = 0.94 V, where the pull-up is about 0.1 V above Vth
-    found = {}
-    for shift in (-0.038, 0.0, 0.038):
-        sweep = dataclasses.replace(kit(bitcell, model, w_um, 0.15, f"shift_{model}_{shift:+g}"),
-                                    vds_v=0.94, vgs_stop_v=0.94, points=(("on", 0.94),), dvth_v=shift)
-        found[shift] = devices.run([sweep], runs)[0]
-    currents = [found[shift]["id_on_a"] for shift in (0.038, 0.0, -0.038)]
-    assert currents[0] < currents[1] < currents[2]
-    vth = [found[shift]["vth_v"] for shift in (-0.038, 0.0, 0.038)]
-    assert vth[1] - vth[0] == pytest.approx(0.038, abs=0.01) and vth[2] - vth[1] == pytest.approx(0.038, abs=0.01)
