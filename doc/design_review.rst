@@ -660,7 +660,7 @@ stage 2 mapping decks, two models        8.9, 8.5 s   the same run
 ======================================== ============ ===========================================
 
 Scaled by the ratio of the write-deck loading times (1.3 to 1.8), the stage would take 330 to
-450 s on the slowest machine, so it may overrun its line of 400 s there by up to 50 s. The
-sessions are already balanced over the two cores (242 and 250 s of session time each), and the
-stage cannot be cut without trimming a design, so the overrun, if it occurs, is reported with the
-CI time of the closing note rather than made up here.
+450 s on the slowest machine, so it may overrun its line of 400 s there by up to 50 s. This is an
+estimate, not a measurement on that machine. The sessions are already balanced over the two cores
+(242 and 250 s of session time each), and the stage cannot be made shorter without trimming a
+design or the bracket, which the architecture fixes.

@@ -770,9 +770,9 @@ def bound_bin(bins, netlist_l_um, netlist_w_um=None):
     return found[0]
 
 
-def length_flag(bins, netlist_l_um, new_l_um):
-    """'' inside the bin that the netlist length binds, else 'below' or 'above'."""
-    bound = bound_bin(bins, netlist_l_um)
+def length_flag(bins, netlist_l_um, new_l_um, netlist_w_um=None):
+    """'' inside the bin that the netlist length (and width, when given) binds, else 'below' or 'above'."""
+    bound = bound_bin(bins, netlist_l_um, netlist_w_um)
     if new_l_um < bound.lmin_um - LENGTH_TOL_UM:
         return "below"
     if new_l_um > bound.lmax_um + LENGTH_TOL_UM:

@@ -273,7 +273,7 @@ def _run_stages(loaded, build, last_stage, publishing, started):
     coefficients = None
     if "sensitivity" in wanted and loaded.sensitivity is None:
         manifest["stages"]["sensitivity"] = "not run: the study has no [sensitivity] table"
-    elif "sensitivity" in wanted and not failed:
+    elif "sensitivity" in wanted:
         bins = {model: devices.model_bins(devices.model_file(loaded, model), model)
                 for model in sorted({device.model for device in drawn.devices})}
         coefficients = sensitivity.stage(loaded, drawn, str(netlist), write_points, table, shift_rows, root, bins)
@@ -287,8 +287,6 @@ def _run_stages(loaded, build, last_stage, publishing, started):
               f"{sum(len(item.fits) for item in coefficients.cases)} fits, {len(drawings)} plots", file=sys.stderr)
         for row in missed:
             print(f"onqrit: miss: {row}", file=sys.stderr)
-    elif "sensitivity" in wanted:
-        manifest["stages"]["sensitivity"] = "not run: a nominal case failed"
 
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")

@@ -272,7 +272,7 @@ def fit_lines(found):
     return lines
 
 
-def sensitivity_lines(found, shift_rows):
+def sensitivity_lines(found, shift_rows, name):
     """Coefficients of every case, the delvto mapping, the one-at-a-time check and the sweeps."""
     generators = ", ".join(f"{letter} = {word}" for letter, word in design.GENERATORS.items())
     lines = [
@@ -357,7 +357,8 @@ def sensitivity_lines(found, shift_rows):
     lines += [
         "",
         "The one-at-a-time check moves the restoring device alone (both fingers of a pull-down together) to its "
-        "two design levels. Its finite difference must agree with the fitted K a_i or K b_i, fingers summed, "
+        f"two design levels ({100 * sensitivity.LENGTH_STEP:g}% of length, {found.vth_sigmas:g} sigma_vth0). Its "
+        "finite difference must agree with the fitted K a_i or K b_i, fingers summed, "
         f"within {100 * sensitivity.OAT_TOLERANCE:g}% with the same sign, and the weaker device must give the "
         "lower Qcrit. Both columns are in fC per unit of shift (per relative length, per volt).",
         "",
@@ -376,7 +377,7 @@ def sensitivity_lines(found, shift_rows):
             "",
             "The curvature sweeps move the restoring device alone over 7 steps, from -3 to +3 sigma_vth0 and from "
             f"{100 * (1 - sensitivity.LENGTH_STEP):g}% to {100 * (1 + sensitivity.LENGTH_STEP):g}% of its length. "
-            "The fitted column is the linear model at the same point. Plots are in build/plots/RUN/.",
+            f"The fitted column is the linear model at the same point. Plots are in build/plots/{name}/.",
             "",
             "| Point | Case | Design | Step | Shift | Qcrit (fC) | Fitted (fC) | Difference (%) |",
             "|---|---|---|---|---|---|---|---|",
@@ -391,13 +392,20 @@ def sensitivity_lines(found, shift_rows):
                          f"{_number(row['qcrit_fc'], 5)} | {_number(row['predicted_fc'], 5)} | "
                          f"{_number(difference, 3)} |")
 
+    shares = []
+    for row in shift_rows:
+        sigmas = {factor.sigma_v for factor in found.factors if factor.model == row["model"]}
+        shares += [found.vth_sigmas * sigma / row["vth_v"] for sigma in sigmas]
+    share = (f"{100 * min(shares):.1f}% to {100 * max(shares):.1f}%" if len(set(shares)) > 1
+             else f"{100 * shares[0]:.1f}%") if shares else "an unmeasured share"
     lines += [
         "",
         "Section III of Ding, Luo and Xie (Impact of Process Variation on Soft Error Vulnerability for Nanometer "
         "VLSI Circuits) found gate length the most important source on a 6T cell at plus and minus 15% of length "
         "against 13% of Vth, and a negative length coefficient for the device that restores the flip. The table "
         "below sets this study's cases beside those findings. The threshold design here moves each device by "
-        f"{found.vth_sigmas:g} sigma_vth0, some 4% to 5% of its |Vth|, so the two ranges are not the paper's.",
+        f"{found.vth_sigmas:g} sigma_vth0, {share} of its |Vth| at |Vds| = 0.05 V, so the two ranges are not "
+        "the paper's.",
         "",
         "| Point | Case | Largest on L (fC) | Largest on Vth (fC) | Dominant | Restoring a_i | Paper |",
         "|---|---|---|---|---|---|---|",
@@ -518,7 +526,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
         lines += fit_lines(statistics)
 
     if coefficients is not None:
-        lines += sensitivity_lines(coefficients, shift_rows)
+        lines += sensitivity_lines(coefficients, shift_rows, name)
 
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
     lines += ["", "## 12. Misses", ""]

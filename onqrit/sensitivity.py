@@ -22,8 +22,9 @@ DESIGNS        = ("length", "vth")
 SWEEP_LEVELS   = (-3, -2, -1, 0, 1, 2, 3)
 SWEEP_SIGMAS   = 3
 
-# One-at-a-time points: the design's own levels of the restoring device
-OAT_LEVELS     = {"length": 3, "vth": 1}
+# One-at-a-time points: the design's own levels of the restoring device, in
+# sweep steps (a third of LENGTH_STEP, one sigma)
+LENGTH_OAT     = 3
 OAT_TOLERANCE  = 0.10
 
 # Bracket of every point, as in the Monte Carlo samples
@@ -53,7 +54,7 @@ class Factor:
     l_um: float
     sigma_v: float
     path: str
-    flags: tuple = ()
+    w_um: float | None = None
 
     def step(self, design_name, vth_sigmas):
         return LENGTH_STEP if design_name == "length" else vth_sigmas * self.sigma_v
@@ -98,12 +99,15 @@ def factors(study, cell, names=None):
         raise OnqritError(f"cell {cell.name} has {len(core)} core devices, and the design has "
                           f"{len(design.LETTERS)} factors")
 
+    # The kit's expression reads the subcircuit's mult, which stage 1 holds
+    # at 1; an m count copies the instance and its one draw, so it does not
+    # enter sigma
     found = []
     for device in core:
         route = shifts.mismatch_route(study, device.model, device.l, device.w)
-        sigma = route.sigma(device.l, device.w, device.mult)
         found.append(Factor(device=device.name, role=device.role, node=device.node, model=device.model,
-                            kind=device.kind, l_um=device.l, sigma_v=sigma, path=strike.device_path(device)))
+                            kind=device.kind, l_um=device.l, w_um=device.w, sigma_v=route.sigma(device.l, device.w),
+                            path=strike.device_path(device)))
     return tuple(found)
 
 
@@ -135,6 +139,16 @@ def _prefix(design_name):
     return "l" if design_name == "length" else "v"
 
 
+def oat_level(design_name, vth_sigmas):
+    """Sweep step of the one-at-a-time pair: the design's level of the restoring device."""
+    if design_name == "length":
+        return LENGTH_OAT
+    if vth_sigmas not in SWEEP_LEVELS[SWEEP_SIGMAS + 1:]:
+        raise OnqritError(f"threshold design at {vth_sigmas} sigma: the one-at-a-time pair needs a whole "
+                          f"number of sigma from 1 to {SWEEP_SIGMAS}")
+    return int(vth_sigmas)
+
+
 def level_name(design_name, level):
     return f"{_prefix(design_name)}s{'m' if level < 0 else 'p'}{abs(level)}"
 
@@ -145,6 +159,7 @@ def points(design_name, factor_list, rest, vth_sigmas, swept, matrix=None):
         raise OnqritError(f"unknown design {design_name!r}, expected one of {DESIGNS}")
     if not (math.isfinite(vth_sigmas) and vth_sigmas > 0):
         raise OnqritError(f"threshold shift of {vth_sigmas} sigma: the design needs a positive shift")
+    oat = oat_level(design_name, vth_sigmas)
     matrix = design.matrix() if matrix is None else matrix
     design.check(matrix)
     if matrix.shape[1] != len(factor_list):
@@ -163,7 +178,7 @@ def points(design_name, factor_list, rest, vth_sigmas, swept, matrix=None):
         levels = [level for level in SWEEP_LEVELS if level != 0]
         kind = "sweep"
     else:
-        levels = [-OAT_LEVELS[design_name], OAT_LEVELS[design_name]]
+        levels = [-oat, oat]
         kind = "oat"
     for level in levels:
         vector = [0.0] * len(factor_list)
@@ -180,7 +195,7 @@ def length_flag(factor_list, shift_vector, bins):
     flags = []
     for factor, shift in zip(factor_list, shift_vector):
         length = factor.l_um * (1 + shift)
-        side = devices.length_flag(bins[factor.model], factor.l_um, length)
+        side = devices.length_flag(bins[factor.model], factor.l_um, length, factor.w_um)
         if side:
             flags.append(f"{factor.device} {side}")
     return ", ".join(flags)
@@ -409,7 +424,7 @@ class CaseResult:
     point: str
     vdd_v: float
     case: strike.Case
-    k_fc: float
+    k_fc: float | None
     rest: tuple
     measured: dict = field(default_factory=dict)
     fits: dict = field(default_factory=dict)
@@ -433,11 +448,10 @@ def _flags(*reasons):
 
 
 def _nominal(qcrit_rows, point, case):
+    """Nominal Qcrit of a case, or None when its nominal run failed."""
     for row in qcrit_rows:
         if row["point"] == point and row["case"] == case.name:
-            if row["status"] != "ok" or row["qcrit_fc"] is None:
-                raise OnqritError(f"nominal case {case.name} at {point} failed ({row['status']}): no bracket")
-            return row["qcrit_fc"]
+            return row["qcrit_fc"] if row["status"] == "ok" else None
     raise OnqritError(f"no nominal Qcrit of {case.name} at {point}: run stage 5 (nominal) first")
 
 
@@ -461,7 +475,7 @@ def stage(study, cell, netlist, write_rows, qcrit_rows, mapping_rows, root, bins
         raise OnqritError(f"no measured delvto mapping of {', '.join(missing)}: run stage 2 (devices) first")
     known = {case.name: case for case in strike.cases(cell.nodes)}
 
-    plans, decks_list = [], []
+    plans, decks_list, skipped = [], [], []
     for point, name in settings.cases:
         if name not in known:
             raise OnqritError(f"sensitivity case {name} is not a case of {cell.name}; cases: {sorted(known)}")
@@ -470,12 +484,17 @@ def stage(study, cell, netlist, write_rows, qcrit_rows, mapping_rows, root, bins
         case = known[name]
         k_fc = _nominal(qcrit_rows, point, case)
         rest = restoring(factor_list, case)
-        timing = strike.timing_from(write_rows[point], study)
         found = CaseResult(point=point, vdd_v=write_rows[point]["vdd_v"], case=case, k_fc=k_fc, rest=rest)
+        if k_fc is None:
+            found.misses.append(f"{point} {name}: not run, because its nominal case failed, so it has no "
+                                f"bracket and no K")
+            skipped.append(found)
+            continue
+        timing = strike.timing_from(write_rows[point], study)
         swept = (point, name) in settings.sweeps
         for design_name in DESIGNS:
             point_list = points(design_name, factor_list, rest, settings.vth_sigmas, swept)
-            _check_points(point_list, OAT_LEVELS[design_name])
+            _check_points(point_list, oat_level(design_name, settings.vth_sigmas))
             label = f"sensitivity {point} {name} {design_name}"
             decks_list.append(render_session(cell, study, netlist, case, timing, k_fc, design_name, factor_list,
                                              point_list, mapping, label))
@@ -496,6 +515,8 @@ def stage(study, cell, netlist, write_rows, qcrit_rows, mapping_rows, root, bins
                 item.flag = length_flag(factor_list, item.point.shifts, bins)
         found.measured[design_name] = measured
         _judge(found, design_name, factor_list, settings.vth_sigmas, label)
+    order = {key: index for index, key in enumerate(settings.cases)}
+    cases_found = sorted(cases_found + skipped, key=lambda item: order[(item.point, item.case.name)])
     return Found(factors=factor_list, vth_sigmas=settings.vth_sigmas, cases=cases_found, results=results,
                  mapping=mapping, temperature_flag=study.flag_reason)
 
@@ -513,17 +534,19 @@ def _judge(found, design_name, factor_list, vth_sigmas, label):
         return
     found.fits[design_name] = fitted
 
-    oat = OAT_LEVELS[design_name]
+    oat = oat_level(design_name, vth_sigmas)
     by_level = {item.point.level: item for item in found.measured[design_name]
                 if item.point.kind in ("sweep", "oat")}
     low, high = by_level[-oat], by_level[oat]
     if low.status != "ok" or high.status != "ok":
         found.misses.append(f"{where}: one-at-a-time check not run, because a point of the pair failed")
         return
-    first = factor_list[found.rest[0]]
-    step = LENGTH_STEP if design_name == "length" else first.sigma_v
-    coefficient = sum(fitted.coefficients[index] for index in found.rest)
-    check = one_at_a_time(low.qcrit_fc, high.qcrit_fc, step, fitted.k_fc * coefficient)
+    # Per unit of the first finger's shift; fingers of unequal sigma move by
+    # their own shifts, so each coefficient is weighted by its shift
+    shifted = high.point.shifts
+    step = shifted[found.rest[0]]
+    change = sum(fitted.coefficients[index] * shifted[index] for index in found.rest)
+    check = one_at_a_time(low.qcrit_fc, high.qcrit_fc, step, fitted.k_fc * change / step)
     found.checks[design_name] = check
     if not check.passed:
         names = "+".join(factor_list[index].device for index in found.rest)

@@ -329,9 +329,10 @@ def outcomes(values, case_list, suffix=""):
     found = []
     for case in case_list:
         name = case.name + suffix
-        code = int(values[f"status_{name}"])
-        if code not in STATUS:
-            raise OnqritError(f"case {name}: unknown status code {code}")
+        value = values[f"status_{name}"]
+        if value not in STATUS:
+            raise OnqritError(f"case {name}: unknown status code {value} in status_{name}")
+        code = int(value)
         peaks = {field: None for field in PEAK_FIELDS}
         if STATUS[code] == "ok":
             missing = [field for field in PEAK_FIELDS if f"{field}_{name}" not in values]

@@ -270,9 +270,11 @@ def _sensitivity(table, nodes, supplies, where):
     if outside:
         raise OnqritError(f"{where}: sweeps {outside} are not among the cases")
     sigmas = _get(table, "vth_sigmas", float, where)
-    if not 0 < sigmas <= 3:
-        raise OnqritError(f"{where}: vth_sigmas must lie above 0 and at most 3, got {sigmas}: "
-                          f"a shift of zero sigma moves no device")
+    if sigmas <= 0:
+        raise OnqritError(f"{where}: vth_sigmas = {sigmas:g}, and a shift of zero sigma moves no device")
+    if sigmas not in (1, 2, 3):
+        raise OnqritError(f"{where}: vth_sigmas must be 1, 2 or 3, the steps of the curvature sweep that "
+                          f"hold the one-at-a-time pair, got {sigmas:g}")
     devices = None
     if "devices" in table:
         devices = tuple(_get(table, "devices", list, where))

@@ -77,6 +77,7 @@ def test_study_table_of_the_stage(tmp_path):
     assert study.load(CI_STUDY).sensitivity.cases == (("nt", "nmos_q"), ("nom", "nmos_q"), ("mid", "pmos_q"))
     changes = (
         ("vth_sigmas = 1.0", "vth_sigmas = 0.0", "a shift of zero sigma"),
+        ("vth_sigmas = 1.0", "vth_sigmas = 1.5", "must be 1, 2 or 3"),
         ('sweeps     = ["nt:nmos_q"]', 'sweeps     = ["mid:nmos_q"]', "are not among the cases"),
         ('"nom:nmos_q", "mid:pmos_q"]', '"nom:nmos_q", "mid:nmos_x"]', "is not 'point:case'"),
         ('"nom:nmos_q", "mid:pmos_q"]', '"nom:nmos_q", "nom:nmos_q"]', "names a case twice"),
@@ -188,7 +189,7 @@ def test_garbled_session_output_fails():
     point_list = sensitivity.points("length", FACTORS, (0,), 1.0, swept=False)
     good = session_values("length", point_list)
     for name, value in (("qcrit_nmos_q_l07", None), ("status_nmos_q_lc", float("nan")),
-                        ("length_x3_l31", "0.15u")):
+                        ("length_x3_l31", "0.15u"), ("status_nmos_q_l05", 0.7)):
         garbled = dict(good)
         if value is None:
             del garbled[name]
@@ -312,7 +313,7 @@ def judged(failed=(), curve=0.0, case=NMOS_Q, bent=0.0):
                                                    failed if design_name == "length" else ())
         if design_name == "vth":
             for entry in item.measured["vth"]:
-                if entry.point.level == sensitivity.OAT_LEVELS["vth"]:
+                if entry.point.level == sensitivity.oat_level("vth", 1.0):
                     entry.qcrit_fc += bent
         sensitivity._judge(item, design_name, FACTORS, 1.0, "test")
     return sensitivity.Found(factors=FACTORS, vth_sigmas=1.0, cases=[item], results=[], mapping=MAPPING)
@@ -356,3 +357,34 @@ def test_a_bent_restoring_device_is_a_listed_miss_of_the_check():
     assert not check.passed and check.error == pytest.approx(0.02 / (2 * 0.0298) / 1.477, rel=1e-3)
     assert any("one-at-a-time check of X1+X2" in miss for miss in sensitivity.misses(found))
     assert found.cases[0].checks["length"].passed
+
+
+def test_fingers_of_unequal_sigma_are_weighted_by_their_own_shifts():
+    # The pull-down fingers of Q with sigmas of 29.8 and 20 mV: a linear case
+    # passes only when each finger's coefficient is taken at its own shift
+    global FACTORS
+    kept = FACTORS
+    try:
+        FACTORS = kept[:3] + (dataclasses.replace(kept[3], sigma_v=0.020),) + kept[4:]
+        found = judged(case=PMOS_Q)
+        check = found.cases[0].checks["vth"]
+        assert check.passed and check.error < 1e-9
+        expected = K_FC * (TRUE_B[2] * 0.0298 + TRUE_B[3] * 0.020) / 0.0298
+        assert check.fitted == pytest.approx(expected, rel=1e-9)
+    finally:
+        FACTORS = kept
+
+
+def test_a_case_whose_nominal_failed_is_listed_and_the_rest_run(kit_cell, tmp_path):
+    loaded, drawn, netlist, _ = kit_cell
+    qcrit_rows = [{"point": "nt", "case": "nmos_q", "status": "timestep", "qcrit_fc": None}]
+    assert sensitivity._nominal(qcrit_rows, "nt", NMOS_Q) is None
+    raises("no nominal Qcrit of pmos_q at nt", sensitivity._nominal, qcrit_rows, "nt", PMOS_Q)
+
+    settings = study.Sensitivity(cases=(("nt", "nmos_q"),), sweeps=(), vth_sigmas=1.0)
+    found = sensitivity.stage(dataclasses.replace(loaded, sensitivity=settings), drawn, netlist,
+                              {"nt": {"vdd_v": 0.94}}, qcrit_rows, list(MAPPING.values()), tmp_path, bins={})
+    assert found.results == [] and len(found.cases) == 1 and not found.cases[0].fits
+    assert sensitivity.misses(found) == ["nt nmos_q: not run, because its nominal case failed, so it has no "
+                                         "bracket and no K"]
+    assert sensitivity.fit_rows(found) == [] and sensitivity.point_rows(found) == []
