@@ -664,3 +664,41 @@ Scaled by the ratio of the write-deck loading times (1.3 to 1.8), the stage woul
 estimate, not a measurement on that machine. The sessions are already balanced over the two cores
 (242 and 250 s of session time each), and the stage cannot be made shorter without trimming a
 design or the bracket, which the architecture fixes.
+
+12. Findings of the review of the sensitivity stage
+===================================================
+
+One fresh reading of the built stage, with one session of its own at V_NT and three small decks,
+found no fault in the committed coefficients and the seven faults below, each in a case that the
+bitcell does not reach. Its own session moved X5 with X6 and X8 alone by plus and minus 1 sigma
+and gave half differences of 0.0562 and 0.1283 fC, against 0.0556 and 0.1291 fC from the fitted
+coefficients. The table gives each fault with its fix and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Fault
+     - Fix
+     - Covered by
+   * - A failed nominal case stopped stage 8 for every case.
+     - A sensitivity case whose nominal failed is listed by name and the others run.
+     - ``test_sensitivity.py::test_a_case_whose_nominal_failed_is_listed_and_the_rest_run``
+   * - The one-at-a-time pair of the threshold design sat at 1 sigma whatever the design's level.
+     - The pair sits at the design's level, which the study file holds to 1, 2 or 3 sigma.
+     - ``test_study_table_of_the_stage`` (1.5 sigma refused)
+   * - Fingers of unequal sigma were compared through the sum of their coefficients.
+     - Each finger's coefficient is weighted by its own shift.
+     - ``test_fingers_of_unequal_sigma_are_weighted_by_their_own_shifts``
+   * - sigma_vth0 took the instance's m count, which the kit's expression does not read.
+     - sigma uses the subcircuit's mult, which stage 1 holds at 1.
+     - ``test_factors_are_the_ten_core_devices_with_the_kit_sigma``
+   * - The report fixed the share of Vth at 4% to 5% and named no plot folder.
+     - Both come from the run.
+     - section 11 of the CI report
+   * - The length flag found the bound bin by length alone.
+     - The flag takes the device's width too.
+     - ``test_the_length_flag_finds_the_bound_bin_by_width_too``
+   * - A status code of 0.7 read as ok.
+     - A status that is not a whole code fails the session.
+     - ``test_garbled_session_output_fails``

@@ -7,7 +7,7 @@ import math
 import numpy
 import pytest
 
-from onqrit import design, sensitivity, shifts, strike, study, tables
+from onqrit import design, devices, sensitivity, strike, study, tables
 from onqrit.errors import OnqritError
 
 from conftest import CI_STUDY
@@ -388,3 +388,12 @@ def test_a_case_whose_nominal_failed_is_listed_and_the_rest_run(kit_cell, tmp_pa
     assert sensitivity.misses(found) == ["nt nmos_q: not run, because its nominal case failed, so it has no "
                                          "bracket and no K"]
     assert sensitivity.fit_rows(found) == [] and sensitivity.point_rows(found) == []
+
+
+def test_the_length_flag_finds_the_bound_bin_by_width_too():
+    # Two bins of one length range, told apart by width alone
+    bins = (devices.Bin(0, 0.1, 0.2, 0.1, 0.5), devices.Bin(1, 0.1, 0.2, 0.5, 1.0))
+    raises("lies in 2 bins", devices.length_flag, bins, 0.15, 0.17)
+    flagged = (dataclasses.replace(FACTORS[0], model="wide", w_um=0.7),)
+    assert sensitivity.length_flag(flagged, (0.5,), {"wide": bins}) == "X9 above"
+    assert sensitivity.length_flag(flagged, (0.1,), {"wide": bins}) == ""

@@ -3,11 +3,10 @@
 # ----------------------------------------------------------------------------
 import dataclasses
 import math
-from pathlib import Path
 
 import pytest
 
-from onqrit import devices, runner, shifts, tables
+from onqrit import runner, shifts, tables
 from onqrit.errors import OnqritError
 
 from conftest import CASES, computed_once
