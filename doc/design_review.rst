@@ -657,7 +657,16 @@ session, NMOS hit on Q at V_NT (swept)   80.0, 79.4 s length, threshold; 39 poin
 session, NMOS hit on Q at V_NOM          85.5, 97.1 s length, threshold; 35 points each
 session, PMOS hit on Q at V_MID          76.9, 73.3 s length, threshold; 35 points each
 stage 2 mapping decks, two models        8.9, 8.5 s   the same run
+default study, every deck simulated      1,762.6 s    ``sky130_bitcell-6bf3ed08``, commit f94ac93,
+                                                      6 cores: 1,270.6 s of samples, 439.6 s of
+                                                      stage 8 (24 sessions)
+default study, from the cache            137 s        ``sky130_bitcell-f9183fba``, the present
+                                                      code, 6 cores
 ======================================== ============ ===========================================
+
+The sections 1 to 10 of the report of ``sky130_bitcell-6bf3ed08`` equal those of
+``sky130_bitcell-b5ea6a0b``, whose decks ran in another checkout, apart from the run name and the
+digests, so the default study's samples were made again here with the same values.
 
 Scaled by the ratio of the write-deck loading times (1.3 to 1.8), the stage would take 330 to
 450 s on the slowest machine, so it may overrun its line of 400 s there by up to 50 s. This is an
