@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from onqrit import decks, devices, runner, strike, tables, write
+from onqrit import decks, devices, runner, shifts, strike, tables, write
 from onqrit.decks import node_vector, spice
 from onqrit.errors import OnqritError
 
@@ -36,8 +36,7 @@ FAILED_SHARE = 0.02
 
 def models_line(study, seed):
     """The kit's mismatch section and the sample's seed."""
-    section = study.section if study.section.endswith("_mm") else f"{study.section}_mm"
-    return f'.lib "{study.models}" {section}\n.option seed={seed}'
+    return f"{shifts.mismatch_section(study)}\n.option seed={seed}"
 
 
 def direct_name(point, index):

@@ -286,7 +286,7 @@ def sensitivity_lines(found, shift_rows, name):
         f"{100 * (1 - sensitivity.LENGTH_STEP):g}% and {100 * (1 + sensitivity.LENGTH_STEP):g}% of drawn length "
         f"and at plus and minus {found.vth_sigmas:g} sigma_vth0, each with its centre point, fitted by ordinary "
         "least squares. Every point is bisected in a tt session from "
-        f"{sensitivity.BRACKET_LOW:g} and {sensitivity.BRACKET_HIGH:g} times the nominal Qcrit of its case.",
+        f"{montecarlo.BRACKET_LOW:g} and {montecarlo.BRACKET_HIGH:g} times the nominal Qcrit of its case.",
         "",
         "The kit draws the mismatch of these models into each instance's own model copy of vth0. The table "
         "below gives each model's route, the kit's slope of that draw, and the measured mapping of delvto onto "

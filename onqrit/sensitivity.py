@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy
 
-from onqrit import decks, design, devices, runner, shifts, strike, tables
+from onqrit import decks, design, devices, montecarlo, runner, shifts, strike, tables
 from onqrit.cell import COUNTED_ROLES
 from onqrit.decks import spice
 from onqrit.errors import OnqritError
@@ -26,11 +26,6 @@ SWEEP_SIGMAS   = 3
 # sweep steps (a third of LENGTH_STEP, one sigma)
 LENGTH_OAT     = 3
 OAT_TOLERANCE  = 0.10
-
-# Bracket of every point, as in the Monte Carlo samples
-BRACKET_LOW    = 0.6
-BRACKET_HIGH   = 1.6
-MOVE_LIMIT     = 5
 
 # Read-back tolerances: a length in metres, relative; delvto in volts
 LENGTH_READ_REL = 1e-9
@@ -60,16 +55,12 @@ class Factor:
         return LENGTH_STEP if design_name == "length" else vth_sigmas * self.sigma_v
 
 
-def _natural(name):
-    return [int(part) if part.isdigit() else part.lower() for part in re.split(r"(\d+)", name)]
-
-
 def core_devices(cell):
     """Core devices by role and node: pull-ups, pull-downs, then access devices."""
     found = []
     for role in ("pull_up", "pull_down", "access"):
         for node in cell.nodes:
-            found += sorted(cell.by_role(role, node), key=lambda device: _natural(device.name))
+            found += sorted(cell.by_role(role, node), key=lambda device: devices._natural(device.name))
     return found
 
 
@@ -91,7 +82,7 @@ def factors(study, cell, names=None):
         if len({name.lower() for name in names}) != len(names):
             raise OnqritError(f"sensitivity devices {list(names)} name a device twice")
         left = sorted({device.name for device in core} - {by_name[name.lower()].name for name in names},
-                      key=_natural)
+                      key=devices._natural)
         if left:
             raise OnqritError(f"sensitivity devices leave out the core devices {', '.join(left)}")
         core = [by_name[name.lower()] for name in names]
@@ -239,7 +230,8 @@ def render_session(cell, study, netlist, case, timing, nominal_fc, design_name, 
     pulse = decks.wordline_pulses(vdd, [(decks.WORDLINE_DELAY, timing.write_window)])
     ports = decks.port_plan(cell, study.write_wordline, vdd, pulse)
     nominal = nominal_fc * 1e-15
-    bracket = {case.name: (BRACKET_LOW * nominal, BRACKET_HIGH * nominal)}
+    # Bracket and moves of a Monte Carlo sample
+    bracket = {case.name: (montecarlo.BRACKET_LOW * nominal, montecarlo.BRACKET_HIGH * nominal)}
 
     setup, outputs, optional = [], [], []
     if design_name == "vth":
@@ -256,7 +248,7 @@ def render_session(cell, study, netlist, case, timing, nominal_fc, design_name, 
             raise OnqritError(f"{label}: point name {point.name!r} is not a lower-case identifier")
         lines, readback, read_outputs = point_lines(design_name, factor_list, point, mapping)
         case_text, case_outputs, case_optional = strike.case_blocks(cell, ports, timing, [case], bracket,
-                                                                    MOVE_LIMIT, suffix=f"_{point.name}")
+                                                                    montecarlo.MOVE_LIMIT, suffix=f"_{point.name}")
         blocks.append("\n".join(lines + case_text + readback))
         outputs += case_outputs + read_outputs
         optional += case_optional

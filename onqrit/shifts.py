@@ -4,7 +4,6 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 from onqrit import decks, devices, runner, tables
 from onqrit.decks import spice
@@ -35,11 +34,9 @@ class Route:
     """Where a model draws its vth0 mismatch, and the kit's slope of it."""
 
     model: str
-    bin: int
     route: str
     slope_parameter: str
     slope: float
-    source: str
 
     def sigma(self, l_um, w_um, mult=1):
         """sigma of vth0 in volts: the kit's slope / sqrt(l w mult), l and w in um."""
@@ -119,8 +116,7 @@ def route_of(model_file, model, l_um, w_um, files, reached_by):
     slope = numbers.pop()
     if not (math.isfinite(slope) and slope > 0):
         raise OnqritError(f"model {model}: {slope_parameter} = {slope} gives no vth0 mismatch")
-    return Route(model=model, bin=bound.index, route=ROUTE_VTH0, slope_parameter=slope_parameter, slope=slope,
-                 source=Path(sorted(values)[0]).name)
+    return Route(model=model, route=ROUTE_VTH0, slope_parameter=slope_parameter, slope=slope)
 
 
 # ----------------------------------------------------------------------------

@@ -218,6 +218,11 @@ def _relative(text, where):
     return path
 
 
+def case_names(nodes):
+    """Names of the cell's cases, both polarities on each storage node."""
+    return [f"{polarity}_{node.lower()}" for node in nodes for polarity in POLARITIES]
+
+
 def _montecarlo(table, nodes, where):
     """Seeds, sample count and cases of stage 6."""
     unknown = sorted(set(table) - {"seed_base", "samples", "cases"})
@@ -233,7 +238,7 @@ def _montecarlo(table, nodes, where):
     if seed_base + samples - 1 > SEED_MAX:
         raise OnqritError(f"{where}: seed_base + samples - 1 exceeds ngspice's largest seed {SEED_MAX}")
     names = _get(table, "cases", list, where)
-    known = [f"{polarity}_{node.lower()}" for node in nodes for polarity in POLARITIES]
+    known = case_names(nodes)
     wrong = [name for name in names if name not in known]
     if not names or wrong or len(set(names)) != len(names):
         raise OnqritError(f"{where}: cases must be distinct names from {known}, got {names}")
@@ -261,7 +266,7 @@ def _sensitivity(table, nodes, supplies, where):
     unknown = sorted(set(table) - {"cases", "sweeps", "vth_sigmas", "devices"})
     if unknown:
         raise OnqritError(f"{where}: unknown keys {unknown}")
-    known = [f"{polarity}_{node.lower()}" for node in nodes for polarity in POLARITIES]
+    known = case_names(nodes)
     cases = _case_pairs(_get(table, "cases", list, where), known, supplies, "cases", where)
     if not cases:
         raise OnqritError(f"{where}: cases is empty")
