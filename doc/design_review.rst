@@ -660,8 +660,10 @@ stage 2 mapping decks, two models        8.9, 8.5 s   the same run
 default study, every deck simulated      1,762.6 s    ``sky130_bitcell-6bf3ed08``, commit f94ac93,
                                                       6 cores: 1,270.6 s of samples, 439.6 s of
                                                       stage 8 (24 sessions)
-default study, from the cache            137 s        ``sky130_bitcell-f9183fba``, the present
-                                                      code, 6 cores
+default study, from the cache            137 s        ``sky130_bitcell-f9183fba``, commit
+                                                      fbeea2a, 6 cores; the present run
+                                                      ``sky130_bitcell-954dbc49`` read the same
+                                                      decks from the cache
 ======================================== ============ ===========================================
 
 The sections 1 to 10 of the report of ``sky130_bitcell-6bf3ed08`` equal those of
