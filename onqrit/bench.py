@@ -6,10 +6,10 @@ import os
 import re
 from pathlib import Path
 
-from onqrit import cell, fit, flow, montecarlo, pending, runner, strike, study, tables, write
+from onqrit import cell, fit, flow, montecarlo, pending, playback, runner, strike, study, tables, write
 from onqrit.errors import OnqritError
 
-BENCHES = ("nominal", "sample", "rising", "fit")
+BENCHES = ("nominal", "sample", "rising", "fit", "playback")
 PENDING = Path("signoff/pending")
 RUN_LINE = re.compile(r"from run (\S+?)\.?\s")
 
@@ -245,8 +245,26 @@ def fit_bench(loaded):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# playback: the playback gate, recomputed from the written tables
+# ----------------------------------------------------------------------------
+def playback_bench(loaded):
+    vdd, _ = _corner()
+    results = results_folder(loaded)
+    point = _point(write.read_table(results / "write_nominal.csv"), vdd)
+    named = playback.pending_cases(pending.read(PENDING))
+    figures = playback.bench_figures(playback.read_points(results / "playback.csv"),
+                                     tables.read(results / "sensitivity.csv", "sensitivity"), point, named)
+    for case, (name, judged) in figures.items():
+        print(f"# {case} at {point}: worst error {judged.error_fc:.6g} fC at {name}, bound {judged.bound_fc:.6g} fC")
+        print(f"playback_ratio_{case} = {judged.ratio:.6g}")
+    print(f"playback_ratio = {max(judged.ratio for _, judged in figures.values()):.6g}")
+    return 0
+
+
 def run(name, path):
     if name not in BENCHES:
         raise OnqritError(f"unknown bench {name}; benches: {', '.join(BENCHES)}")
     loaded = study.load(path)
-    return {"nominal": nominal, "sample": sample, "rising": rising, "fit": fit_bench}[name](loaded)
+    return {"nominal": nominal, "sample": sample, "rising": rising, "fit": fit_bench,
+            "playback": playback_bench}[name](loaded)

@@ -10,13 +10,13 @@ import sys
 import time
 from pathlib import Path
 
-from onqrit import __version__, cell, devices, fit, leakage, montecarlo, nominal, plots, report, runner, sensitivity
-from onqrit import shifts, strike, study
+from onqrit import __version__, cell, devices, fit, leakage, montecarlo, nominal, playback, plots, report, runner
+from onqrit import sensitivity, shifts, strike, study
 from onqrit import supplies, tables, write
 from onqrit.errors import OnqritError
 
 CORNER_FILE = "bitcell.corners.toml"
-STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics", "sensitivity")
+STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics", "sensitivity", "playback")
 
 
 # ----------------------------------------------------------------------------
@@ -271,11 +271,11 @@ def _run_stages(loaded, build, last_stage, publishing, started):
 
     # Stage 8, per-transistor coefficients on length and Vth
     coefficients = None
+    bins = {model: devices.model_bins(devices.model_file(loaded, model), model)
+            for model in sorted({device.model for device in drawn.devices})}
     if "sensitivity" in wanted and loaded.sensitivity is None:
         manifest["stages"]["sensitivity"] = "not run: the study has no [sensitivity] table"
     elif "sensitivity" in wanted:
-        bins = {model: devices.model_bins(devices.model_file(loaded, model), model)
-                for model in sorted({device.model for device in drawn.devices})}
         coefficients = sensitivity.stage(loaded, drawn, str(netlist), write_points, table, shift_rows, root, bins)
         sensitivity.write_tables(coefficients, results_dir)
         manifest["decks"].update({result.label: result.key for result in coefficients.results})
@@ -288,13 +288,35 @@ def _run_stages(loaded, build, last_stage, publishing, started):
         for row in missed:
             print(f"onqrit: miss: {row}", file=sys.stderr)
 
+    # Stage 9, the model on unseen points and the written coefficient table
+    replayed = None
+    if "playback" in wanted and loaded.playback is None:
+        manifest["stages"]["playback"] = "not run: the study has no [playback] table"
+    elif "playback" in wanted and coefficients is None:
+        manifest["stages"]["playback"] = "not run: the sensitivity stage did not run"
+    elif "playback" in wanted:
+        replayed = playback.stage(loaded, drawn, str(netlist), write_points, coefficients, root, bins)
+        playback.write_tables(replayed, coefficients, results_dir)
+        manifest["decks"].update({result.label: result.key for result in replayed.results})
+        drawings = plots.write_playback(replayed, build / "plots" / name)
+        missed = playback.misses(replayed)
+        manifest["stages"]["playback"] = "ok" if not missed else f"misses: {len(missed)}"
+        timed("playback")
+        print(f"onqrit: playback: {sum(len(item.points) for item in replayed.cases)} points of "
+              f"{len(replayed.cases)} cases, {sum(item.written for item in replayed.cases)} cases written to "
+              f"sensitivity.csv, {len(drawings)} plots", file=sys.stderr)
+        for row in missed:
+            print(f"onqrit: miss: {row}", file=sys.stderr)
+
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
     sessions = list(coefficients.results) if coefficients is not None else []
+    sessions += list(replayed.results) if replayed is not None else []
     written, times = report.write(name, manifest, supply_rows, write_rows, table,
                                   write_results + results + shift_runs + sessions,
                                   build / "reports", vth_rows=vth_rows, samples=found, leakage_rows=held,
-                                  statistics=statistics, shift_rows=shift_rows, coefficients=coefficients)
+                                  statistics=statistics, shift_rows=shift_rows, coefficients=coefficients,
+                                  replayed=replayed)
     print(f"onqrit: tables in {results_dir}, report {written}, run times {times}", file=sys.stderr)
     status = 0 if not failed and not points_failed else 1
 

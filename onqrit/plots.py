@@ -230,3 +230,38 @@ def write_sweeps(found, folder):
                           color="black", label="fitted model")
             _save(figure, axes, folder / f"sweep_{design_name}_{item.point}_{item.case.name}.png", written)
     return written
+
+
+def write_playback(found, folder):
+    """Error histogram of every playback point, and prediction against direct value per case; returns the paths."""
+    from onqrit import playback
+
+    folder = _folder(folder)
+    written = []
+    counts, errors = playback.histogram(found)
+    if errors:
+        figure, axes = _figure("Playback error of every converged point", "(prediction - direct) / direct (%)",
+                               "points")
+        edges = playback.HISTOGRAM_EDGES
+        low, high = min(edges[0], math.floor(min(errors))), max(edges[-1], math.ceil(max(errors)))
+        axes.hist(errors, bins=numpy.arange(low, high + 0.5, 0.5), color=_colours(1)[0], label="points")
+        for limit in (-100 * playback.BOUND_REL, 100 * playback.BOUND_REL):
+            axes.axvline(limit, color="black", linestyle="--")
+        _save(figure, axes, folder / "playback_error.png", written)
+
+    kinds = [kind for kind, _ in playback.KINDS]
+    colours = dict(zip(kinds, _colours(len(kinds))))
+    for item in found.cases:
+        if not item.judged:
+            continue
+        figure, axes = _figure(f"{item.case.name} at {item.point}: playback", "direct Qcrit (fC)",
+                               "predicted Qcrit (fC)")
+        for kind in kinds:
+            names = [point.name for point in item.points if point.kind == kind and point.name in item.judged]
+            axes.plot([item.measured[name].qcrit_fc for name in names], [item.predictions[name] for name in names],
+                      "o", color=colours[kind], label=kind.replace("_", "-"))
+        values = [item.measured[name].qcrit_fc for name in item.judged]
+        line = numpy.linspace(min(values), max(values), 2)
+        axes.plot(line, line, "-", color="black", label="equal")
+        _save(figure, axes, folder / f"playback_{item.point}_{item.case.name}.png", written)
+    return written

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import statistics
 
-from onqrit import design, fit, montecarlo, runner, sensitivity, shifts
+from onqrit import design, fit, montecarlo, playback, runner, sensitivity, shifts
 
 
 def _number(value, digits=4):
@@ -428,12 +428,96 @@ def sensitivity_lines(found, shift_rows, name):
     return lines
 
 
+def playback_lines(found, name):
+    """Playback of every case by kind, the gate, the error histogram and the second route."""
+    lines = [
+        "",
+        "## 12. Playback",
+        "",
+        f"Each case is judged on 30 points that the fit never saw, drawn with PCG64 from seed {found.seed} and the "
+        "case's name: 10 two-level points outside the fractional design, 10 points with every factor uniform in its "
+        "design range, each kind alternating between the length and the threshold design, and 10 combined points "
+        "that draw both. A one-design point is predicted by its design's model. A combined point adds the two "
+        "models with one intercept, the mean of the two fitted C. Each point sets every length and every delvto, "
+        "reads them back, and is bisected in one of two tt sessions per case from "
+        f"{playback.BRACKET_LOW:g} and {playback.BRACKET_HIGH:g} times its prediction. The gate holds the worst "
+        f"error of a case to {100 * playback.BOUND_REL:g}% of the direct value or {playback.BOUND_FC:g} fC, "
+        "whichever is larger. The ratio is the error divided by that bound.",
+        "",
+        "| Point | Case | Converged | Worst point | Kind | Predicted (fC) | Direct (fC) | Error (%) | Ratio | "
+        "Written | Runs |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for item in found.cases:
+        runs = ", ".join(item.runs[session] for session in playback.SESSIONS if session in item.runs)
+        if item.worst is None:
+            lines.append(f"| {item.point} | {item.case.name} | 0 of {len(item.points)} | | | | | | | no | {runs} |")
+            continue
+        point_name, judged = item.worst
+        direct = item.measured[point_name].qcrit_fc
+        kind = next(point.kind for point in item.points if point.name == point_name)
+        lines.append(f"| {item.point} | {item.case.name} | {len(item.judged)} of {len(item.points)} | {point_name} | "
+                     f"{kind} | {item.predictions[point_name]:.5g} | {direct:.5g} | "
+                     f"{100 * judged.error_fc / direct:.2f} | {judged.ratio:.3f} | "
+                     f"{'yes' if item.written else 'no: ' + item.held_back} | {runs} |")
+
+    for item in found.cases:
+        if not item.judged:
+            continue
+        lines += ["", f"The points of {item.case.name} at {item.point} ({item.vdd_v:.2f} V) give the errors below "
+                  "by kind, in % of the direct value, signed as prediction less direct.", "",
+                  "| Kind | Design | Points | Mean error (%) | Least (%) | Greatest (%) | Worst ratio |",
+                  "|---|---|---|---|---|---|---|"]
+        for kind, _ in playback.KINDS:
+            for design_name in ("length", "vth", "both"):
+                names = [point.name for point in item.points
+                         if point.kind == kind and point.design == design_name and point.name in item.judged]
+                if not names:
+                    continue
+                errors = [100 * (item.predictions[point] - item.measured[point].qcrit_fc)
+                          / item.measured[point].qcrit_fc for point in names]
+                lines.append(f"| {kind} | {design_name} | {len(names)} | {sum(errors) / len(errors):+.2f} | "
+                             f"{min(errors):+.2f} | {max(errors):+.2f} | "
+                             f"{max(item.judged[point].ratio for point in names):.3f} |")
+
+    counts, errors = playback.histogram(found)
+    if errors:
+        lines += ["", f"The error histogram of all {len(errors)} converged points is below, in % of the direct "
+                  f"value, signed as prediction less direct. The plot is in build/plots/{name}/.", "",
+                  "| Error (%) | Points |", "|---|---|"]
+        lines += [f"| {label} | {count} |" for label, count in counts]
+
+    route = found.route
+    if route is not None:
+        lines += [
+            "",
+            f"The second route bisects point {route.name} of {route.case} at {route.point} again in a deck whose "
+            "instance lines carry the point's lengths and whose model copies carry its shifts in vth0 (altermod), "
+            "with no alter of a device and no delvto. The first point whose every length lies in the bin of its "
+            "drawn length is taken, because the netlist cannot bind another bin. The two values must agree within "
+            "one resolution step plus the timestep margin e.",
+            "",
+            "| Point | Case | Playback point | Session (fC) | Second route (fC) | Difference (fC) | Bound (fC) | "
+            "Status | Run |",
+            "|---|---|---|---|---|---|---|---|---|",
+            f"| {route.point} | {route.case} | {route.name} | {_number(route.session_fc, 6)} | "
+            f"{_number(route.route_fc, 6)} | {_number(route.difference_fc, 3)} | {_number(route.bound_fc, 3)} | "
+            f"{'pass' if route.passed else 'miss: ' + route.reason} | {route.run} |",
+        ]
+    written = [f"{item.case.name} at {item.point}" for item in found.cases if item.written]
+    held = [f"{item.case.name} at {item.point} ({item.held_back})" for item in found.cases if not item.written]
+    lines += ["", "sensitivity.csv holds the coefficients of " + (", ".join(written) if written else "no case") + "."]
+    if held:
+        lines += [f"It leaves out {', '.join(held)}."]
+    return lines
+
+
 def _points(rows):
     return [point for point in ("nt", "mid", "nom") if any(row["point"] == point for row in rows)]
 
 
 def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), samples=None, leakage_rows=None,
-         statistics=None, shift_rows=(), coefficients=None):
+         statistics=None, shift_rows=(), coefficients=None, replayed=None):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -528,8 +612,11 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
     if coefficients is not None:
         lines += sensitivity_lines(coefficients, shift_rows, name)
 
+    if replayed is not None:
+        lines += playback_lines(replayed, name)
+
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 12. Misses", ""]
+    lines += ["", "## 13. Misses", ""]
     if misses:
         lines.append("The nominal cases below failed and have no value.")
         lines.append("")
@@ -546,6 +633,9 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
          "Every fit agrees with its sample moments, and every direct count lies in its region."),
         (coefficients, sensitivity.misses, "The sensitivity points and checks below miss and stand in "
          "signoff/pending.", "Every sensitivity point converged, and every one-at-a-time check passed."),
+        (replayed, playback.misses, "The playback cases below miss, are left out of sensitivity.csv and stand in "
+         "signoff/pending.", "Every playback point converged, every case met the playback gate, and the second "
+         "route agreed."),
     )
     for found, listed, some, none in stages:
         if found is not None:
@@ -559,7 +649,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
     return "\n".join(lines) + "\n"
 
 
-def times_text(name, manifest, qcrit_rows, results, samples=None, coefficients=None):
+def times_text(name, manifest, qcrit_rows, results, samples=None, coefficients=None, replayed=None):
     """Run times of one study run: stage times, the Monte Carlo cost and the time of each deck."""
     lines = [
         f"# Onqrit run times of {name}",
@@ -590,6 +680,9 @@ def times_text(name, manifest, qcrit_rows, results, samples=None, coefficients=N
     if coefficients is not None:
         for row in sensitivity.point_rows(coefficients):
             counts[row["run"]] = counts.get(row["run"], 0) + row["transients"]
+    if replayed is not None:
+        for row in playback.playback_rows(replayed):
+            counts[row["run"]] = counts.get(row["run"], 0) + row["transients"]
     for result in results:
         loading = runner.load_seconds(result.folder)
         transients = counts.get(result.key)
@@ -606,7 +699,7 @@ def study_reports(folder, study_name):
 
 
 def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=(), samples=None,
-          leakage_rows=None, statistics=None, shift_rows=(), coefficients=None):
+          leakage_rows=None, statistics=None, shift_rows=(), coefficients=None, replayed=None):
     """Write the run's report and its run times into folder; returns both paths.
 
     Earlier reports of the same study in folder are removed first, so that
@@ -618,7 +711,7 @@ def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, 
         stale.unlink()
     path = folder / f"{name}.md"
     path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows, samples, leakage_rows,
-                         statistics, shift_rows, coefficients))
+                         statistics, shift_rows, coefficients, replayed))
     times = folder / f"{name}.times.md"
-    times.write_text(times_text(name, manifest, qcrit_rows, results, samples, coefficients))
+    times.write_text(times_text(name, manifest, qcrit_rows, results, samples, coefficients, replayed))
     return path, times

@@ -221,43 +221,64 @@ def point_lines(design_name, factor_list, point, mapping):
     return lines, readback, outputs
 
 
+def base_lines(factor_list, mapping, label):
+    """Read of the delvto that each instance carries in tt, before any point alters it."""
+    lines, outputs = ["* delvto that each instance carries in tt"], []
+    for factor in factor_list:
+        if factor.model not in mapping:
+            raise OnqritError(f"{label}: no measured delvto mapping of {factor.model}")
+        lines += [f"let {_base(factor)} = @{factor.path}[delvto]", f"print {_base(factor)}"]
+        outputs.append(_base(factor))
+    return lines, outputs
+
+
+def session_deck(cell, study, netlist, case, timing, entries, label, setup=(), outputs=(), alters_length=False):
+    """One tt session of one case: a bisection after each entry's own control lines.
+
+    entries are (name, lines, readback, read_outputs, bracket), with the
+    starting bracket in coulombs; every name that a bisection prints ends
+    in _<name>.
+    """
+    vdd = timing.vdd
+    pulse = decks.wordline_pulses(vdd, [(decks.WORDLINE_DELAY, timing.write_window)])
+    ports = decks.port_plan(cell, study.write_wordline, vdd, pulse)
+    outputs, optional, blocks = list(outputs), [], []
+    for name, lines, readback, read_outputs, bracket in entries:
+        if not _NAME.match(name):
+            raise OnqritError(f"{label}: point name {name!r} is not a lower-case identifier")
+        low, high = bracket
+        if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+            raise OnqritError(f"{label}: point {name}: bracket {low:g} to {high:g} C is no start for a bisection")
+        case_text, case_outputs, case_optional = strike.case_blocks(cell, ports, timing, [case], {case.name: bracket},
+                                                                    montecarlo.MOVE_LIMIT, suffix=f"_{name}")
+        blocks.append("\n".join(list(lines) + case_text + list(readback)))
+        outputs += case_outputs + list(read_outputs)
+        optional += case_optional
+
+    text = strike.deck_text(cell, ports, timing, models=strike.models_line(study), netlist=netlist,
+                            temp_c=study.temp_c, reltol=study.reltol, setup=list(setup), write_delays="",
+                            blocks=blocks, readback=[])
+    return runner.Deck(label, text, tuple(outputs), alters_length=alters_length, optional=tuple(optional))
+
+
 def render_session(cell, study, netlist, case, timing, nominal_fc, design_name, factor_list, point_list,
                    mapping, label):
     """One tt session: every point of one design of one case, each bisected from the nominal bracket."""
     if not (math.isfinite(nominal_fc) and nominal_fc > 0):
         raise OnqritError(f"{label}: nominal Qcrit {nominal_fc} fC is no start for the bracket")
-    vdd = timing.vdd
-    pulse = decks.wordline_pulses(vdd, [(decks.WORDLINE_DELAY, timing.write_window)])
-    ports = decks.port_plan(cell, study.write_wordline, vdd, pulse)
     nominal = nominal_fc * 1e-15
     # Bracket and moves of a Monte Carlo sample
-    bracket = {case.name: (montecarlo.BRACKET_LOW * nominal, montecarlo.BRACKET_HIGH * nominal)}
+    bracket = (montecarlo.BRACKET_LOW * nominal, montecarlo.BRACKET_HIGH * nominal)
 
-    setup, outputs, optional = [], [], []
+    setup, outputs = [], []
     if design_name == "vth":
-        setup.append("* delvto that each instance carries in tt")
-        for factor in factor_list:
-            if factor.model not in mapping:
-                raise OnqritError(f"{label}: no measured delvto mapping of {factor.model}")
-            setup += [f"let {_base(factor)} = @{factor.path}[delvto]", f"print {_base(factor)}"]
-            outputs.append(_base(factor))
-
-    blocks = []
+        setup, outputs = base_lines(factor_list, mapping, label)
+    entries = []
     for point in point_list:
-        if not _NAME.match(point.name):
-            raise OnqritError(f"{label}: point name {point.name!r} is not a lower-case identifier")
         lines, readback, read_outputs = point_lines(design_name, factor_list, point, mapping)
-        case_text, case_outputs, case_optional = strike.case_blocks(cell, ports, timing, [case], bracket,
-                                                                    montecarlo.MOVE_LIMIT, suffix=f"_{point.name}")
-        blocks.append("\n".join(lines + case_text + readback))
-        outputs += case_outputs + read_outputs
-        optional += case_optional
-
-    text = strike.deck_text(cell, ports, timing, models=strike.models_line(study), netlist=netlist,
-                            temp_c=study.temp_c, reltol=study.reltol, setup=setup, write_delays="",
-                            blocks=blocks, readback=[])
-    return runner.Deck(label, text, tuple(outputs), alters_length=design_name == "length",
-                       optional=tuple(optional))
+        entries.append((point.name, lines, readback, read_outputs, bracket))
+    return session_deck(cell, study, netlist, case, timing, entries, label, setup, outputs,
+                        alters_length=design_name == "length")
 
 
 # ----------------------------------------------------------------------------
@@ -274,49 +295,62 @@ class Measured:
     flag: str = ""
 
 
+def number(values, name, label):
+    """A finite value of the session's output; a missing or garbled one fails."""
+    if name not in values:
+        raise OnqritError(f"{label}: no {name} in the session's output")
+    value = values[name]
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        raise OnqritError(f"{label}: {name} = {value!r} is not a number")
+    return float(value)
+
+
+def base_values(values, factor_list, label):
+    return {factor.device: number(values, _base(factor), label) for factor in factor_list}
+
+
+def check_readback(values, design_name, factor_list, point, mapping, bases, label):
+    """Every value that a point applied must read back as applied."""
+    for factor, shift in zip(factor_list, point.shifts):
+        read = number(values, _read_name(design_name, factor, point), label)
+        if design_name == "length":
+            wanted = factor.l_um * (1 + shift) * 1e-6
+            good = math.isclose(read, wanted, rel_tol=LENGTH_READ_REL)
+            unit = "m"
+        else:
+            wanted = bases[factor.device] + shifts.delvto(mapping[factor.model], shift)
+            good = abs(read - wanted) <= DELVTO_READ_V
+            unit = "V"
+        if not good:
+            raise OnqritError(f"{label}: point {point.name}: {factor.device} was set to {wanted:.9g} {unit}, "
+                              f"ngspice read back {read:.9g} {unit}")
+
+
+def measured_point(values, case, point, label):
+    """Outcome of the bisection of one point; a failed one keeps its status and gets no value."""
+    suffix = f"_{point.name}"
+    for field_name in strike.CASE_FIELDS:
+        number(values, f"{field_name}_{case.name}{suffix}", label)
+    outcome, = strike.outcomes(values, [case], suffix)
+    good = outcome.ok
+    return Measured(point=point, status=outcome.status,
+                    qcrit_fc=outcome.qcrit * 1e15 if good else None,
+                    uncertainty_fc=outcome.uncertainty * 1e15 if good else None,
+                    transients=outcome.transients,
+                    reason="" if good else f"bisection ended with {outcome.status}")
+
+
 def read_session(values, design_name, factor_list, point_list, case, mapping, label):
     """Checked outcome of every point of a finished session.
 
     A missing or garbled value, or a read-back that differs from the
     applied value, fails the session.
     """
-    def number(name):
-        if name not in values:
-            raise OnqritError(f"{label}: no {name} in the session's output")
-        value = values[name]
-        if not (isinstance(value, (int, float)) and math.isfinite(value)):
-            raise OnqritError(f"{label}: {name} = {value!r} is not a number")
-        return float(value)
-
-    bases = {}
-    if design_name == "vth":
-        bases = {factor.device: number(_base(factor)) for factor in factor_list}
-
+    bases = base_values(values, factor_list, label) if design_name == "vth" else {}
     found = []
     for point in point_list:
-        for factor, shift in zip(factor_list, point.shifts):
-            read = number(_read_name(design_name, factor, point))
-            if design_name == "length":
-                wanted = factor.l_um * (1 + shift) * 1e-6
-                good = math.isclose(read, wanted, rel_tol=LENGTH_READ_REL)
-                unit = "m"
-            else:
-                wanted = bases[factor.device] + shifts.delvto(mapping[factor.model], shift)
-                good = abs(read - wanted) <= DELVTO_READ_V
-                unit = "V"
-            if not good:
-                raise OnqritError(f"{label}: point {point.name}: {factor.device} was set to {wanted:.9g} {unit}, "
-                                  f"ngspice read back {read:.9g} {unit}")
-        suffix = f"_{point.name}"
-        for field_name in strike.CASE_FIELDS:
-            number(f"{field_name}_{case.name}{suffix}")
-        outcome, = strike.outcomes(values, [case], suffix)
-        good = outcome.ok
-        found.append(Measured(point=point, status=outcome.status,
-                              qcrit_fc=outcome.qcrit * 1e15 if good else None,
-                              uncertainty_fc=outcome.uncertainty * 1e15 if good else None,
-                              transients=outcome.transients,
-                              reason="" if good else f"bisection ended with {outcome.status}"))
+        check_readback(values, design_name, factor_list, point, mapping, bases, label)
+        found.append(measured_point(values, case, point, label))
     return found
 
 

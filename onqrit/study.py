@@ -41,6 +41,13 @@ class Sensitivity:
 
 
 @dataclass(frozen=True)
+class Playback:
+    """Seed of the unseen points of stage 9, drawn for every case of stage 8."""
+
+    seed: int
+
+
+@dataclass(frozen=True)
 class Study:
     path: Path
     name: str
@@ -64,6 +71,7 @@ class Study:
     supplies: tuple
     montecarlo: MonteCarlo | None = None
     sensitivity: Sensitivity | None = None
+    playback: Playback | None = None
     publish_corners: Path | None = None
     publish_reports: Path | None = None
 
@@ -169,6 +177,11 @@ def load(path):
     if "sensitivity" in data:
         sensitivity = _sensitivity(_section(data, "sensitivity", where), nodes, supplies,
                                    where + " [sensitivity]")
+    playback = None
+    if "playback" in data:
+        if sensitivity is None:
+            raise OnqritError(f"{where}: [playback] judges the coefficients of [sensitivity], which the study lacks")
+        playback = _playback(_section(data, "playback", where), where + " [playback]")
 
     # Committed outputs, which only the study that owns them names
     publish = data.get("publish", {})
@@ -203,6 +216,7 @@ def load(path):
         supplies=supplies,
         montecarlo=montecarlo,
         sensitivity=sensitivity,
+        playback=playback,
         publish_corners=published.get("corners"),
         publish_reports=published.get("reports"),
     )
@@ -286,3 +300,14 @@ def _sensitivity(table, nodes, supplies, where):
         if not all(isinstance(name, str) and name for name in devices):
             raise OnqritError(f"{where}: devices must be instance names")
     return Sensitivity(cases=cases, sweeps=sweeps, vth_sigmas=sigmas, devices=devices)
+
+
+def _playback(table, where):
+    """Seed of the playback points of stage 9."""
+    unknown = sorted(set(table) - {"seed"})
+    if unknown:
+        raise OnqritError(f"{where}: unknown keys {unknown}")
+    seed = _get(table, "seed", int, where)
+    if not 0 < seed < 2 ** 63:
+        raise OnqritError(f"{where}: seed must be a positive integer below 2^63, got {seed}")
+    return Playback(seed=seed)
