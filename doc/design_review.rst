@@ -713,3 +713,68 @@ coefficients. The table gives each fault with its fix and the test that covers i
    * - A status code of 0.7 read as ok.
      - A status that is not a whole code fails the session.
      - ``test_garbled_session_output_fails``
+
+13. Findings of the review of the playback stage
+================================================
+
+Stage 9 was built as section 5.3 of the architecture plans it, with three choices of its own. A
+combined point adds the two models with the mean of their intercepts. The points of a case are
+drawn from the study's seed and the case's name, so the CI and the default study judge a shared
+case on the same points. The written table holds a case only when its one-at-a-time checks passed
+too. The first run of the CI study failed its own second route by -0.232 fC against a bound of
+0.016 fC, because the route deck gave each shift the sign of the model's tt ``vth0`` and dropped
+the sign of the shift. One fresh reading then worked the built stage through its code and tables,
+recomputed the 90 predictions of the CI run from ``sensitivity.csv``, planted faults in copies of
+the bench's input and of the prediction code, and ran copies of the route deck with one change
+each. It found the faults below, each now fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 32 32
+
+   * - Fault
+     - Fix
+     - Covered by
+   * - The route deck wrote ``copysign(shift, vth0)``, which keeps the sign of ``vth0`` and drops
+       the shift's, so half the threshold shifts of the route point were turned.
+     - The route writes the shift with the sign of the tt ``vth0`` applied to it, and reads every
+       copy back after the bisection.
+     - ``test_vth0_change_raises_the_magnitude_with_the_shift_sign_kept``,
+       ``test_second_route_read_backs`` (a mirrored shift fails)
+   * - The committed default report and the datasheet's run names were of the earlier code, so
+       ``test_published.py`` failed at the first commit of the stage.
+     - Every study was run again and the report and names updated.
+     - ``test_published.py``
+   * - The bench judged only the rows that it found. A written case with no playback rows, a case
+       cut to one point, a case with its worst rows dropped (ratio 0.082 for 0.273) and a
+       prediction column scaled by 3 all passed.
+     - The bench takes the cases from the study. Each judged case must be written and hold exactly
+       p00 to p29 of the three kinds, and each prediction, the written worst ratio and the point
+       count must equal the ones made again.
+     - ``test_bench_catches_a_table_that_lost_rows_or_figures``, ``test_bench_bad_input_fails``
+   * - The second route took a threshold point with every length drawn, because no random length
+       point fits the netlist bins, so the instance lines carried nothing.
+     - The first combined point draws its lengths inside the netlist bins, and the route takes a
+       point that moves both lengths and thresholds.
+     - ``test_garbled_session_stops_the_stage_before_any_table`` (route point p20, nfet lengths
+       moved, pull-ups drawn); run ``sky130_bitcell_ci-2f951443``, both routes 2.11023 fC
+   * - Nothing held the playback row's corners to the pending list, and a pending row that named a
+       written case was passed over silently.
+     - A test holds every corner whose cases all stand on the list out of the row, with that row
+       in its reason, and the bench fails on a named case that is written and prints the named
+       cases that it leaves out.
+     - ``test_pending_playback_rows_agree_with_the_playback_row_corners``,
+       ``test_bench_bad_input_fails``
+   * - A failed route held back only its own case, while every case shifts its thresholds the same
+       way.
+     - A route miss holds back every case, with that reason.
+     - ``test_a_route_miss_holds_back_every_case``
+   * - A case that missed through a failed point was listed without its worst error, and the plot
+       drew 0.5% bins against the report's 1%.
+     - The miss line gives the worst error over the converged points, and the plot takes 1% bins
+       with the bound labelled.
+     - ``test_a_failed_point_misses_the_case_and_gets_no_value``
+
+The fit rows of the locked limits have the same gap as the fourth fault. They are locked, so a
+corner whose every fit case stood on the pending list could not be left out of those rows here.
+No fit case stands on the list, so the gap is not met today.

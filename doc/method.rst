@@ -42,9 +42,9 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
 stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
-Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-6d995cff``,
-``sky130_bitcell_32x512-969130da``, ``sky130_bitcell_1rw1r_32x256-cc4bb3f4`` and
-``sky130_bitcell_ci-4d408def``). Only the roles and names of the 0.08 um devices differ on the last
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-5943d476``,
+``sky130_bitcell_32x512-24943ea1``, ``sky130_bitcell_1rw1r_32x256-62fc7072`` and
+``sky130_bitcell_ci-2f951443``). Only the roles and names of the 0.08 um devices differ on the last
 macro. Each of the three runs 50 mismatch samples of the NMOS hit on Q with the seeds of the CI
 study. On the first two macros they equal the CI study's first 50 samples to the last digit, Qcrit,
 write delays and leakage alike. The last macro writes its devices in another order, and the kit
@@ -142,10 +142,10 @@ between the two 10 mV points that bracket the first crossing. The max-gm Vth, at
 only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
 subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
 device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
-run ``sky130_bitcell_ci-4d408def``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+run ``sky130_bitcell_ci-2f951443``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
 (240). Both are validated against their JSON schemas before they are written. Plots of every group
 go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
-at 25 C from run ``sky130_bitcell_ci-4d408def``, where a pfet's values are negative.
+at 25 C from run ``sky130_bitcell_ci-2f951443``, where a pfet's values are negative.
 
 ========================================= ============ ============ ============
 Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
@@ -172,7 +172,7 @@ extrapolation flags of the table points that a value is taken from.
 The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
 length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
 TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-4d408def`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-2f951443`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
 and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
 and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
 0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
@@ -192,7 +192,7 @@ plus 30 and minus 30 mV, and with the model copy's ``vth0`` moved by plus and mi
 fails. Stage 2 also records each model's mismatch route. The kit draws the mismatch of both latch
 models into the model copy's ``vth0`` through a term MC_MM_SWITCH x AGAUSS(0, 1, 1) x slope /
 sqrt(L W mult), and a model whose ``vth0`` carries no such term has no known route and fails.
-``device_shift.csv`` holds one row per model. Run ``sky130_bitcell_ci-4d408def`` gave the table
+``device_shift.csv`` holds one row per model. Run ``sky130_bitcell_ci-2f951443`` gave the table
 below.
 
 ================================ ===== ======== ======== ============= ======== ==================
@@ -243,7 +243,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-4d408def``.
+0.08% of the charge in run ``sky130_bitcell_ci-2f951443``.
 
 4. Write and regeneration
 =========================
@@ -271,7 +271,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-4d408def``.
+``sky130_bitcell_ci-2f951443``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -328,7 +328,7 @@ where they force fewer points than the ceiling applied as the maximum step from 
 over the write, the settling and the longest window after the strike. Elsewhere the ceiling is
 the maximum step of the whole transient, as in the first decks. In the CI study the breakpoints
 are used at V_NOM (tau_r / 20 = 1.92 ps against a write step of 44 ps), and V_MID and V_NT keep
-the ceiling as the maximum step. At V_NOM the nominal deck of run ``sky130_bitcell_ci-4d408def``
+the ceiling as the maximum step. At V_NOM the nominal deck of run ``sky130_bitcell_ci-2f951443``
 takes 2,007 time points per strike transient, where the same deck with the ceiling from t = 0
 (commit ec57f2d) took 3,088 (ngspice's ``rusage tranpoints``), and every nominal Qcrit is the same
 to the last digit. Of the 600 sample cases of that run, two at V_NOM moved, each by less than one
@@ -378,7 +378,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-4d408def``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-2f951443``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
@@ -450,7 +450,7 @@ sample with the reason ``direct``. A case with more than 2% failed samples is a 
 
 For each case the stage writes the sample mean, the standard deviation over N - 1, sigma/mu and the
 adjusted skewness G1 to ``qcrit_moments.csv``, beside ``qcrit_samples.csv`` and
-``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-4d408def``.
+``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-2f951443``.
 
 ======== ======== ============ ============ ========== ========== ============ ========
 Point    VDD (V)  Case         Nominal (fC) Mean (fC)  Sigma (fC) Sigma/mu     Skewness
@@ -482,7 +482,7 @@ nom      9 of 100          44 of 100         90 of 100
 No direct strike contradicted its sample's bracket.
 
 The hold leakage of the nominal cell (section ``tt``) agrees with the sum of the device tables'
-off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-4d408def``, section 8 of its report). The sum adds the
+off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-2f951443``, section 8 of its report). The sum adds the
 fixed 1e-14 A of each reverse-biased junction of the devices that sit at Vds = 0 in hold (X0, X3
 and X12 when Q stores 1, X4, X7 and X13 when it stores 0), without which the core figure misses by
 34.8% at V_NT.
@@ -520,7 +520,7 @@ acceptance region of the fitted P(Q) at its charge for that number of samples, a
 level of 0.27% over the nine charges, split evenly over both tails of each. A count outside is a
 miss with both values, in ``direct_counts.csv`` and on the pending list.
 
-The table gives the fit of run ``sky130_bitcell_ci-4d408def``. Every case agrees with its moments
+The table gives the fit of run ``sky130_bitcell_ci-2f951443``. Every case agrees with its moments
 and every direct count lies in its region. The fit stage took 1.1 s on 2 cores (``taskset -c 0,1``)
 in the timed run of this build, and the six fits took 0.08 s of the 2.6 s of an earlier one, the
 plots the rest (sections 8 and 9 of the design review name both runs).
@@ -538,7 +538,7 @@ nom      pmos_q       100     56.37     56.45     0.14    2.42       2.41       
 ======== ============ ======= ========= ========= ======= ========== ========== ======= ========
 
 The default study runs 200 samples of all four cases at each supply. Its run
-``sky130_bitcell-954dbc49`` has its report committed beside the CI study's. Its sample decks were
+``sky130_bitcell-353423d0`` has its report committed beside the CI study's. Its sample decks were
 simulated once in this build, on 6 of the machine's 8 cores while other work held the rest, in
 1,763 s for the whole study (1,271 s for the samples and 440 s for stage 8), and the present run
 read every deck from the cache. Its sections 1 to 10 equal those of the report that the previous
@@ -608,12 +608,12 @@ must equal that sum within 1 nV. A length outside the bound bin is flagged with 
 ``sensitivity_points.csv`` and on the coefficient in ``sensitivity_fit.csv``. Every length
 coefficient of the cell is such a coefficient, because the pull-ups' bin holds 0.15 um alone and
 115% of the nfets' length lies above their bin. ``sensitivity_oat.csv`` holds the checks. These
-are the fitted coefficients. The written coefficient table, ``sensitivity.csv``, comes with the
-playback gate of stage 9.
+are the fitted coefficients. The written coefficient table, ``sensitivity.csv``, holds only the
+cases that pass the playback gate of stage 9 (section 12).
 
 The CI study runs the three CI cases, the NMOS hit on Q at V_NT and at V_NOM and the PMOS hit on Q at
 V_MID, with the sweeps on the first. The table gives the restoring device of each in run
-``sky130_bitcell_ci-4d408def``, with the Qcrit change over the design's half range (K a_i x 0.15
+``sky130_bitcell_ci-2f951443``, with the Qcrit change over the design's half range (K a_i x 0.15
 and K b_i x sigma_vth0, fingers summed) and the one-at-a-time error.
 
 ======== ======== ========= ========= ========== ========= ========== ========= ========
@@ -641,13 +641,97 @@ the fitted length line, and at +3 sigma_vth0 it lies 4.0% above the fitted thres
 0.3% at +1 sigma, so the linear model holds over the design's range and bends beyond it. Section 11
 of the design review gives the time of the stage on 2 cores.
 
-The default study runs all 12 cases with their sweeps (run ``sky130_bitcell-954dbc49``). Every
+The default study runs all 12 cases with their sweeps (run ``sky130_bitcell-353423d0``). Every
 one-at-a-time check passes, the largest error being 1.55% (PMOS hit on Q_bar at V_NOM, threshold),
 and the length factor moves Qcrit more than the threshold factor in every case. A case on Q_bar
 gives the coefficients of its mirror case on Q within the bisection's resolution (the restoring
 a_i of the NMOS hits at V_NT are -0.7836 on Q and -0.7834 on Q_bar).
 
-12. Runs
+12. Playback
+============
+
+Stage 9 judges the fitted models of each sensitivity case on 30 points that the fit never saw, and
+writes the coefficient table that the user gets. The points are drawn with numpy's PCG64 from the
+study's ``[playback] seed`` and the case's name, so a case draws the same points in every study
+that shares the seed. They come in three kinds, each inside the design ranges of section 11.
+
+========== ======= ==================================================================================
+Kind       Points  Shifts
+========== ======= ==================================================================================
+two_level  10      every factor at its design level, plus or minus; a sign vector that is a run of
+                   the fractional design is drawn again; the points alternate between the length
+                   and the threshold design
+uniform    10      every factor uniform between its two design levels, alternating between the
+                   designs as above
+combined   10      every length and every threshold shift uniform in its range, both at once; the
+                   first point keeps its lengths inside their netlist bins (see below)
+========== ======= ==================================================================================
+
+A one-design point is predicted by its own model, K sum(a_i dL_i) + C_L or K sum(b_i dVth_i) + C_V.
+A combined point adds both sums to one intercept, the mean of C_L and C_V, because both intercepts
+estimate the same nominal cell. A point that equals any point of stage 8 (a design run, a centre,
+a sweep point or a one-at-a-time point) within 1e-9 of the design step is refused, as is a point
+outside the ranges or a repeated one.
+
+Each case runs two tt sessions of 15 points. Every point sets the length and the ``delvto`` of all
+10 core devices (the tt ``delvto`` plus the shift with the measured sign, section 2), bisects the
+case as in section 7 from 0.85 and 1.15 times its prediction with five moves and the timestep
+check, and reads every applied value back. A failed point keeps its status and reason and gets no
+value, and its case misses. The error of a point is the magnitude of the prediction less the
+direct value, and the gate holds the worst error of a case to the larger of 5% of the direct value
+and 0.05 fC. The two bounds meet at 1 fC. A case passes when all 30 points converge and the worst
+ratio of error to bound is at most 1.
+
+``sensitivity.csv`` holds the coefficients of every case that passed the gate and both
+one-at-a-time checks of section 11, in the columns of ``sensitivity_fit.csv`` with the case's worst
+ratio and its number of points. A case that misses is left out, listed in the report with its worst
+error and the point that gave it, and named in ``signoff/pending`` as
+``onqrit:playback:POINT_CASE`` with that figure until it passes. ``playback.csv`` holds every point
+with its kind, both shift vectors, the prediction, the direct value, its uncertainty, the error,
+the bound and the ratio.
+
+A second route checks the shifts of one point end to end. The pull-ups' bin holds 0.15 um alone
+and the nfets' bin ends at 0.1505 um, so a length point of the design ranges seldom fits a
+netlist. The first combined point of each case therefore draws its lengths inside the bins that
+the drawn lengths bind, the nfets from 85% of drawn up to 0.1505 um and the pull-ups at drawn,
+because a bin narrower than a tenth of the design step keeps its device at drawn. That point of
+the first case is bisected again in a deck whose instance lines carry its lengths and whose model
+copies carry its shifts in ``vth0`` (``altermod``), with no ``alter`` of a device and no
+``delvto``. The shift raises the magnitude of ``vth0``, so it takes the sign of the tt ``vth0``
+that stage 2 read, not the ``delvto`` mapping that it checks. The deck reads every copy's ``vth0``
+and every length back after the bisection, so a copy shared between instances would show, and the
+two values must agree within one resolution step plus e. A miss holds back every case from
+``sensitivity.csv``, because every case shifts its devices the same way. ``playback_route.csv``
+holds the comparison.
+
+The table gives the worst point of each CI case in run ``sky130_bitcell_ci-2f951443``.
+
+======== ======== ======== ========= ========== ========== ========== ======
+Point    Case     Worst    Kind      Predicted  Direct     Error (%)  Ratio
+                  point              (fC)       (fC)
+======== ======== ======== ========= ========== ========== ========== ======
+nt       nmos_q   p18      uniform   2.2873     2.2565     1.37       0.273
+nom      nmos_q   p18      uniform   7.9998     7.9202     1.01       0.201
+mid      pmos_q   p18      uniform   37.939     37.783     0.41       0.082
+======== ======== ======== ========= ========== ========== ========== ======
+
+All 90 points converged, and every case passed and is written. The length points are predicted
+above their direct values on average (by 0.89% for the uniform length points of the NMOS hit at
+V_NT), because Qcrit is convex in length and the model's plane, fitted through the design's
+corners, lies above the cell near drawn length (section 11). The threshold points agree within
+0.3%, and the combined points, which add both models, within 1.13%. A direct value lies on the
+bisection's grid, 0.85 times the prediction plus a multiple of 0.3 times the prediction over a
+power of 2, so the errors fall on a grid of about 0.06% and equal errors recur between cases. The
+second route at point p20 of the NMOS hit at V_NT, with the nfets at 85.6% to 98.1% of drawn length and
+every device shifted, gave 2.11023 fC, the session's value.
+
+The default study (run ``sky130_bitcell-353423d0``) judged the 360 points of its 12 cases. All
+converged and every case passed, the worst being 2.09% (ratio 0.419) for the NMOS hit on Q_bar at
+V_NT, at a combined point, so ``sensitivity.csv`` holds all 12 cases. The error histogram of that
+run has 335 of the 360 points within 1% of the direct value and one point from 2% to 3%. Its
+second route, at the same point p20 of the NMOS hit on Q at V_NT, agreed exactly.
+
+13. Runs
 ========
 
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
@@ -692,7 +776,7 @@ the present code, study file, kit and ngspice, that the corner file names its ru
 README and this datasheet name only runs of the present code. The bench refuses a cell netlist
 that signoff's netlist does not reach or whose ``* Source:`` line names another macro.
 
-13. Checks
+14. Checks
 ==========
 
 Each figure that signoff does not simulate again is compared once with a hand value or a second
@@ -769,6 +853,16 @@ Binomial region          P = 1e-3 and 0.5 in 100 trials, edges against scipy's t
                          count at the upper edge and one past it                            point
 z of the sample bench    the study's spread scaled by 2 and by 0.5                          z spread x 0.5
                                                                                             and x 2
+Playback points          a run of the design and the centre refused, and shifts half and    1e-9 of the
+                         twice the tolerance off a run and off a design level               step
+Playback model           two devices by hand: length alone, threshold alone and both        1e-12 fC
+                         with the mean intercept
+Playback gate            errors 0.0999 and 0.1001 fC at 2 fC, 0.0499 and 0.0501 fC at       5% or
+                         0.9 and 0.5 fC, both signs; unequal ratios in both orders           0.05 fC
+Playback bench           a two-point table by hand, both orders                             1e-12
+Second route             one playback point with lengths on the instance lines and          resolution
+                         vth0 in each model copy, against its session value; a mirrored     plus e
+                         shift and a wrong copy fail the read-back
 ======================== ================================================================== ==============
 
 The signoff rows ``charge``, ``converged`` and ``symmetry`` judge the strike bench at each of the
@@ -790,7 +884,15 @@ of z must lie from -0.5 to 0.5 and its standard deviation from 0.71 to 1.41. A s
 bisection fails prints no z and fails both rows. The planted fault ``fit_swap`` exchanges mu and
 sigma in the values that the fit returns and must fail both fit rows.
 
-14. Hazards
+The row ``playback`` reads the CI study's ``playback.csv`` and ``sensitivity.csv`` at each corner,
+predicts every point of the corner's cases again with the product's model code from the written
+table, and prints the worst ratio of error to bound, which must be at most 1. A case that the
+pending list names under ``onqrit:playback`` is left out. A case that is neither written nor named,
+a failed point of a judged case, a garbled shift entry and a corner with no case to judge fail the
+bench. The locked limits hold no playback row, so the row stands in ``signoff/bitcell.toml`` with
+the specification's limit.
+
+15. Hazards
 ===========
 
 Four ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that

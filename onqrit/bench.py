@@ -253,8 +253,14 @@ def playback_bench(loaded):
     results = results_folder(loaded)
     point = _point(write.read_table(results / "write_nominal.csv"), vdd)
     named = playback.pending_cases(pending.read(PENDING))
+    if loaded.sensitivity is None:
+        raise OnqritError(f"study {loaded.path} has no [sensitivity] table, so no case has a playback")
+    expected = [case for found, case in loaded.sensitivity.cases if found == point]
     figures = playback.bench_figures(playback.read_points(results / "playback.csv"),
-                                     tables.read(results / "sensitivity.csv", "sensitivity"), point, named)
+                                     tables.read(results / "sensitivity.csv", "sensitivity"), point, named, expected)
+    for found, case in sorted(named):
+        if found == point:
+            print(f"# {case} at {point} is named on the pending list and left out")
     for case, (name, judged) in figures.items():
         print(f"# {case} at {point}: worst error {judged.error_fc:.6g} fC at {name}, bound {judged.bound_fc:.6g} fC")
         print(f"playback_ratio_{case} = {judged.ratio:.6g}")

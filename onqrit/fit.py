@@ -9,7 +9,7 @@ import lmfit
 import numpy
 from scipy import special, stats
 
-from onqrit import montecarlo, tables
+from onqrit import montecarlo, pending, tables
 from onqrit.errors import OnqritError
 
 # Levels of P(Q) and the weights of the fit
@@ -240,11 +240,5 @@ def write_tables(found, folder):
 
 def pending_cases(rows):
     """(point, case) of every fit miss that the pending list names."""
-    found = set()
-    for key, _ in rows:
-        parts = key.split(":")
-        if parts[:2] == ["onqrit", "fit"] and len(parts) == 3:
-            point, _, case = parts[2].partition("_")
-            found.add((point, case))
-    return found
+    return pending.cases_named(rows, "fit")
 

@@ -34,6 +34,17 @@ def read(path):
     return rows
 
 
+def cases_named(rows, part):
+    """(point, case) of every row onqrit:PART:POINT_CASE, a case that misses in that part."""
+    found = set()
+    for key, _ in rows:
+        parts = key.split(":")
+        if parts[:2] == ["onqrit", part] and len(parts) == 3:
+            point, _, case = parts[2].partition("_")
+            found.add((point, case))
+    return found
+
+
 def gate_rows(rows):
     """Rows that put an accuracy gate on the list."""
     found = []

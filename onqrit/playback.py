@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy
 
-from onqrit import decks, design, devices, runner, sensitivity, strike, tables
+from onqrit import decks, design, devices, pending, runner, sensitivity, strike, tables
 from onqrit.decks import spice
 from onqrit.errors import OnqritError, read_text
 
@@ -25,6 +25,10 @@ BOUND_FC       = 0.05
 # Two shift vectors closer than this, relative to the design step, are
 # the same point; a shift may pass its design level by as much
 SAME_POINT     = 1e-9
+
+# Agreement of a figure of the written tables with the same figure made
+# again by the bench
+TABLE_REL      = 1e-9
 
 # Draws of a two-level point before the design is taken to be exhausted
 DRAW_LIMIT     = 10000
@@ -52,11 +56,25 @@ def _generator(seed, point, case):
     return numpy.random.Generator(numpy.random.PCG64(numpy.random.SeedSequence(seed, spawn_key=key)))
 
 
-def draw(seed, point, case, factor_list, vth_sigmas, matrix=None):
+def netlist_ranges(factor_list, bins):
+    """Relative length shifts that each factor's netlist can carry: the design range within the bin that its
+    drawn length binds. A bin narrower than a tenth of the design step keeps the factor at drawn."""
+    found = []
+    for factor in factor_list:
+        bound = devices.bound_bin(bins[factor.model], factor.l_um, factor.w_um)
+        low = max(-sensitivity.LENGTH_STEP, bound.lmin_um / factor.l_um - 1)
+        high = min(sensitivity.LENGTH_STEP, bound.lmax_um / factor.l_um - 1)
+        found.append((low, high) if high - low >= sensitivity.LENGTH_STEP / 10 else (0.0, 0.0))
+    return tuple(found)
+
+
+def draw(seed, point, case, factor_list, vth_sigmas, matrix=None, ranges=None):
     """The 30 playback points of one case.
 
     Two-level and uniform points alternate between the length and the
     threshold design, starting with length; combined points draw both.
+    With ranges, from netlist_ranges(), the first combined point draws its
+    lengths within them, so that a netlist can carry it.
     """
     matrix = design.matrix() if matrix is None else matrix
     design.check(matrix)
@@ -88,6 +106,9 @@ def draw(seed, point, case, factor_list, vth_sigmas, matrix=None):
             else:
                 lengths = generator.uniform(-1, 1, count) if design_name != "vth" else numpy.zeros(count)
                 vths = generator.uniform(-1, 1, count) if design_name != "length" else numpy.zeros(count)
+            if kind == "combined" and index == 0 and ranges is not None:
+                low, high = numpy.array(ranges).T
+                lengths = (low + (lengths + 1) / 2 * (high - low)) / length_steps
             length = tuple(float(value) for value in lengths * length_steps) if design_name != "vth" else zero
             vth = tuple(float(value) for value in vths * vth_steps) if design_name != "length" else zero
             found.append(Point(f"p{len(found):02d}", kind, design_name, length, vth))
@@ -482,11 +503,15 @@ def _session_of(index, count):
 
 
 def _route_choice(plans, bins):
-    """First point of the first case whose every length binds the bin of its drawn length."""
-    for found, factor_list in plans:
-        for point in found.points:
-            if not sensitivity.length_flag(factor_list, point.length, bins):
-                return found, point
+    """First point of the first case that moves lengths and thresholds, every length in the bin of its drawn
+    length; failing that, the first point whose lengths a netlist can carry."""
+    for moving in (True, False):
+        for found, factor_list in plans:
+            for point in found.points:
+                if moving and not (any(point.length) and any(point.vth)):
+                    continue
+                if not sensitivity.length_flag(factor_list, point.length, bins):
+                    return found, point
     return None, None
 
 
@@ -508,7 +533,7 @@ def stage(study, cell, netlist, write_rows, coefficients, root, bins):
             continue
         found.model = model_of(fitted, item.point, item.case.name)
         found.points = draw(study.playback.seed, item.point, item.case.name, factor_list,
-                            coefficients.vth_sigmas)
+                            coefficients.vth_sigmas, ranges=netlist_ranges(factor_list, bins))
         seen = [measured.point for design_name in sensitivity.DESIGNS for measured in item.measured[design_name]]
         check_points(found.points, seen, factor_list, coefficients.vth_sigmas)
         for point in found.points:
@@ -563,11 +588,8 @@ def stage(study, cell, netlist, write_rows, coefficients, root, bins):
         route = Route(point=route_case.point, vdd_v=route_case.vdd_v, case=route_case.case.name,
                       name=route_point.name, session_fc=session.qcrit_fc, route_fc=measured.qcrit_fc,
                       difference_fc=difference, bound_fc=bound, passed=passed, reason=reason, run=result.key)
-        if not passed:
-            route_case.misses.append(f"{route_case.point} {route_case.case.name}: second route at "
-                                     f"{route_point.name}: {reason}")
 
-    _hold_back(cases_found, coefficients)
+    _hold_back(cases_found, coefficients, route)
     return Found(factors=factor_list, seed=study.playback.seed, cases=cases_found, results=results, route=route,
                  temperature_flag=study.flag_reason)
 
@@ -585,18 +607,23 @@ def _judge(found):
         found.misses.append(f"{where}: no playback point converged")
         return
     name, judged = found.worst
+    direct = found.measured[name].qcrit_fc
+    figure = (f"worst playback error {judged.error_fc:.4g} fC ({100 * judged.error_fc / direct:.2f}% of "
+              f"{direct:.5g} fC) at {name}, against its bound of {judged.bound_fc:.4g} fC (ratio {judged.ratio:.3f})")
     if judged.ratio > 1:
-        direct = found.measured[name].qcrit_fc
-        found.misses.append(f"{where}: worst playback error {judged.error_fc:.4g} fC "
-                            f"({100 * judged.error_fc / direct:.2f}% of {direct:.5g} fC) at {name}, over its bound "
-                            f"of {judged.bound_fc:.4g} fC (ratio {judged.ratio:.3f})")
+        found.misses.append(f"{where}: {figure}")
+    elif len(found.judged) < len(found.points):
+        found.misses.append(f"{where}: {figure} over the {len(found.judged)} points that converged")
 
 
-def _hold_back(cases_found, coefficients):
-    """Which cases the written table holds: playback passed, and both one-at-a-time checks passed."""
+def _hold_back(cases_found, coefficients, route=None):
+    """Which cases the written table holds: playback passed, both one-at-a-time checks passed, and the
+    second route agreed, because every case shifts its thresholds the same way."""
     checks = {(item.point, item.case.name): item.checks for item in coefficients.cases}
     for found in cases_found:
         reasons = []
+        if route is not None and not route.passed:
+            reasons.append(f"the second route at {route.point} {route.case} {route.name} missed")
         if found.model is None:
             reasons.append("no fitted model of both designs")
         elif found.misses:
@@ -680,7 +707,12 @@ def read_points(path):
 
 
 def misses(found):
-    return [miss for item in found.cases for miss in item.misses]
+    found_misses = [miss for item in found.cases for miss in item.misses]
+    route = found.route
+    if route is not None and not route.passed:
+        found_misses.append(f"{route.point} {route.case}: second route at {route.name}: {route.reason}, so no case "
+                            f"is written")
+    return found_misses
 
 
 # ----------------------------------------------------------------------------
@@ -715,32 +747,55 @@ def histogram(found):
 # ----------------------------------------------------------------------------
 def pending_cases(rows):
     """(point, case) of every case that the pending list names under playback."""
-    found = set()
-    for key, _ in rows:
-        parts = key.split(":")
-        if parts[:2] == ["onqrit", "playback"] and len(parts) == 3:
-            point, _, case = parts[2].partition("_")
-            found.add((point, case))
-    return found
+    return pending.cases_named(rows, "playback")
 
 
-def bench_figures(point_rows, coefficient_rows_read, point, named):
+def bench_figures(point_rows, written_rows, point, named, expected, kinds=KINDS):
     """Worst ratio of each case at point, with the predictions made again from the written table.
 
-    A case that the pending list names is left out. A judged case must be in
-    the written table and every one of its points must have converged. A
-    point with no case to judge, or a case with no point, fails.
+    expected are the study's sensitivity cases at point. A case that the
+    pending list names is left out and must not stand in the written table.
+    Every other one must be written, hold exactly the points p00 to p29 of
+    the three kinds (kinds), all converged, and its table figures must equal
+    the ones made again here. A point with no case to judge fails.
     """
     at_point = [row for row in point_rows if row["point"] == point]
-    cases = sorted({row["case"] for row in at_point})
-    judged_cases = [case for case in cases if (point, case) not in named]
+    listed = {case for found, case in named if found == point}
+    unknown = sorted({row["case"] for row in at_point} - set(expected))
+    if unknown:
+        raise OnqritError(f"the playback table holds {', '.join(unknown)} at {point}, which the study does not name")
+    written = {}
+    for row in written_rows:
+        if row["point"] == point:
+            written.setdefault(row["case"], []).append(row)
+    stray = sorted(set(written) - set(expected))
+    if stray:
+        raise OnqritError(f"the written coefficient table holds {', '.join(stray)} at {point}, which the study does "
+                          f"not name")
+    stale = sorted(set(written) & listed)
+    if stale:
+        raise OnqritError(f"the pending list names {', '.join(stale)} at {point}, which the written coefficient table "
+                          f"holds")
+    judged_cases = [case for case in expected if case not in listed]
     if not judged_cases:
-        raise OnqritError(f"no playback case to judge at {point}: the playback table holds {cases or 'none'}, the "
-                          f"pending list names {sorted(case for found, case in named if found == point)}")
+        raise OnqritError(f"no playback case to judge at {point}: the study names {list(expected) or 'none'}, the "
+                          f"pending list names {sorted(listed)}")
+
+    names = [f"p{index:02d}" for index in range(sum(number for _, number in kinds))]
     figures = {}
     for case in judged_cases:
         rows = [row for row in at_point if row["case"] == case]
-        model = model_of(coefficient_rows_read, point, case)
+        if case not in written:
+            raise OnqritError(f"{case} at {point} has no row in the written coefficient table, and the pending list "
+                              f"does not name it")
+        found_names = sorted(row["name"] for row in rows)
+        if found_names != names:
+            raise OnqritError(f"the playback table holds the points {found_names or 'none'} of {case} at {point}, "
+                              f"not {names[0]} to {names[-1]}")
+        counted = {kind: sum(row["kind"] == kind for row in rows) for kind, _ in KINDS}
+        if counted != {kind: dict(kinds).get(kind, 0) for kind, _ in KINDS}:
+            raise OnqritError(f"the points of {case} at {point} are {counted} by kind, not {dict(kinds)}")
+        model = model_of(written[case], point, case)
         judged = {}
         for row in rows:
             where = f"playback {point} {case} {row['name']}"
@@ -749,6 +804,17 @@ def bench_figures(point_rows, coefficient_rows_read, point, named):
                                   f"not name the case")
             prediction = model.predict(parse_shifts(row["length_shift"], where),
                                        parse_shifts(row["vth_shift"], where))
+            if not math.isclose(prediction, row["prediction_fc"], rel_tol=TABLE_REL):
+                raise OnqritError(f"{where}: the playback table predicts {row['prediction_fc']:.9g} fC, the written "
+                                  f"model {prediction:.9g} fC")
             judged[row["name"]] = judge(prediction, row["qcrit_fc"])
-        figures[case] = worst(judged)
+        name, worst_found = worst(judged)
+        table = {(row["playback_points"], row["playback_ratio"]) for row in written[case]}
+        if len(table) != 1:
+            raise OnqritError(f"the written rows of {case} at {point} give {len(table)} playback figures")
+        points, ratio = table.pop()
+        if points != len(judged) or not math.isclose(ratio, worst_found.ratio, rel_tol=TABLE_REL):
+            raise OnqritError(f"the written table gives {case} at {point} a worst ratio of {ratio:.9g} over {points} "
+                              f"points, the playback table {worst_found.ratio:.9g} over {len(judged)}")
+        figures[case] = (name, worst_found)
     return figures

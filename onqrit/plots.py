@@ -244,9 +244,10 @@ def write_playback(found, folder):
                                "points")
         edges = playback.HISTOGRAM_EDGES
         low, high = min(edges[0], math.floor(min(errors))), max(edges[-1], math.ceil(max(errors)))
-        axes.hist(errors, bins=numpy.arange(low, high + 0.5, 0.5), color=_colours(1)[0], label="points")
-        for limit in (-100 * playback.BOUND_REL, 100 * playback.BOUND_REL):
-            axes.axvline(limit, color="black", linestyle="--")
+        axes.hist(errors, bins=numpy.arange(low, high + 1), color=_colours(1)[0], label="points")
+        for index, limit in enumerate((-100 * playback.BOUND_REL, 100 * playback.BOUND_REL)):
+            axes.axvline(limit, color="black", linestyle="--",
+                         label=f"{100 * playback.BOUND_REL:g}% of the direct value" if index else None)
         _save(figure, axes, folder / "playback_error.png", written)
 
     kinds = [kind for kind, _ in playback.KINDS]

@@ -493,9 +493,10 @@ def playback_lines(found, name):
             "",
             f"The second route bisects point {route.name} of {route.case} at {route.point} again in a deck whose "
             "instance lines carry the point's lengths and whose model copies carry its shifts in vth0 (altermod), "
-            "with no alter of a device and no delvto. The first point whose every length lies in the bin of its "
-            "drawn length is taken, because the netlist cannot bind another bin. The two values must agree within "
-            "one resolution step plus the timestep margin e.",
+            "with no alter of a device and no delvto. The first combined point of each case draws its lengths "
+            "inside the bins that the drawn lengths bind, and a device whose bin is narrower than a tenth of the "
+            "design step keeps its drawn length, so that a netlist can carry the point. The two values must agree "
+            "within one resolution step plus the timestep margin e.",
             "",
             "| Point | Case | Playback point | Session (fC) | Second route (fC) | Difference (fC) | Bound (fC) | "
             "Status | Run |",

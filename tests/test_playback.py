@@ -2,6 +2,7 @@
 # test_playback.py  Unseen points, the model, the gate and the bench
 # ----------------------------------------------------------------------------
 import dataclasses
+from pathlib import Path
 
 import numpy
 import pytest
@@ -78,6 +79,24 @@ def test_points_outside_the_design_ranges_or_repeated_fail():
     twice = dataclasses.replace(found[3], name="p30")
     raises("p03 and p30 are the same point", playback.check_points, found + [twice], seen, FACTORS, 1.0)
     raises("no playback point", playback.check_points, [], seen, FACTORS, 1.0)
+
+
+def test_range_and_sameness_just_inside_and_just_past_their_tolerance():
+    found = playback.draw(5301, "nt", "nmos_q", FACTORS, 1.0)
+    seen = seen_points()
+    inside = dataclasses.replace(found[12], length=(0.15 * (1 + 0.5e-9),) + found[12].length[1:])
+    playback.check_points([inside], seen, FACTORS, 1.0)
+    past = dataclasses.replace(found[12], length=(0.15 * (1 + 2e-9),) + found[12].length[1:])
+    raises("lies outside", playback.check_points, [past], seen, FACTORS, 1.0)
+
+    # A copy of design run l05 moved by half and by twice the tolerance
+    run = seen[5]
+    near = tuple(value + 0.5e-9 * 0.15 for value in run.shifts)
+    far = tuple(value + 2e-9 * 0.15 * (1 if value < 0 else -1) for value in run.shifts)
+    zero = (0.0,) * 10
+    raises("is the length point l05", playback.check_points,
+           [playback.Point("p30", "two_level", "length", near, zero)], seen, FACTORS, 1.0)
+    playback.check_points([playback.Point("p30", "two_level", "length", far, zero)], seen, FACTORS, 1.0)
 
 
 # ----------------------------------------------------------------------------
@@ -217,21 +236,39 @@ def test_garbled_playback_output_fails():
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def point_row(name, length, vth, direct, status="ok", point="nt", case="nmos_q"):
-    return {"point": point, "case": case, "name": name, "status": status, "reason": "" if status == "ok" else "x",
-            "length_shift": " ".join(f"{device}={value}" for device, value in zip(DEVICES[:2], length)),
-            "vth_shift": " ".join(f"{device}={value}" for device, value in zip(DEVICES[:2], vth)),
-            "qcrit_fc": direct if status == "ok" else None}
+TWO_POINTS = (("uniform", 1), ("combined", 1))
 
 
-def test_bench_figure_against_a_hand_calculation():
+def point_row(name, length, vth, direct, status="ok", point="nt", case="nmos_q", kind="uniform", prediction=None):
+    row = {"point": point, "case": case, "name": name, "kind": kind, "status": status,
+           "reason": "" if status == "ok" else "x",
+           "length_shift": " ".join(f"{device}={value}" for device, value in zip(DEVICES[:2], length)),
+           "vth_shift": " ".join(f"{device}={value}" for device, value in zip(DEVICES[:2], vth)),
+           "qcrit_fc": direct if status == "ok" else None}
+    model = playback.model_of(coefficient_rows(), "nt", "nmos_q")
+    row["prediction_fc"] = prediction if prediction is not None else model.predict(
+        dict(zip(DEVICES[:2], length)), dict(zip(DEVICES[:2], vth)))
+    return row
+
+
+def written_rows(ratio=0.8, points=2, **changes):
+    return [dict(row, playback_ratio=ratio, playback_points=points) for row in coefficient_rows(**changes)]
+
+
+def hand_table():
     # p00, length alone: prediction 2.0 x (-0.8 x 0.1) + 2.02 = 1.86; direct
     # 1.90, error 0.04 of a bound of 0.095, ratio 0.42105
     # p01, both: 2.0 x (0.2 x 0.1) + 2.0 x (-3.0 x 0.02) + 2.00 = 1.92; direct
     # 2.00, error 0.08 of a bound of 0.1, ratio 0.8
-    rows = [point_row("p00", (0.1, 0.0), (0.0, 0.0), 1.90), point_row("p01", (0.0, 0.1), (0.02, 0.0), 2.00)]
+    return [point_row("p00", (0.1, 0.0), (0.0, 0.0), 1.90),
+            point_row("p01", (0.0, 0.1), (0.02, 0.0), 2.00, kind="combined")]
+
+
+def test_bench_figure_against_a_hand_calculation():
+    rows = hand_table()
+    assert [row["prediction_fc"] for row in rows] == pytest.approx([1.86, 1.92], abs=1e-12)
     for ordered in (rows, rows[::-1]):
-        figures = playback.bench_figures(ordered, coefficient_rows(), "nt", set())
+        figures = playback.bench_figures(ordered, written_rows(), "nt", set(), ["nmos_q"], TWO_POINTS)
         name, judged = figures["nmos_q"]
         assert name == "p01"
         assert judged.error_fc == pytest.approx(0.08, abs=1e-12)
@@ -241,20 +278,37 @@ def test_bench_figure_against_a_hand_calculation():
     assert judged["p00"].ratio == pytest.approx(0.04 / 0.095, abs=1e-12)
 
 
+def bench(rows, written=None, point="nt", named=(), expected=("nmos_q",)):
+    return playback.bench_figures(rows, written_rows() if written is None else written, point, set(named),
+                                  list(expected), TWO_POINTS)
+
+
 def test_bench_bad_input_fails():
-    good = [point_row("p00", (0.1, 0.0), (0.0, 0.0), 1.90)]
-    raises("no playback case to judge at nom", playback.bench_figures, good, coefficient_rows(), "nom", set())
-    raises("no playback case to judge at nt", playback.bench_figures, good, coefficient_rows(), "nt",
-           {("nt", "nmos_q")})
-    raises("misses a length or vth coefficient of X9", playback.bench_figures, good,
-           coefficient_rows(drop=("length", "X9")), "nt", set())
-    garbled = [dict(good[0], vth_shift="X9=0.0 X8")]
-    raises("cannot read the shift entry 'X8'", playback.bench_figures, garbled, coefficient_rows(), "nt", set())
-    failed = [point_row("p00", (0.1, 0.0), (0.0, 0.0), None, status="ceiling")]
-    raises("ended with ceiling", playback.bench_figures, failed, coefficient_rows(), "nt", set())
-    raises("no row of pmos_q at nt", playback.bench_figures, [point_row("p00", (0.1, 0.0), (0.0, 0.0), 1.9,
-                                                                        case="pmos_q")],
-           coefficient_rows(), "nt", set())
+    good = hand_table()
+    raises("no playback case to judge at nom", bench, good, point="nom", expected=())
+    raises("the pending list names nmos_q at nt, which the written coefficient table holds", bench, good,
+           named={("nt", "nmos_q")})
+    raises("no playback case to judge at nt", bench, good, written=[], named={("nt", "nmos_q")})
+    raises("misses a length or vth coefficient of X9", bench, good, written=written_rows(drop=("length", "X9")))
+    garbled = [good[0], dict(good[1], vth_shift="X9=0.0 X8")]
+    raises("cannot read the shift entry 'X8'", bench, garbled)
+    failed = [good[0], point_row("p01", (0.0, 0.1), (0.02, 0.0), None, status="ceiling", kind="combined")]
+    raises("ended with ceiling", bench, failed)
+    raises("nmos_q at nt has no row in the written coefficient table", bench, good, written=[])
+    other = [dict(row, case="pmos_q") for row in good]
+    raises("holds pmos_q at nt, which the study does not name", bench, good + other)
+
+
+def test_bench_catches_a_table_that_lost_rows_or_figures():
+    good = hand_table()
+    raises("holds the points \\['p00'\\] of nmos_q at nt, not p00 to p01", bench, good[:1])
+    raises("are .* by kind", bench, [good[0], dict(good[1], kind="uniform")])
+    raises("the playback table predicts 5.58 fC, the written model 1.86 fC", bench,
+           [dict(good[0], prediction_fc=5.58), good[1]])
+    raises("a worst ratio of 0.5 over 2 points", bench, good, written=written_rows(ratio=0.5))
+    raises("a worst ratio of 0.8 over 30 points", bench, good, written=written_rows(points=30))
+    stray = written_rows() + [dict(row, case="nmos_q_bar") for row in written_rows()]
+    raises("the written coefficient table holds nmos_q_bar at nt", bench, good, written=stray)
 
 
 def test_pending_rows_name_playback_cases(tmp_path):
@@ -361,7 +415,7 @@ def test_case_gate_names_the_worst_point_in_both_orders():
         playback._judge(item)
         assert len(item.misses) == 1
         worst = "p01" if values == pairs else "p00"
-        assert f"at {worst}, over its bound of 0.05 fC (ratio 1.020)" in item.misses[0]
+        assert f"at {worst}, against its bound of 0.05 fC (ratio 1.020)" in item.misses[0]
     item = judged_case([(2.0, 2.09), (0.9, 0.949)])
     playback._judge(item)
     assert not item.misses and item.worst[0] == "p01"
@@ -372,6 +426,7 @@ def test_a_failed_point_misses_the_case_and_gets_no_value():
     playback._judge(item)
     assert "p00 (uniform) failed: bisection ended with timestep" in item.misses[0]
     assert "p00" not in item.judged
+    assert "at p01, against its bound of 0.1 fC (ratio 0.000) over the 1 points that converged" in item.misses[1]
 
 
 def test_only_cases_that_pass_are_written():
@@ -451,6 +506,7 @@ def kit_coefficients(loaded, drawn):
 
 
 NFET_MODEL = "sky130_fd_pr__special_nfet_latch"
+CORE_ORDER = ("X9", "X8", "X1", "X2", "X5", "X6", "X0", "X3", "X4", "X7")
 PFET_MODEL = "sky130_fd_pr__special_pfet_latch"
 WRITE_ROW = {"nt": {"vdd_v": 0.94, "write_window_ps": 400.0, "tau_r_ps": 60.0, "node_cap_ff": 1.5}}
 
@@ -477,12 +533,24 @@ def test_garbled_session_stops_the_stage_before_any_table(kit_cell, monkeypatch,
 
     # Two sessions of 15 points each and the second route, which writes
     # no alter and no delvto
+    # The route takes the first combined point, whose lengths the netlist can
+    # carry: pull-ups at drawn, the nfets inside their bin
     assert [deck.label for deck in seen] == ["playback nt nmos_q a", "playback nt nmos_q b",
-                                             "playback nt nmos_q route p01"]
+                                             "playback nt nmos_q route p20"]
     assert sum(line.startswith("* Point") for line in seen[0].text.splitlines()) == 15
     route = seen[2].text
     assert "altermod @xcell.x9:sky130_fd_pr__special_pfet_latch__model.0[vth0]" in route
     assert "delvto" not in route and "alter @m." not in route
+    point = playback.draw(5301, "nt", "nmos_q", coefficients.factors, 1.0,
+                          ranges=playback.netlist_ranges(coefficients.factors, bins))[20]
+    lengths = dict(zip(CORE_ORDER, point.length))
+    vths = dict(zip(CORE_ORDER, point.vth))
+    assert lengths["X9"] == lengths["X8"] == 0
+    assert all(-0.15 <= lengths[name] <= 0.1505 / 0.15 - 1 for name in CORE_ORDER[2:])
+    assert any(lengths[name] != 0 for name in CORE_ORDER[2:])
+    assert vths["X9"] != 0 and vths["X1"] != 0
+    netlist_text = (Path(netlist).with_name("route_nmos_q_p20.sp")).read_text()
+    assert f"L={lengths['X1'] * 0.15 + 0.15:.10g}"[:8] in netlist_text
 
 
 def test_a_case_without_a_fit_of_both_designs_is_listed_and_not_run(kit_cell, monkeypatch, tmp_path):
@@ -497,3 +565,67 @@ def test_a_case_without_a_fit_of_both_designs_is_listed_and_not_run(kit_cell, mo
     assert found.route is None and not found.cases[0].points
     assert "playback not run, because the case has no fitted model of both designs" in found.cases[0].misses[0]
     assert not found.cases[0].written
+
+
+def test_a_route_miss_holds_back_every_case():
+    checks = {name: sensitivity.OneAtATime(-1.0, -1.0, 0.0, True, "") for name in sensitivity.DESIGNS}
+    cases = [judged_case([(2.0, 2.01)]), judged_case([(2.0, 2.01)])]
+    cases[1].point = "nom"
+    for item in cases:
+        item.model = "model"
+        playback._judge(item)
+    coefficients = sensitivity.Found(factors=FACTORS, vth_sigmas=1.0, results=[], mapping=MAPPING, cases=[
+        sensitivity.CaseResult(point=point, vdd_v=1.0, case=NMOS_Q, k_fc=2.0, rest=(0,), checks=checks)
+        for point in ("nt", "nom")])
+    route = playback.Route(point="nt", vdd_v=0.94, case="nmos_q", name="p20", session_fc=2.28, route_fc=2.05,
+                           difference_fc=-0.23, bound_fc=0.016, passed=False, reason="far", run="k")
+    playback._hold_back(cases, coefficients, route)
+    assert [item.written for item in cases] == [False, False]
+    assert all(item.held_back == "the second route at nt nmos_q p20 missed" for item in cases)
+    found = playback.Found(factors=FACTORS, seed=1, cases=cases, results=[], route=route)
+    assert playback.misses(found) == ["nt nmos_q: second route at p20: far, so no case is written"]
+    playback._hold_back(cases, coefficients, dataclasses.replace(route, passed=True, reason=""))
+    assert [item.written for item in cases] == [True, True]
+
+
+def test_netlist_ranges_follow_the_bound_bin():
+    from onqrit import devices
+
+    nfet = (devices.Bin(index=0, lmin_um=0.075, lmax_um=0.1505, wmin_um=0.2095, wmax_um=0.2105),)
+    pfet = (devices.Bin(index=0, lmin_um=0.1495, lmax_um=0.1505, wmin_um=0.1395, wmax_um=0.1405),)
+    factor_list = (dataclasses.replace(FACTORS[0], w_um=0.14), dataclasses.replace(FACTORS[2], w_um=0.21))
+    ranges = playback.netlist_ranges(factor_list, {PFET_MODEL: pfet, NFET_MODEL: nfet})
+    assert ranges[0] == (0.0, 0.0)
+    assert ranges[1] == pytest.approx((-0.15, 0.1505 / 0.15 - 1), abs=1e-12)
+
+    # A bin a tenth of the design step wide is kept, a narrower one is not
+    for width, kept in ((0.015 * 0.15 * 1.001, True), (0.015 * 0.15 * 0.999, False)):
+        narrow = (devices.Bin(index=0, lmin_um=0.15 - width / 2, lmax_um=0.15 + width / 2, wmin_um=0.2095,
+                              wmax_um=0.2105),)
+        found, = playback.netlist_ranges(factor_list[1:], {NFET_MODEL: narrow})
+        assert (found != (0.0, 0.0)) == kept
+
+
+def test_pending_playback_rows_agree_with_the_playback_row_corners():
+    # A corner whose every CI case stands on the pending list under
+    # playback must be left out of the row, with that row in its reason,
+    # and a corner left out must have every case on the list
+    import tomllib
+
+    from onqrit import pending as pending_list
+
+    REPO = Path(__file__).resolve().parents[1]
+    named = playback.pending_cases(pending_list.read(REPO / "signoff" / "pending"))
+    corners = tomllib.loads((REPO / "signoff" / "bitcell.corners.toml").read_text())["corner"]
+    row, = [spec for spec in tomllib.loads((REPO / "signoff" / "bitcell.toml").read_text())["spec"]
+            if spec["name"] == "playback"]
+    cases = study.load(CI_STUDY).sensitivity.cases
+    judged = row.get("corners", [corner["name"] for corner in corners])
+    for corner in corners:
+        point = corner["name"].split("_")[1]
+        at_point = [case for found, case in cases if found == point]
+        assert at_point, f"no CI case at {corner['name']}"
+        every = all((point, case) in named for case in at_point)
+        assert (corner["name"] not in judged) == every, corner["name"]
+        if every:
+            assert all(f"onqrit:playback:{point}_{case}" in row["reason"] for case in at_point)
