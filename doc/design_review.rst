@@ -757,7 +757,7 @@ each. It found the faults below, each now fixed.
      - The first combined point draws its lengths inside the netlist bins, and the route takes a
        point that moves both lengths and thresholds.
      - ``test_garbled_session_stops_the_stage_before_any_table`` (route point p20, nfet lengths
-       moved, pull-ups drawn); run ``sky130_bitcell_ci-2f951443``, both routes 2.11023 fC
+       moved, pull-ups drawn); run ``sky130_bitcell_ci-65a8b4f1``, both routes 2.11023 fC
    * - Nothing held the playback row's corners to the pending list, and a pending row that named a
        written case was passed over silently.
      - A test holds every corner whose cases all stand on the list out of the row, with that row

@@ -375,7 +375,9 @@ def test_written_table_schema_refuses_a_case_over_its_bound(tmp_path):
            "k_fc": 2.11, "c_fc": 2.1, "residual_max_fc": 0.02, "restoring": True, "extrapolated": False,
            "flag": "", "run": "abc", "playback_ratio": 0.99, "playback_points": 30}
     tables.write([row], "sensitivity", tmp_path / "sensitivity.csv")
+    assert tables.read(tmp_path / "sensitivity.csv", "sensitivity") == [row]
     tables.write([], "sensitivity", tmp_path / "empty.csv")
+    assert tables.read(tmp_path / "empty.csv", "sensitivity") == []
     with pytest.raises(OnqritError, match="playback_ratio"):
         tables.write([dict(row, playback_ratio=1.01)], "sensitivity", tmp_path / "over.csv")
 
