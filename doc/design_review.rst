@@ -778,3 +778,45 @@ each. It found the faults below, each now fixed.
 The fit rows of the locked limits have the same gap as the fourth fault. They are locked, so a
 corner whose every fit case stood on the pending list could not be left out of those rows here.
 No fit case stands on the list, so the gap is not met today.
+
+The clean-clone CI of commit 8d5c06b (below) failed only signoff's ``rebuilt`` check. Its report
+printed the threshold coefficient of X2 and X3 in the NMOS hit at V_NOM as -0.0000, where the
+committed report, built on 8 cores, printed 0.0000. Every simulated value was equal. The contrast
+of those factors is exactly 0, because the bisected values lie on a grid of the bracket, and
+``numpy.linalg.lstsq`` summed the design in an order that follows the machine's BLAS and threads,
+so it returned -4.5e-16 on 2 cores and 2.8e-15 on 8. The fit now sums its normal equations with
+``math.fsum``, whose sums are exactly rounded, so an orthogonal design gives the same coefficients
+to the bit in any row order, and an exact contrast of 0 is +0.
+``test_sensitivity.py::test_fit_is_exact_to_the_bit_in_any_row_order`` fails with ``lstsq`` and
+passes with the new fit.
+
+14. Measurements of the playback stage
+======================================
+
+Stage 9 was timed in the clean-clone CI of commit 8d5c06b, at ``/ci/onqrit`` with an empty HOME,
+pinned to 2 cores with ``taskset -c 0,1`` while nothing else ran. The machine loaded the write
+deck of stage 4 in 5.4 to 6.0 s (6.6 to 7.1 s for the whole deck), against 7.9 to 10.9 s on the
+slowest machine of section 7.3 of the architecture. The table gives the figures of run
+``sky130_bitcell_ci-65a8b4f1`` made there.
+
+======================================== ============ ===========================================
+Figure                                   Value        Run
+======================================== ============ ===========================================
+stage 9, three CI cases, six sessions    136.0 s      the whole stage, with the second route
+and the second route
+session of 15 points                     37.6 to      180 transients each, 0.158 to 0.198 s a
+                                         42.3 s       transient after a load of 6.7 to 10.6 s
+second-route deck, one point             12.8 s       loaded in 10.6 s
+stage 8, for comparison                  305.3 s      line of 400 s
+whole CI study                           1,877.1 s    stages 1 to 9
+default study, playback simulated        146.5 s      ``sky130_bitcell-af0b1ec1``, 8 cores, 24
+                                                      sessions and the route; 301.9 s in all with
+                                                      stages 1 to 8 from the cache
+======================================== ============ ===========================================
+
+Scaled by the ratio of the write-deck loading times (1.3 to 2.0), the stage would take 180 to
+270 s on the slowest machine, so it may overrun its line of 180 s there by up to 90 s. This is an
+estimate, not a measurement on that machine. The three session pairs ran as three rounds of two on
+the two cores, and the route deck ran last, alone on one core, so one core was idle for about 13 s.
+The route deck now runs first, beside the first session. The points, the sessions and the bracket
+are those of section 5.3 of the architecture, and none of them is cut.

@@ -556,17 +556,19 @@ def stage(study, cell, netlist, write_rows, coefficients, root, bins):
 
     # One point of the first case is bisected again by the second route
     route_case, route_point = _route_choice([(found, factor_list) for found in cases_found if found.points], bins)
-    route_label = None
+    route_label, route_decks = None, []
     if route_point is not None:
         route_label = f"playback {route_case.point} {route_case.case.name} route {route_point.name}"
         route_deck, route_lengths = render_route(
             cell, study, netlist, route_case.case, strike.timing_from(write_rows[route_case.point], study),
             factor_list, route_point, route_case.predictions[route_point.name], mapping, route_label)
-        decks_list.append(route_deck)
+        route_decks.append(route_deck)
 
-    results = runner.run_all(decks_list, root, "playback")
+    # The short route deck goes first, so that it shares a round with a
+    # session rather than running alone at the end
+    results = runner.run_all(route_decks + decks_list, root, "playback")
 
-    for (found, session, chosen, label), result in zip(plans, results):
+    for (found, session, chosen, label), result in zip(plans, results[len(route_decks):]):
         found.runs[session] = result.key
         if not result.ok:
             raise OnqritError(f"{label} failed: {result.reason} (run folder {result.folder})")
@@ -578,7 +580,7 @@ def stage(study, cell, netlist, write_rows, coefficients, root, bins):
 
     route = None
     if route_point is not None:
-        result = results[-1]
+        result = results[0]
         if not result.ok:
             raise OnqritError(f"{route_label} failed: {result.reason} (run folder {result.folder})")
         measured = read_route(result.values, factor_list, route_point, route_lengths, route_case.case, mapping,

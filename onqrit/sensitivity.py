@@ -386,12 +386,23 @@ def least_squares(shift_matrix, qcrit_fc, k_fc):
     columns = numpy.column_stack([k_fc * shift_matrix, numpy.ones(len(qcrit_fc))])
     if len(qcrit_fc) <= columns.shape[1]:
         raise OnqritError(f"fit: {len(qcrit_fc)} points for {columns.shape[1]} unknowns")
-    solution, _, rank, _ = numpy.linalg.lstsq(columns, qcrit_fc, rcond=None)
+    rank = numpy.linalg.matrix_rank(columns)
     if rank < columns.shape[1]:
         raise OnqritError(f"fit: the design has rank {rank}, below the {columns.shape[1]} unknowns")
-    residuals = qcrit_fc - columns @ solution
-    return Fit(coefficients=tuple(float(value) for value in solution[:-1]), k_fc=float(k_fc),
-               c_fc=float(solution[-1]), residuals=tuple(float(value) for value in residuals))
+
+    # Normal equations summed by math.fsum, whose sums are exactly rounded, so
+    # that an orthogonal design gives the same coefficients on every machine.
+    # BLAS sums in an order that follows the machine and its threads, and a
+    # contrast that is exactly 0 then came out as +0 on one and -0 on another.
+    rows, values = columns.tolist(), qcrit_fc.tolist()
+    count = columns.shape[1]
+    gram = [[math.fsum(row[i] * row[j] for row in rows) for j in range(count)] for i in range(count)]
+    moments = [math.fsum(row[i] * value for row, value in zip(rows, values)) for i in range(count)]
+    solution = [float(value) for value in numpy.linalg.solve(numpy.array(gram), numpy.array(moments))]
+    residuals = [value - math.fsum(item * term for item, term in zip(row, solution))
+                 for row, value in zip(rows, values)]
+    return Fit(coefficients=tuple(solution[:-1]), k_fc=float(k_fc), c_fc=solution[-1],
+               residuals=tuple(residuals))
 
 
 def fit_design(measured, k_fc, label):

@@ -295,6 +295,7 @@ def test_bench_bad_input_fails():
     failed = [good[0], point_row("p01", (0.0, 0.1), (0.02, 0.0), None, status="ceiling", kind="combined")]
     raises("ended with ceiling", bench, failed)
     raises("nmos_q at nt has no row in the written coefficient table", bench, good, written=[])
+    raises("holds the points none of nmos_q at nt, not p00 to p01", bench, [])
     other = [dict(row, case="pmos_q") for row in good]
     raises("holds pmos_q at nt, which the study does not name", bench, good + other)
 
@@ -537,10 +538,10 @@ def test_garbled_session_stops_the_stage_before_any_table(kit_cell, monkeypatch,
     # no alter and no delvto
     # The route takes the first combined point, whose lengths the netlist can
     # carry: pull-ups at drawn, the nfets inside their bin
-    assert [deck.label for deck in seen] == ["playback nt nmos_q a", "playback nt nmos_q b",
-                                             "playback nt nmos_q route p20"]
-    assert sum(line.startswith("* Point") for line in seen[0].text.splitlines()) == 15
-    route = seen[2].text
+    assert [deck.label for deck in seen] == ["playback nt nmos_q route p20", "playback nt nmos_q a",
+                                             "playback nt nmos_q b"]
+    assert sum(line.startswith("* Point") for line in seen[1].text.splitlines()) == 15
+    route = seen[0].text
     assert "altermod @xcell.x9:sky130_fd_pr__special_pfet_latch__model.0[vth0]" in route
     assert "delvto" not in route and "alter @m." not in route
     point = playback.draw(5301, "nt", "nmos_q", coefficients.factors, 1.0,

@@ -227,6 +227,25 @@ def test_fit_recovers_known_coefficients_exactly(true, steps):
     assert found.predict(shifts_matrix[5]) == pytest.approx(qcrit[5], abs=1e-12)
 
 
+def test_fit_is_exact_to_the_bit_in_any_row_order():
+    # Values on a bisection grid fitted with the rows in two orders give the
+    # same coefficients to the bit, as two machines must
+    steps = numpy.array([0.0384] * 2 + [0.0298] * 8)
+    shifts_matrix, qcrit = synthetic(TRUE_B, steps, noise=0.01)
+    qcrit = numpy.round(qcrit * 2 ** 12) / 2 ** 12
+    forward = sensitivity.least_squares(shifts_matrix, qcrit, K_FC)
+    order = numpy.random.default_rng(3).permutation(len(qcrit))
+    shuffled = sensitivity.least_squares(shifts_matrix[order], qcrit[order], K_FC)
+    assert forward.coefficients == shuffled.coefficients and forward.c_fc == shuffled.c_fc
+
+    # A factor whose high and low runs give equal sums has a coefficient of
+    # exactly +0
+    flat = numpy.full(33, 2.0)
+    flat[:32] += 0.25 * (design.matrix()[:, 0] == 1)
+    found = sensitivity.least_squares(shifts_matrix, flat, K_FC)
+    assert found.coefficients[2] == 0.0 and math.copysign(1.0, found.coefficients[2]) == 1.0
+
+
 def test_fit_with_noise_lies_within_its_bound():
     # Noise of 0.01 fC on 33 points: each coefficient has a standard error of
     # 0.01 / (K sqrt(32) step), and four of those is the bound
