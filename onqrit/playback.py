@@ -427,7 +427,7 @@ class Route:
 
 def route_bound(qcrit_fc):
     """One resolution step of the bisection plus the timestep margin e, in fC."""
-    return max(strike.RESOLUTION_REL * qcrit_fc, strike.RESOLUTION_ABS * 1e15) + strike.MARGIN * qcrit_fc
+    return strike.resolution_of(qcrit_fc * 1e-15) * 1e15 + strike.MARGIN * qcrit_fc
 
 
 def read_route(values, factor_list, point, lengths, case, mapping, label):

@@ -312,8 +312,13 @@ class Outcome:
     @property
     def floor_halvings(self):
         """Fewest halvings from the bracket that halving began with, log2(span / resolution)."""
-        resolution = max(RESOLUTION_REL * self.q_hi, RESOLUTION_ABS)
+        resolution = resolution_of(self.q_hi)
         return math.ceil(math.log2(self.span / resolution)) if self.span > resolution else 0
+
+
+def resolution_of(charge):
+    """Bracket width at which the bisection stops, in coulombs."""
+    return max(RESOLUTION_REL * charge, RESOLUTION_ABS)
 
 
 def check_lengths(values, cell, overrides):
