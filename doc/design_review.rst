@@ -721,12 +721,13 @@ Stage 9 was built as section 5.3 of the architecture plans it, with three choice
 combined point adds the two models with the mean of their intercepts. The points of a case are
 drawn from the study's seed and the case's name, so the CI and the default study judge a shared
 case on the same points. The written table holds a case only when its one-at-a-time checks passed
-too. The first run of the CI study failed its own second route by -0.232 fC against a bound of
-0.016 fC, because the route deck gave each shift the sign of the model's tt ``vth0`` and dropped
-the sign of the shift. One fresh reading then worked the built stage through its code and tables,
-recomputed the 90 predictions of the CI run from ``sensitivity.csv``, planted faults in copies of
-the bench's input and of the prediction code, and ran copies of the route deck with one change
-each. It found the faults below, each now fixed.
+too. The first run of the CI study (``sky130_bitcell_ci-3eb5764b``) failed its own second route by
+-0.232 fC against a bound of 0.016 fC, because the route deck gave each shift the sign of the
+model's tt ``vth0`` and dropped the sign of the shift. One fresh reading then worked the built
+stage through its code and tables, recomputed the 90 predictions of run
+``sky130_bitcell_ci-9d4fac4a`` from ``sensitivity.csv``, planted faults in copies of the bench's
+input and of the prediction code, and ran copies of the route deck with one change each. It found
+the faults below, each now fixed.
 
 .. list-table::
    :header-rows: 1
@@ -780,8 +781,8 @@ corner whose every fit case stood on the pending list could not be left out of t
 No fit case stands on the list, so the gap is not met today.
 
 The clean-clone CI of commit 8d5c06b (below) failed only signoff's ``rebuilt`` check. Its report
-printed the threshold coefficient of X2 and X3 in the NMOS hit at V_NOM as -0.0000, where the
-committed report, built on 8 cores, printed 0.0000. Every simulated value was equal. The contrast
+of run ``sky130_bitcell_ci-65a8b4f1`` printed the threshold coefficient of X1 in the NMOS hit at
+V_NOM as -0.0000, where the committed report of the same run, built on 8 cores, printed 0.0000. Every simulated value was equal. The contrast
 of those factors is exactly 0, because the bisected values lie on a grid of the bracket, and
 ``numpy.linalg.lstsq`` summed the design in an order that follows the machine's BLAS and threads,
 so it returned -4.5e-16 on 2 cores and 2.8e-15 on 8. The fit now sums its normal equations with
