@@ -42,9 +42,9 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
 stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
-Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-f06ea588``,
-``sky130_bitcell_32x512-a51efea2``, ``sky130_bitcell_1rw1r_32x256-6293db21`` and
-``sky130_bitcell_ci-89f9e1c6``). Only the roles and names of the 0.08 um devices differ on the last
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-04804425``,
+``sky130_bitcell_32x512-a9719e44``, ``sky130_bitcell_1rw1r_32x256-f4c543bd`` and
+``sky130_bitcell_ci-b3ddd05d``). Only the roles and names of the 0.08 um devices differ on the last
 macro. Each of the three runs 50 mismatch samples of the NMOS hit on Q with the seeds of the CI
 study. On the first two macros they equal the CI study's first 50 samples to the last digit, Qcrit,
 write delays and leakage alike. The last macro writes its devices in another order, and the kit
@@ -142,10 +142,10 @@ between the two 10 mV points that bracket the first crossing. The max-gm Vth, at
 only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
 subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
 device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
-run ``sky130_bitcell_ci-89f9e1c6``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+run ``sky130_bitcell_ci-b3ddd05d``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
 (240). Both are validated against their JSON schemas before they are written. Plots of every group
 go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
-at 25 C from run ``sky130_bitcell_ci-89f9e1c6``, where a pfet's values are negative.
+at 25 C from run ``sky130_bitcell_ci-b3ddd05d``, where a pfet's values are negative.
 
 ========================================= ============ ============ ============
 Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
@@ -172,7 +172,7 @@ extrapolation flags of the table points that a value is taken from.
 The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
 length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
 TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-89f9e1c6`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-b3ddd05d`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
 and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
 and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
 0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
@@ -192,7 +192,7 @@ plus 30 and minus 30 mV, and with the model copy's ``vth0`` moved by plus and mi
 fails. Stage 2 also records each model's mismatch route. The kit draws the mismatch of both latch
 models into the model copy's ``vth0`` through a term MC_MM_SWITCH x AGAUSS(0, 1, 1) x slope /
 sqrt(L W mult), and a model whose ``vth0`` carries no such term has no known route and fails.
-``device_shift.csv`` holds one row per model. Run ``sky130_bitcell_ci-89f9e1c6`` gave the table
+``device_shift.csv`` holds one row per model. Run ``sky130_bitcell_ci-b3ddd05d`` gave the table
 below.
 
 ================================ ===== ======== ======== ============= ======== ==================
@@ -243,7 +243,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-89f9e1c6``.
+0.08% of the charge in run ``sky130_bitcell_ci-b3ddd05d``.
 
 4. Write and regeneration
 =========================
@@ -271,7 +271,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-89f9e1c6``.
+``sky130_bitcell_ci-b3ddd05d``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -328,7 +328,7 @@ where they force fewer points than the ceiling applied as the maximum step from 
 over the write, the settling and the longest window after the strike. Elsewhere the ceiling is
 the maximum step of the whole transient, as in the first decks. In the CI study the breakpoints
 are used at V_NOM (tau_r / 20 = 1.92 ps against a write step of 44 ps), and V_MID and V_NT keep
-the ceiling as the maximum step. At V_NOM the nominal deck of run ``sky130_bitcell_ci-89f9e1c6``
+the ceiling as the maximum step. At V_NOM the nominal deck of run ``sky130_bitcell_ci-b3ddd05d``
 takes 2,007 time points per strike transient, where the same deck with the ceiling from t = 0
 (commit ec57f2d) took 3,088 (ngspice's ``rusage tranpoints``), and every nominal Qcrit is the same
 to the last digit. Of the 600 sample cases of that run, two at V_NOM moved, each by less than one
@@ -378,7 +378,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-89f9e1c6``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-b3ddd05d``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
@@ -450,7 +450,7 @@ sample with the reason ``direct``. A case with more than 2% failed samples is a 
 
 For each case the stage writes the sample mean, the standard deviation over N - 1, sigma/mu and the
 adjusted skewness G1 to ``qcrit_moments.csv``, beside ``qcrit_samples.csv`` and
-``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-89f9e1c6``.
+``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-b3ddd05d``.
 
 ======== ======== ============ ============ ========== ========== ============ ========
 Point    VDD (V)  Case         Nominal (fC) Mean (fC)  Sigma (fC) Sigma/mu     Skewness
@@ -482,7 +482,7 @@ nom      9 of 100          44 of 100         90 of 100
 No direct strike contradicted its sample's bracket.
 
 The hold leakage of the nominal cell (section ``tt``) agrees with the sum of the device tables'
-off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-89f9e1c6``, section 8 of its report). The sum adds the
+off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-b3ddd05d``, section 8 of its report). The sum adds the
 fixed 1e-14 A of each reverse-biased junction of the devices that sit at Vds = 0 in hold (X0, X3
 and X12 when Q stores 1, X4, X7 and X13 when it stores 0), without which the core figure misses by
 34.8% at V_NT.
@@ -520,7 +520,7 @@ acceptance region of the fitted P(Q) at its charge for that number of samples, a
 level of 0.27% over the nine charges, split evenly over both tails of each. A count outside is a
 miss with both values, in ``direct_counts.csv`` and on the pending list.
 
-The table gives the fit of run ``sky130_bitcell_ci-89f9e1c6``. Every case agrees with its moments
+The table gives the fit of run ``sky130_bitcell_ci-b3ddd05d``. Every case agrees with its moments
 and every direct count lies in its region. The fit stage took 1.1 s on 2 cores (``taskset -c 0,1``)
 in the timed run of this build, and the six fits took 0.08 s of the 2.6 s of an earlier one, the
 plots the rest (sections 8 and 9 of the design review name both runs).
@@ -538,7 +538,7 @@ nom      pmos_q       100     56.37     56.45     0.14    2.42       2.41       
 ======== ============ ======= ========= ========= ======= ========== ========== ======= ========
 
 The default study runs 200 samples of all four cases at each supply. Its run
-``sky130_bitcell-316d2e5d`` has its report committed beside the CI study's. Its sample decks were
+``sky130_bitcell-acdafcb0`` has its report committed beside the CI study's. Its sample decks were
 simulated once in this build, on 6 of the machine's 8 cores while other work held the rest, in
 1,763 s for the whole study (1,271 s for the samples and 440 s for stage 8), and the present run
 read every deck from the cache. Its sections 1 to 10 equal those of the report that the previous
@@ -616,7 +616,7 @@ cases that pass the playback gate of stage 9 (section 12).
 
 The CI study runs the three CI cases, the NMOS hit on Q at V_NT and at V_NOM and the PMOS hit on Q at
 V_MID, with the sweeps on the first. The table gives the restoring device of each in run
-``sky130_bitcell_ci-89f9e1c6``, with the Qcrit change over the design's half range (K a_i x 0.15
+``sky130_bitcell_ci-b3ddd05d``, with the Qcrit change over the design's half range (K a_i x 0.15
 and K b_i x sigma_vth0, fingers summed) and the one-at-a-time error.
 
 ======== ======== ========= ========= ========== ========= ========== ========= ========
@@ -644,7 +644,7 @@ the fitted length line, and at +3 sigma_vth0 it lies 4.0% above the fitted thres
 0.3% at +1 sigma, so the linear model holds over the design's range and bends beyond it. Section 11
 of the design review gives the time of the stage on 2 cores.
 
-The default study runs all 12 cases with their sweeps (run ``sky130_bitcell-316d2e5d``). Every
+The default study runs all 12 cases with their sweeps (run ``sky130_bitcell-acdafcb0``). Every
 one-at-a-time check passes, the largest error being 1.55% (PMOS hit on Q_bar at V_NOM, threshold),
 and the length factor moves Qcrit more than the threshold factor in every case. A case on Q_bar
 gives the coefficients of its mirror case on Q within the bisection's resolution (the restoring
@@ -707,7 +707,7 @@ two values must agree within one resolution step plus e. A miss holds back every
 ``sensitivity.csv``, because every case shifts its devices the same way. ``playback_route.csv``
 holds the comparison.
 
-The table gives the worst point of each CI case in run ``sky130_bitcell_ci-89f9e1c6``.
+The table gives the worst point of each CI case in run ``sky130_bitcell_ci-b3ddd05d``.
 
 ======== ======== ======== ========= ========== ========== ========== ======
 Point    Case     Worst    Kind      Predicted  Direct     Error (%)  Ratio
@@ -728,13 +728,134 @@ power of 2, so the errors fall on a grid of about 0.06% and equal errors recur b
 second route at point p20 of the NMOS hit at V_NT, with the nfets at 85.6% to 98.1% of drawn length and
 every device shifted, gave 2.11023 fC, the session's value.
 
-The default study (run ``sky130_bitcell-316d2e5d``) judged the 360 points of its 12 cases. All
+The default study (run ``sky130_bitcell-acdafcb0``) judged the 360 points of its 12 cases. All
 converged and every case passed, the worst being 2.09% (ratio 0.419) for the NMOS hit on Q_bar at
 V_NT, at a combined point, so ``sensitivity.csv`` holds all 12 cases. The error histogram of that
 run has 335 of the 360 points within 1% of the direct value and one point from 2% to 3%. Its
 second route, at the same point p20 of the NMOS hit on Q at V_NT, agreed exactly.
 
-13. Runs
+13. Variance split
+==================
+
+Stage 10 splits the Qcrit variance of each split case into a part from the threshold mismatch and a
+part from the length spread, as the thesis does in Chapter III.B (Tables 5 to 8) of Impact of
+Process Variations on Soft Error Sensitivity of 32-nm VLSI Circuits in Near-Threshold Region, and
+pairs the threshold part with the full Monte Carlo of section 9. Each run of a case is one tt
+session, so the two run side by side.
+
+============ ================================================================================
+Run          Shifts
+============ ================================================================================
+Vth-only     sample n replays full sample n: the ``vth0`` that the full sample read back from
+             each core device's model copy less the tt ``vth0`` of the same instance, which the
+             session reads before it moves anything; applied as the instance's tt ``delvto``
+             plus the shift through the measured mapping of section 2, and read back
+Leff-only    each core device's length drawn from N(0, sigma_L) of its model with PCG64 from
+             the study's ``[variance] seed``, the same vectors for every case, set by ``alter``
+             and read back
+============ ================================================================================
+
+The read-back shift is a change of the signed ``vth0`` and is applied as it is. The b_i of
+section 11 are per volt of the magnitude of ``vth0``, so the change of the magnitude that the
+cross-check and the bracket read takes the sign of the tt ``vth0``. Sample n of the Vth-only run is
+full sample n with its ``tox`` mismatch left out, and with the ``vth0`` mismatch of the taps and
+drain-only devices, which the replay does not move. A full sample whose deck failed has no
+read-back and lists its Vth-only sample as not run.
+
+sigma_L is read from the kit at run time. The bin that a device binds gives ``lint`` as a constant
+plus one ``lint_diff`` term. The process statistics of the kit's section ``mc`` (the study's
+``[variance] process_section``) give that term as a coefficient times one process parameter, or as
+0, and the parameter's own ``AGAUSS`` gives its standard deviation. Leff is L less twice ``lint``,
+so sigma_L is twice the coefficient times that deviation. A kit whose files lack the term, give it
+in another form, or give the model a non-zero ``lint_slope`` (a length mismatch that this stage
+does not replay) fails.
+
+================================== =========================== ============== ============
+Model                              lint_diff in section mc     poly_cd sigma  sigma_L
+================================== =========================== ============== ============
+sky130_fd_pr__special_nfet_latch   -3.03188e-9 x poly_cd       1.5            9.10 nm
+sky130_fd_pr__special_pfet_latch   0.0                         (none)         0
+================================== =========================== ============== ============
+
+The kit has no length mismatch for these devices, so applying the nfet's process spread to each
+transistor independently is an assumption of the project. The kit gives the pull-ups no length
+spread, so they keep their drawn length in the Leff-only run.
+
+Each sample is bisected as in section 7 from 0.85 and 1.15 times the Qcrit that the written
+coefficient table of section 12 predicts for its shift vector, with five moves and the timestep
+check. A case that the table does not hold starts from 0.6 and 1.6 times its nominal Qcrit, and its
+cross-checks are listed as not run with the reason. A failed sample keeps its status and reason and
+is left out, and a run with more than 2% failed samples misses.
+
+For each case the stage gives the variance (N - 1) of each run and each one's share of their sum,
+the paired ``tox`` effect (the full less the Vth-only Qcrit of the same sample: its mean, standard
+deviation and 95% t interval, widened on each side by one resolution step, because the bracket
+that starts from the prediction can move a value by less than one step) and the ratio of the full
+to the Vth-only variance of the same samples with a paired percentile bootstrap interval of 9,999
+resamples (scipy, the study's seed).
+
+Two cross-checks evaluate the written b_i model on the Vth-only shift vectors and the a_i model on
+the Leff-only vectors. The standard deviation of the predictions must agree with that of the
+simulated values within 20%, and their correlation must be at least 0.8. The replay check bisects
+the first Vth-only sample whose restoring device moved ``|vth0|`` by more than 1 sigma (the mean of
+a pull-down's two fingers) again, in a tt deck in which every core instance's own model copy has
+the full sample's read-back ``vth0`` written by ``altermod``, with no sign conversion and no
+``delvto``. The two values must agree within one resolution step plus e. A copy of the product in
+which the replay takes the signed change as the change of the magnitude, which mirrors every pfet
+shift, fails this check at 1.8 V by more than ten times its bound (``tests/test_variance.py``).
+A case that misses any of these stands in ``signoff/pending`` as ``onqrit:variance:POINT_CASE``
+with its figures. ``variance_split.csv`` holds one row per case and ``variance_samples.csv`` one
+row per run, sample and case, with the shift vector, its source, the prediction, the bracket and
+the value.
+
+The tables give the split of the CI case in run ``sky130_bitcell_ci-b3ddd05d``, 50 samples per run.
+
+======== ======== ========== ======== ========== ============ ========== ======
+Point    Case     Run        Passing  Mean (fC)  Sigma (fC)   Sigma/mu   Share
+======== ======== ========== ======== ========== ============ ========== ======
+nt       nmos_q   Vth-only   50       2.109      0.281        13.3%      0.987
+nt       nmos_q   Leff-only  50       2.121      0.0328       1.55%      0.013
+nt       nmos_q   full       50                  0.347
+======== ======== ========== ======== ========== ============ ========== ======
+
+=================================== ============================ ==========================
+Figure                              Value                        95% interval
+=================================== ============================ ==========================
+paired tox effect, mean             +0.042 fC (sd 0.234 fC)      -0.030 to +0.114 fC
+full over Vth-only variance         1.53                         0.95 to 2.39
+Vth-only cross-check                sigma ratio 0.997,           pass
+                                    correlation 0.998
+Leff-only cross-check               sigma ratio 1.009,           pass
+                                    correlation 0.9998
+=================================== ============================ ==========================
+
+Threshold mismatch holds 98.7% of the summed variance at V_NT, as the thesis finds on its 32 nm
+cell (1.05% against 0.35% sigma/mu for the NMOS hit at 0.50 V). Here the Leff-only spread is
+smaller still, because the restoring pull-up of an NMOS hit has no length spread in the kit. The
+``tox`` mismatch and its interactions add about half of the Vth-only variance again (ratio 1.53),
+with a paired spread of 0.234 fC against a mean that the interval does not tell from zero.
+
+The replay check of this case misses. Its sample s0004 (the pull-up of Q 1.03 sigma weaker, the
+other pull-up 1.9 sigma stronger) gave 1.6008 fC in the Vth-only session, and the model-copy deck,
+started from the same bracket, ended with the reason ``timestep``: its bisection closed at 1.5860
+fC and the reruns at q_lo (1 - e) and q_hi (1 + e) with the finer step did not confirm it. Started
+from 0.85 and 1.15 times 1.6 fC instead, both routes give 1.6009375 fC in one-sample decks, so the
+two routes agree where both converge. The pull-up's ``|vth0|`` of 0.918 V against a supply of
+0.94 V puts this sample where the coarse step decides an upset that the finer step does not. The case stands in
+``signoff/pending`` with these figures.
+
+The default study (run ``sky130_bitcell-acdafcb0``) splits all 12 cases with 100 samples per run.
+Every sample of both runs converged, and every cross-check passed, with sigma ratios from 0.989 to
+1.020 and correlations of at least 0.9966. Eleven replay checks gave the Vth-only value to the last
+digit. The twelfth is the NMOS hit on Q at V_NT, whose first sample past 1 sigma is again s0004 and
+misses as above. Threshold mismatch holds 98.4% to 98.9% of the summed variance of every NMOS hit
+and 67.6% to 87.9% of every PMOS hit, whose restoring pull-downs carry the nfet's length spread, so
+Vth variation dominates every case, as the thesis finds, and most at V_NT. The full over the
+Vth-only variance runs from 1.33 (PMOS hit on Q_bar at V_NT) to 2.61 (NMOS hit on Q at V_NOM), so
+the ``tox`` mismatch weighs more at the higher supply, and every paired interval of its mean holds
+zero.
+
+14. Runs
 ========
 
 Each deck is rendered with ``string.Template`` and run as ``ngspice -b`` in its own folder
@@ -761,8 +882,9 @@ never share a netlist) and its report to ``build/reports/RUN.md``. RUN is the st
 of the study file, the code digest, the kit fingerprint and the ngspice release. The code digest
 hashes the package's source files alone (its modules, ``decks/*.sp`` and ``schemas/*.json``), so a
 stray file in the package moves no run. The kit fingerprint hashes each model file, the macro
-netlist and the Liberty file by content and by its path relative to ``$PDK_ROOT``, so the same kit
-at another place gives the same run. A second study of the same name started on the same build
+netlist, the Liberty file and, for a study that splits the variance, the files of the kit's process
+statistics section, by content and by its path relative to ``$PDK_ROOT``, so the same kit at
+another place gives the same run. A second study of the same name started on the same build
 folder while the first runs fails at once with an error that names the first (its process, study
 file and start time), because both would write one cell folder.
 
@@ -779,7 +901,7 @@ the present code, study file, kit and ngspice, that the corner file names its ru
 README and this datasheet name only runs of the present code. The bench refuses a cell netlist
 that signoff's netlist does not reach or whose ``* Source:`` line names another macro.
 
-14. Checks
+15. Checks
 ==========
 
 Each figure that signoff does not simulate again is compared once with a hand value or a second
@@ -866,6 +988,21 @@ Playback bench           a two-point table by hand, both orders                 
 Second route             one playback point with lengths on the instance lines and          resolution
                          vth0 in each model copy, against its session value; a mirrored     plus e
                          shift and a wrong copy fail the read-back
+sigma_L                  the kit's lint_diff of both latch models by hand (2 x 3.03188 nm   exact
+                         x 1.5, and 0); a missing, quadratic or constant-less term and a
+                         non-zero lint_slope fail
+Vth-only replay          every shift at zero against the nominal Qcrit at 1.8 V; one        resolution,
+                         sample against its read-back vth0 in each model copy; the copy     and
+                         with the pfet shift mirrored must miss by over ten bounds          resolution
+                                                                                            plus e
+Paired tox effect        a hand pair of columns with differences 0.1 and 0.2 (mean 0.15,    1e-6 fC
+                         t interval by hand), both orders
+Variance ratio           full = 2 x Vth-only + c, ratio 4 in every resample, both orders;   1e-9
+                         independent noise of ratio 2 inside its interval
+Split cross-checks       sigma ratios 1.1999, 1.2001, 0.8001 and 0.7999; correlations       20%, 0.8
+                         0.8001 and 0.7999; the dominant b_i turned
+Split failed share       1 and 2 failed of 50                                               2%
+Replay choice            unequal shifts in both orders, fingers by their mean               exact
 ======================== ================================================================== ==============
 
 The signoff rows ``charge``, ``converged`` and ``symmetry`` judge the strike bench at each of the
@@ -895,7 +1032,7 @@ a failed point of a judged case, a garbled shift entry and a corner with no case
 bench. The locked limits hold no playback row, so the row stands in ``signoff/bitcell.toml`` with
 the specification's limit.
 
-15. Hazards
+16. Hazards
 ===========
 
 Four ngspice behaviours shape the decks. A vector made by ``let`` after an analysis lives in that

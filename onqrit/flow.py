@@ -12,11 +12,12 @@ from pathlib import Path
 
 from onqrit import __version__, cell, devices, fit, leakage, montecarlo, nominal, playback, plots, report, runner
 from onqrit import sensitivity, shifts, strike, study
-from onqrit import supplies, tables, write
+from onqrit import supplies, tables, variance, write
 from onqrit.errors import OnqritError
 
 CORNER_FILE = "bitcell.corners.toml"
-STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics", "sensitivity", "playback")
+STAGES = ("cell", "devices", "supplies", "write", "nominal", "montecarlo", "statistics", "sensitivity", "playback",
+          "variance")
 
 
 # ----------------------------------------------------------------------------
@@ -31,6 +32,8 @@ def kit_fingerprint(loaded):
     root = Path(loaded.pdk_root).resolve()
     files = runner.included_files(strike.models_line(loaded), ".")
     files += runner.included_files(montecarlo.models_line(loaded, 1), ".")
+    if loaded.variance is not None:
+        files += runner.included_files(variance.process_line(loaded, loaded.variance.process_section), ".")
     files += [loaded.macro_netlist, loaded.liberty]
     digest = hashlib.sha256()
     for path in sorted(set(Path(path).resolve() for path in files)):
@@ -308,15 +311,36 @@ def _run_stages(loaded, build, last_stage, publishing, started):
         for row in missed:
             print(f"onqrit: miss: {row}", file=sys.stderr)
 
+    # Stage 10, the Vth-only and Leff-only runs and the variance split
+    split = None
+    if "variance" in wanted and loaded.variance is None:
+        manifest["stages"]["variance"] = "not run: the study has no [variance] table"
+    elif "variance" in wanted and (replayed is None or found is None):
+        manifest["stages"]["variance"] = "not run: the Monte Carlo or the playback stage did not run"
+    elif "variance" in wanted:
+        split = variance.stage(loaded, drawn, str(netlist), write_points, table, found, coefficients, replayed, root,
+                               bins)
+        variance.write_tables(split, results_dir)
+        manifest["seeds_variance"] = {"leff": split.seed, "vth": manifest["seeds"][:split.count]}
+        manifest["decks"].update({result.label: result.key for result in split.results})
+        missed = variance.misses(split)
+        manifest["stages"]["variance"] = "ok" if not missed else f"misses: {len(missed)}"
+        timed("variance")
+        print(f"onqrit: variance: {len(split.cases)} cases, {split.count} samples in each of the Vth-only and the "
+              f"Leff-only run", file=sys.stderr)
+        for row in missed:
+            print(f"onqrit: miss: {row}", file=sys.stderr)
+
     manifest["seconds"] = round(time.monotonic() - started, 1)
     (results_dir / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
     sessions = list(coefficients.results) if coefficients is not None else []
     sessions += list(replayed.results) if replayed is not None else []
+    sessions += list(split.results) if split is not None else []
     written, times = report.write(name, manifest, supply_rows, write_rows, table,
                                   write_results + results + shift_runs + sessions,
                                   build / "reports", vth_rows=vth_rows, samples=found, leakage_rows=held,
                                   statistics=statistics, shift_rows=shift_rows, coefficients=coefficients,
-                                  replayed=replayed)
+                                  replayed=replayed, split=split)
     print(f"onqrit: tables in {results_dir}, report {written}, run times {times}", file=sys.stderr)
     status = 0 if not failed and not points_failed else 1
 

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # report.py  Short committed report of one study run
 # ----------------------------------------------------------------------------
+import math
 from pathlib import Path
 
 import statistics
 
-from onqrit import design, fit, montecarlo, playback, runner, sensitivity, shifts
+from onqrit import design, fit, montecarlo, playback, runner, sensitivity, shifts, variance
 
 
 def _number(value, digits=4):
@@ -513,12 +514,153 @@ def playback_lines(found, name):
     return lines
 
 
+# Thesis figures of Chapter III.B, Tables 5 to 8: sigma/mu in % of the
+# Vth-only and the Leff-only run at 0.50 V and 1.05 V
+THESIS_SPLIT = (("0.50 V", "NMOS hit", 1.05, 0.35), ("0.50 V", "PMOS hit", 1.67, 1.08),
+                ("1.05 V", "NMOS hit", 0.63, 0.39), ("1.05 V", "PMOS hit", 0.60, 0.58))
+THESIS = ("Impact of Process Variations on Soft Error Sensitivity of 32-nm VLSI Circuits in Near-Threshold Region, "
+          "Chapter III.B, Tables 5 to 8")
+
+
+def variance_lines(found, name):
+    """Stage 10: sigma_L per model, the split per case, the paired tox effect, the cross-checks, the replay check
+    and the comparison with the thesis."""
+    lines = [
+        "",
+        "## 13. Variance split",
+        "",
+        f"Each split case runs two tt sessions of {found.count} samples. The Vth-only run replays the first "
+        f"{found.count} full Monte Carlo samples: each core device's shift is the vth0 that the full sample read "
+        "back from the device's model copy less the tt vth0 of the same instance, which the session reads before "
+        "it moves anything. The shift is a change of the signed vth0 and is applied as it is, as the instance's tt "
+        "delvto plus the shift turned into delvto by the measured mapping of section 11, and read back. Sample n "
+        "of this run is sample n of the full run with its tox mismatch left out, and with the vth0 mismatch of the "
+        "non-core devices (taps and drain-only devices) left out too. The Leff-only run draws each core device's "
+        f"length from N(0, sigma_L) of its model with PCG64 from seed {found.seed}, the same vectors for every "
+        "case, applied by alter and read back. Every sample is bisected from "
+        f"{variance.BRACKET_LOW:g} and {variance.BRACKET_HIGH:g} times the Qcrit that the written coefficient "
+        "table predicts for its shift vector, and a case that the table does not hold starts from "
+        f"{variance.NOMINAL_LOW:g} and {variance.NOMINAL_HIGH:g} times its nominal Qcrit.",
+        "",
+        f"sigma_L of each model is read at run time from the kit: the bin's lint term and its expression in the "
+        f"process statistics of section {found.section}, times the standard deviation of the process parameter, "
+        f"times {variance.LINT_SIDES}, because Leff is L less twice lint.",
+        "",
+        "| Model | lint term | Expression | Parameter | Parameter sigma | sigma_L (nm) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for model, spread in sorted(found.spreads.items()):
+        lines.append(f"| {model} | {spread.term} | {spread.expression} | {spread.parameter or 'none'} | "
+                     f"{spread.parameter_sigma:g} | {1e3 * spread.sigma_l_um:.3f} |")
+    lines += [
+        "",
+        "The kit has no length mismatch for these devices (their lint_slope is 0), so applying a model's process "
+        "spread of length to each transistor independently is an assumption of the project. The kit gives the "
+        "pull-ups (sky130_fd_pr__special_pfet_latch) no length spread, so they keep their drawn length in the "
+        "Leff-only run.",
+    ]
+
+    rows = variance.split_rows(found)
+    if rows:
+        lines += [
+            "",
+            "The table gives each run's mean, sigma (N - 1) and variance, and each one's share of the sum of the two "
+            "variances, beside the full run's variance over the samples that converged in both it and the "
+            "Vth-only run.",
+            "",
+            "| Point | Case | Run | Passing | Failed | Mean (fC) | Sigma (fC) | Sigma/mu (%) | Variance (fC^2) | "
+            "Share | Runs |",
+            "|---|---|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row in rows:
+            for run, label in (("vth", "Vth-only"), ("leff", "Leff-only")):
+                variance_value, mean = row[f"var_{run}_fc2"], row[f"mean_{run}_fc"]
+                sigma = math.sqrt(variance_value) if variance_value is not None else None
+                lines.append(f"| {row['point']} | {row['case']} | {label} | {row[f'{run}_passing']} | "
+                             f"{row[f'{run}_failed']} | {_number(mean, 5)} | {_number(sigma, 3)} | "
+                             f"{_number(100 * sigma / mean if sigma is not None and mean else None, 3)} | "
+                             f"{_number(variance_value, 3)} | {_number(row[f'share_{run}'], 3)} | "
+                             f"{row[f'run_{run}']} |")
+            full = row["var_full_fc2"]
+            lines.append(f"| {row['point']} | {row['case']} | full, paired samples | {row['pairs']} | | | "
+                         f"{_number(math.sqrt(full) if full is not None else None, 3)} | | {_number(full, 3)} | | |")
+        lines += [
+            "",
+            "The paired tox effect is the full less the Vth-only Qcrit of the same sample. Its 95% t interval is "
+            "widened on each side by one resolution step, by which the prediction-based start can move a Vth-only "
+            "value. The variance ratio is the full over the Vth-only variance of the same samples, with a paired "
+            f"percentile bootstrap interval of {variance.RESAMPLES} resamples (scipy, seed {found.seed}).",
+            "",
+            "| Point | Case | Pairs | Mean (fC) | SD (fC) | 95% interval (fC) | Step (fC) | Variance ratio | "
+            "95% interval |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row in rows:
+            if row["tox_mean_fc"] is None:
+                lines.append(f"| {row['point']} | {row['case']} | {row['pairs']} | not made | | | | | |")
+                continue
+            lines.append(f"| {row['point']} | {row['case']} | {row['pairs']} | {row['tox_mean_fc']:+.4f} | "
+                         f"{row['tox_sd_fc']:.4f} | {row['tox_low_fc']:+.4f} to {row['tox_high_fc']:+.4f} | "
+                         f"{row['resolution_fc']:.4f} | {row['ratio']:.3f} | {row['ratio_low']:.3f} to "
+                         f"{row['ratio_high']:.3f} |")
+        lines += [
+            "",
+            "The cross-checks evaluate the written b_i model on the Vth-only shift vectors and the a_i model on the "
+            "Leff-only vectors. The standard deviation of the predictions must agree with that of the simulated "
+            f"values within {100 * variance.SIGMA_REL:g}%, and their correlation must be at least "
+            f"{variance.CORRELATION:g}.",
+            "",
+            "| Point | Case | Run | Sigma predicted (fC) | Sigma simulated (fC) | Ratio | Correlation | Status |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for row in rows:
+            for run, label in (("vth", "Vth-only"), ("leff", "Leff-only")):
+                lines.append(f"| {row['point']} | {row['case']} | {label} | "
+                             f"{_number(row[f'{run}_sd_predicted_fc'], 4)} | {_number(row[f'{run}_sd_simulated_fc'], 4)} | "
+                             f"{_number(row[f'{run}_sd_ratio'], 4)} | {_number(row[f'{run}_correlation'], 4)} | "
+                             f"{row[f'{run}_check']} |")
+        lines += [
+            "",
+            "The replay check bisects the first Vth-only sample whose restoring device moved |vth0| by more than "
+            f"{variance.REPLAY_SIGMAS:g} sigma (the mean of a pull-down's fingers) again, in a tt deck in which every "
+            "core instance's own model copy has the full sample's read-back vth0 written into it by altermod, with "
+            "no sign conversion and no delvto. The two values must agree within one resolution step plus the "
+            "timestep margin e.",
+            "",
+            "| Point | Case | Sample | Vth-only (fC) | Model copies (fC) | Difference (fC) | Bound (fC) | Status | "
+            "Run |",
+            "|---|---|---|---|---|---|---|---|---|",
+        ]
+        for row in rows:
+            sample = "" if row["replay_sample"] is None else f"s{row['replay_sample']:04d}"
+            lines.append(f"| {row['point']} | {row['case']} | {sample} | {_number(row['replay_vth_only_fc'], 6)} | "
+                         f"{_number(row['replay_route_fc'], 6)} | {_number(row['replay_difference_fc'], 3)} | "
+                         f"{_number(row['replay_bound_fc'], 3)} | {row['replay_status']} | {row['run_replay']} |")
+
+        lines += ["", f"The thesis ({THESIS}) finds that Vth variation spreads Qcrit more than Leff variation at both "
+                  "its supplies, on a 32 nm cell with its own spreads:", "",
+                  "| Supply | Hit | Vth-only sigma/mu (%) | Leff-only sigma/mu (%) |", "|---|---|---|---|"]
+        lines += [f"| {supply} | {hit} | {vth:.2f} | {leff:.2f} |" for supply, hit, vth, leff in THESIS_SPLIT]
+        found_lines = []
+        for row in rows:
+            if row["var_vth_fc2"] is None or row["var_leff_fc2"] is None:
+                continue
+            larger = "Vth" if row["var_vth_fc2"] > row["var_leff_fc2"] else "Leff"
+            agrees = "as the thesis finds" if larger == "Vth" else "unlike the thesis"
+            found_lines.append(f"- {row['case']} at {row['point']} ({row['vdd_v']:.2f} V): the Vth-only run holds "
+                               f"{100 * row['share_vth']:.1f}% of the summed variance and the Leff-only run "
+                               f"{100 * row['share_leff']:.1f}%, so {larger} variation dominates, {agrees}.")
+        if found_lines:
+            lines += ["", "This run finds:", "", *found_lines]
+    return lines
+
+
 def _points(rows):
     return [point for point in ("nt", "mid", "nom") if any(row["point"] == point for row in rows)]
 
 
 def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), samples=None, leakage_rows=None,
-         statistics=None, shift_rows=(), coefficients=None, replayed=None):
+         statistics=None, shift_rows=(), coefficients=None, replayed=None, split=None):
     lines = [
         f"# Onqrit run {name}",
         "",
@@ -616,8 +758,11 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
     if replayed is not None:
         lines += playback_lines(replayed, name)
 
+    if split is not None:
+        lines += variance_lines(split, name)
+
     misses = [row for row in qcrit_rows if row["status"] != "ok"]
-    lines += ["", "## 13. Misses", ""]
+    lines += ["", "## 14. Misses", ""]
     if misses:
         lines.append("The nominal cases below failed and have no value.")
         lines.append("")
@@ -637,6 +782,9 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
         (replayed, playback.misses, "The playback cases below miss, are left out of sensitivity.csv and stand in "
          "signoff/pending.", "Every playback point converged, every case met the playback gate, and the second "
          "route agreed."),
+        (split, variance.misses, "The split runs and checks below miss and stand in signoff/pending.",
+         "No split run failed in more than 2% of its samples, and every cross-check that ran and every replay "
+         "check passed."),
     )
     for found, listed, some, none in stages:
         if found is not None:
@@ -650,7 +798,7 @@ def text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows=(), sampl
     return "\n".join(lines) + "\n"
 
 
-def times_text(name, manifest, qcrit_rows, results, samples=None, coefficients=None, replayed=None):
+def times_text(name, manifest, qcrit_rows, results, samples=None, coefficients=None, replayed=None, split=None):
     """Run times of one study run: stage times, the Monte Carlo cost and the time of each deck."""
     lines = [
         f"# Onqrit run times of {name}",
@@ -684,6 +832,9 @@ def times_text(name, manifest, qcrit_rows, results, samples=None, coefficients=N
     if replayed is not None:
         for row in playback.playback_rows(replayed):
             counts[row["run"]] = counts.get(row["run"], 0) + row["transients"]
+    if split is not None:
+        for row in variance.sample_rows(split):
+            counts[row["run_key"]] = counts.get(row["run_key"], 0) + row["transients"]
     for result in results:
         loading = runner.load_seconds(result.folder)
         transients = counts.get(result.key)
@@ -700,7 +851,7 @@ def study_reports(folder, study_name):
 
 
 def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, vth_rows=(), samples=None,
-          leakage_rows=None, statistics=None, shift_rows=(), coefficients=None, replayed=None):
+          leakage_rows=None, statistics=None, shift_rows=(), coefficients=None, replayed=None, split=None):
     """Write the run's report and its run times into folder; returns both paths.
 
     Earlier reports of the same study in folder are removed first, so that
@@ -712,7 +863,7 @@ def write(name, manifest, supply_rows, write_rows, qcrit_rows, results, folder, 
         stale.unlink()
     path = folder / f"{name}.md"
     path.write_text(text(name, manifest, supply_rows, write_rows, qcrit_rows, vth_rows, samples, leakage_rows,
-                         statistics, shift_rows, coefficients, replayed))
+                         statistics, shift_rows, coefficients, replayed, split))
     times = folder / f"{name}.times.md"
-    times.write_text(times_text(name, manifest, qcrit_rows, results, samples, coefficients, replayed))
+    times.write_text(times_text(name, manifest, qcrit_rows, results, samples, coefficients, replayed, split))
     return path, times

@@ -23,7 +23,7 @@ SETTINGS       = (("nominal", "delvto", 0.0), ("delvto_up", "delvto", SHIFT_V),
 ROUTE_VTH0     = "model vth0"
 _AGAUSS_TERM   = re.compile(r"MC_MM_SWITCH\s*\*\s*AGAUSS\s*\(\s*0\s*,\s*1(?:\.0*)?\s*,\s*1\s*\)\s*\*\s*\(+\s*"
                             r"([A-Za-z_]\w*)\s*/\s*sqrt\s*\(\s*l\s*\*\s*w\s*\*\s*mult\s*\)\s*\)+", re.IGNORECASE)
-_PARAM         = re.compile(r"([A-Za-z_]\w*)\s*=\s*([^\s=]+)")
+_ASSIGNMENT    = re.compile(r"([A-Za-z_]\w*)\s*=")
 
 
 # ----------------------------------------------------------------------------
@@ -64,7 +64,8 @@ def _vth0_statement(model_file, model, index):
 
 
 def parameter_values(files, name):
-    """Every value that a .param line of the files gives to name, by file."""
+    """Every expression that a .param statement of the files gives to name, by file; the last one of a file
+    stands, as in ngspice."""
     found = {}
     for path in files:
         text = read_text(path, "kit file")
@@ -73,9 +74,13 @@ def parameter_values(files, name):
         for statement in devices._model_statements(text):
             if not statement.lower().startswith(".param"):
                 continue
-            for key, value in _PARAM.findall(statement[len(".param"):]):
-                if key.lower() == name.lower():
-                    found[str(path)] = value
+            body = statement[len(".param"):]
+            marks = list(_ASSIGNMENT.finditer(body))
+            for index, mark in enumerate(marks):
+                if mark.group(1).lower() != name.lower():
+                    continue
+                end = marks[index + 1].start() if index + 1 < len(marks) else len(body)
+                found[str(path)] = body[mark.end():end].strip()
     return found
 
 

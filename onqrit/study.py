@@ -48,6 +48,17 @@ class Playback:
 
 
 @dataclass(frozen=True)
+class Variance:
+    """Stage 10: sample count of both runs, the seed of the Leff-only draw, the split cases, and the kit section
+    that holds the process statistics from which sigma_L is read."""
+
+    samples: int
+    seed: int
+    cases: tuple
+    process_section: str
+
+
+@dataclass(frozen=True)
 class Study:
     path: Path
     name: str
@@ -72,6 +83,7 @@ class Study:
     montecarlo: MonteCarlo | None = None
     sensitivity: Sensitivity | None = None
     playback: Playback | None = None
+    variance: Variance | None = None
     publish_corners: Path | None = None
     publish_reports: Path | None = None
 
@@ -182,6 +194,13 @@ def load(path):
         if sensitivity is None:
             raise OnqritError(f"{where}: [playback] judges the coefficients of [sensitivity], which the study lacks")
         playback = _playback(_section(data, "playback", where), where + " [playback]")
+    variance = None
+    if "variance" in data:
+        if playback is None:
+            raise OnqritError(f"{where}: [variance] brackets its samples from the coefficient table that [playback] "
+                              f"writes, which the study lacks")
+        variance = _variance(_section(data, "variance", where), nodes, supplies, montecarlo, sensitivity,
+                             where + " [variance]")
 
     # Committed outputs, which only the study that owns them names
     publish = data.get("publish", {})
@@ -217,6 +236,7 @@ def load(path):
         montecarlo=montecarlo,
         sensitivity=sensitivity,
         playback=playback,
+        variance=variance,
         publish_corners=published.get("corners"),
         publish_reports=published.get("reports"),
     )
@@ -311,3 +331,35 @@ def _playback(table, where):
     if not 0 < seed < 2 ** 63:
         raise OnqritError(f"{where}: seed must be a positive integer below 2^63, got {seed}")
     return Playback(seed=seed)
+
+
+def _variance(table, nodes, supplies, montecarlo, sensitivity, where):
+    """Sample count, seed, cases and process section of stage 10."""
+    unknown = sorted(set(table) - {"samples", "seed", "cases", "process_section"})
+    if unknown:
+        raise OnqritError(f"{where}: unknown keys {unknown}")
+    samples = _get(table, "samples", int, where)
+    low, high = SAMPLES_RANGE
+    if not low <= samples <= high:
+        raise OnqritError(f"{where}: samples must lie from {low} to {high:,}, got {samples}")
+    if samples > montecarlo.samples:
+        raise OnqritError(f"{where}: samples = {samples}, more Vth-only samples than the {montecarlo.samples} full "
+                          f"samples of [montecarlo] that they replay")
+    seed = _get(table, "seed", int, where)
+    if not 0 < seed < 2 ** 63:
+        raise OnqritError(f"{where}: seed must be a positive integer below 2^63, got {seed}")
+    cases = _case_pairs(_get(table, "cases", list, where), case_names(nodes), supplies, "cases", where)
+    if not cases:
+        raise OnqritError(f"{where}: cases is empty")
+    outside = [f"{point}:{case}" for point, case in cases if (point, case) not in sensitivity.cases]
+    if outside:
+        raise OnqritError(f"{where}: cases {outside} are not among the [sensitivity] cases, whose coefficients "
+                          f"bracket and cross-check the split")
+    unpaired = sorted({case for _, case in cases if case not in montecarlo.cases})
+    if unpaired:
+        raise OnqritError(f"{where}: cases {unpaired} are not among the [montecarlo] cases, so the Vth-only run "
+                          f"would have no full sample to pair with")
+    section = _get(table, "process_section", str, where)
+    if not section.strip() or section.split()[0] != section:
+        raise OnqritError(f"{where}: process_section must be one section name of the kit's library, got {section!r}")
+    return Variance(samples=samples, seed=seed, cases=cases, process_section=section)

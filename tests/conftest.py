@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from onqrit import cell, devices, runner, strike, study, write
+from onqrit import cell, devices, runner, shifts, strike, study, write
 
 CASES = Path(__file__).parent / "cases"
 CI_STUDY = Path(__file__).resolve().parents[1] / "studies" / "sky130_bitcell_ci.toml"
@@ -118,3 +118,10 @@ def kit_nominal(kit_cell, tmp_path_factory):
         return measured, timing, runner.run_one(deck, runs)
 
     return computed_once(tmp_path_factory, "kit_nominal", run)
+
+
+@pytest.fixture(scope="session")
+def kit_mapping(kit_cell, tmp_path_factory):
+    """delvto mapping rows of the kit cell's core models at 1.8 V, from stage 2's own decks."""
+    loaded, drawn, _, runs = kit_cell
+    return computed_once(tmp_path_factory, "kit_mapping", lambda folder: shifts.stage(loaded, drawn, KIT_VDD, runs))

@@ -108,7 +108,7 @@ def test_misses_of_the_committed_report_stand_on_the_pending_list():
     report, = sorted((REPO / "reports").glob(f"{study.load(bench_study()).name}-*.md"))
     text = report.read_text()
     misses = text[re.search(r"^## \d+\. Misses$", text, re.MULTILINE).start():]
-    kinds = ("onqrit:montecarlo:failed:", "onqrit:fit:", "onqrit:direct:")
+    kinds = ("onqrit:montecarlo:failed:", "onqrit:fit:", "onqrit:direct:", "onqrit:variance:")
     named = re.findall(r"^((?:" + "|".join(kinds) + r")\S+)", misses, re.MULTILINE)
     listed = {key for key, _ in pending.read(REPO / "signoff" / "pending")}
     assert set(named) <= listed, f"misses of {report.name} not on signoff/pending: {sorted(set(named) - listed)}"

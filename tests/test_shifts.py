@@ -9,7 +9,7 @@ import pytest
 from onqrit import runner, shifts, tables
 from onqrit.errors import OnqritError
 
-from conftest import CASES, computed_once
+from conftest import CASES
 
 OFFSET_LIB = CASES / "delvto_offset_lib.spice"
 NFET = "sky130_fd_pr__special_nfet_latch"
@@ -50,12 +50,6 @@ PROBE = shifts.Probe(model=NFET, kind="nfet", w_um=0.21, l_um=0.15, bin=0, temp_
 # ----------------------------------------------------------------------------
 # Kit: delvto against the model copy's vth0, within 0.1 mV
 # ----------------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def kit_mapping(kit_cell, tmp_path_factory):
-    loaded, drawn, _, runs = kit_cell
-    return computed_once(tmp_path_factory, "kit_mapping", lambda folder: shifts.stage(loaded, drawn, 1.8, runs))
-
-
 def test_delvto_moves_vth_as_the_model_copy_does(kit_mapping):
     rows = shifts.by_model(kit_mapping)
     assert set(rows) == {NFET, PFET}
