@@ -821,3 +821,62 @@ estimate, not a measurement on that machine. The three session pairs ran as thre
 the two cores, and the route deck ran last, alone on one core, so one core was idle for about 13 s.
 The route deck now runs first, beside the first session. The points, the sessions and the bracket
 are those of section 5.3 of the architecture, and none of them is cut.
+
+15. Measurements and findings of the variance split
+===================================================
+
+Stage 10 was built as section 4.3 of the architecture gives it, with no change to the plan, so no
+fresh review of the plan was made. The figures below come from the runs named beside them.
+
+======================================== ============ ===========================================
+Figure                                   Value        Run
+======================================== ============ ===========================================
+stage 10, CI case, two sessions of 50    109.5 s      clean-clone CI of commit 4974fd6 on 2 cores,
+samples and the replay deck                           ``sky130_bitcell_ci-b3ddd05d``
+session of 50 samples                    98.3 to      600 transients each, 0.153 to 0.166 s a
+                                         106.5 s      transient after a load of 6.6 to 6.9 s
+replay deck, one sample                  9.3 s        12 transients after a load of 7.0 s
+default study, stage 10                  1,047.0 s    ``sky130_bitcell-acdafcb0`` (simulated as
+                                                      ``sky130_bitcell-96449cc6`` on 8 cores): 24
+                                                      sessions of 100 samples, 305.2 to 351.5 s
+                                                      each, 1,200 transients each at 0.246 to
+                                                      0.284 s after a load of 10.2 to 11.5 s, and
+                                                      12 replay decks of
+                                                      12.2 to 14.0 s
+======================================== ============ ===========================================
+
+The clean-clone CI of commit 4974fd6 ran at ``/ci/onqrit`` with an empty HOME, pinned to 2 cores
+with ``taskset -c 0,1``, and took 2,992 s. For 6 minutes of its Monte Carlo stage a second test run
+used two other cores of the machine; nothing else ran. The machine loaded the write deck of stage 4
+in 9.8 to 10.7 s (11.4 to 12.6 s for the whole deck), inside the 7.9 to 10.9 s of the slowest
+machine of section 7.3 of the architecture. Stage 10 took 109.5 s against its line of 165 s: the
+replay deck ran first beside the first session, and the two sessions ran side by side. Three
+lines overran on this run. The test suite, 565 tests, took 330.8 s against 300, and the kit test
+of the replay and the mirrored patch accounts for about 45 s of it. Stages 1 to 5 took 159.0 s
+against 140, and the Monte Carlo 1,637.7 s against 1,543; the same decks took 134.6 s and
+1,504.0 s in the clean CI of commit 1450c91, whose write decks loaded in 7.75 to 8.05 s, so these
+two lines follow the machine. Sensitivity (280.9 s of 400), playback (132.6 s of 180), stage 10 and
+the signoff lines (spec rows 218 s of 300, faults 69 s of 120) leave 355 s of room, and the whole
+run stayed inside the plan of 55 minutes.
+
+The replay check of the NMOS hit on Q at V_NT misses in both studies, on the same sample s0004,
+which weakens the pull-up of Q by 1.03 sigma of ``vth0`` (to a ``|vth0|`` of 0.918 V against the
+0.94 V supply) and strengthens the other pull-up by 1.9 sigma. Its Vth-only session gave 1.60082
+fC. The model-copy deck, started from the same bracket of 0.85 and 1.15 times the predicted
+1.5795 fC, closed its bisection at 1.58602 fC, and the reruns at q_lo (1 - e) and q_hi (1 + e)
+with the finer step did not confirm that edge, so it ended with the reason ``timestep`` (run
+folders ``20a60cf1f316993b3ba5`` and ``e33d42b6edca04625f1f`` of the two studies). Four one-sample
+decks were run by hand to place the fault, outside any study (run folders under a scratch
+folder): from the same bracket, the ``delvto`` route alone gave 1.60082 fC (``5e050c54a8acf40ee439``)
+and the model-copy route again ended with ``timestep`` at 1.58602 fC (``1946c5c585b1905b4561``);
+from 0.85 and 1.15 times 1.6 fC, both gave 1.6009375 fC and passed the timestep check
+(``ca8cb90c32cd548f05ce`` and ``2a4396de873dd4ca7ec9``). The two routes therefore agree where both
+converge, and the sample lies where the coarse step decides an upset near 0.4% below the edge that
+the finer step does not. The other 11 replay checks of the default study gave the Vth-only value
+to the last digit. The miss stands in ``signoff/pending`` as ``onqrit:variance:nt_nmos_q`` with
+its figures. The check keeps the architecture's rule for its sample and its bound, and the sample
+is not swapped for one that passes.
+
+No deck of the first 100 full samples of the default study failed, so every Vth-only sample had
+its read-back. One of those samples failed its own bisection of the NMOS hit on Q_bar at V_NT, so
+that case pairs 99 samples.
