@@ -42,9 +42,9 @@ Stage 1 fails unless every storage node has the counts that the study states (2 
 
 Four macro netlists of the kit hold the cell, and each has a study file. The table gives how
 stage 1 reads each of them. The study of each ran whole and gave the same Vth table, write table,
-Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-04804425``,
-``sky130_bitcell_32x512-a9719e44``, ``sky130_bitcell_1rw1r_32x256-f4c543bd`` and
-``sky130_bitcell_ci-b3ddd05d``). Only the roles and names of the 0.08 um devices differ on the last
+Qcrit and node peaks as the CI study to the last digit (runs ``sky130_bitcell_8x1024-018dd768``,
+``sky130_bitcell_32x512-60055989``, ``sky130_bitcell_1rw1r_32x256-83b9783e`` and
+``sky130_bitcell_ci-cec7c82b``). Only the roles and names of the 0.08 um devices differ on the last
 macro. Each of the three runs 50 mismatch samples of the NMOS hit on Q with the seeds of the CI
 study. On the first two macros they equal the CI study's first 50 samples to the last digit, Qcrit,
 write delays and leakage alike. The last macro writes its devices in another order, and the kit
@@ -142,10 +142,10 @@ between the two 10 mV points that bracket the first crossing. The max-gm Vth, at
 only, takes gm from ``numpy.gradient``, extrapolates the tangent at the largest gm to Id = 0 and
 subtracts |Vds| / 2. A curve that never reaches the constant current fails the stage with the
 device, length, temperature and |Vds|. ``device_iv.csv`` holds one row per bias point (304,080 in
-run ``sky130_bitcell_ci-b3ddd05d``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
+run ``sky130_bitcell_ci-cec7c82b``) and ``device_vth.csv`` one row per group, length, temperature, |Vds| and method
 (240). Both are validated against their JSON schemas before they are written. Plots of every group
 go to ``build/plots/RUN/`` and are never committed. The table gives the Vth of the drawn lengths
-at 25 C from run ``sky130_bitcell_ci-b3ddd05d``, where a pfet's values are negative.
+at 25 C from run ``sky130_bitcell_ci-cec7c82b``, where a pfet's values are negative.
 
 ========================================= ============ ============ ============
 Model (W/L in um)                         CC, 0.05 V   CC, V_NOM    max gm
@@ -172,7 +172,7 @@ extrapolation flags of the table points that a value is taken from.
 The supply points rest on the constant-current Vth of the pull-down and pull-up groups at the drawn
 length, the study temperature and |Vds| equal to the nominal supply, ``nom_voltage`` of the macro's
 TT Liberty file (1.8 V). V_NT is Vth_max + 0.10 V and V_MID is (V_NT + V_NOM) / 2, each rounded half
-up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-b3ddd05d`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
+up to 10 mV in decimal arithmetic. Run ``sky130_bitcell_ci-cec7c82b`` gives 0.5738548 V and -0.8444534 V, so V_NT = 0.94 V
 and V_MID = 1.37 V. The single-sweep deck at a 1 mV step, which placed them before, gives 0.5738383 V
 and -0.8444376 V, and ``test_devices.py::test_kit_tables`` holds the two within 0.1 mV. Note that
 0.9444534 V lies 0.55 mV below the rounding edge of V_NT. Stage 3 writes the points to
@@ -192,7 +192,7 @@ plus 30 and minus 30 mV, and with the model copy's ``vth0`` moved by plus and mi
 fails. Stage 2 also records each model's mismatch route. The kit draws the mismatch of both latch
 models into the model copy's ``vth0`` through a term MC_MM_SWITCH x AGAUSS(0, 1, 1) x slope /
 sqrt(L W mult), and a model whose ``vth0`` carries no such term has no known route and fails.
-``device_shift.csv`` holds one row per model. Run ``sky130_bitcell_ci-b3ddd05d`` gave the table
+``device_shift.csv`` holds one row per model. Run ``sky130_bitcell_ci-cec7c82b`` gave the table
 below.
 
 ================================ ===== ======== ======== ============= ======== ==================
@@ -243,7 +243,7 @@ the deck. Each transient multiplies its requested charge by it to set I0, integr
 current over the whole transient and compares the integral with the requested charge. A difference
 above 1% ends the case with the reason ``charge``, so an error in I0 cannot compare I0 with
 itself. The tail of the strike current after the end of the transient is not delivered, at most
-0.08% of the charge in run ``sky130_bitcell_ci-b3ddd05d``.
+0.08% of the charge in run ``sky130_bitcell_ci-cec7c82b``.
 
 4. Write and regeneration
 =========================
@@ -271,7 +271,7 @@ fit takes the magnitude of the pair less its offset at balance, and fails when a
 than 0.05 off the line in ln. Because tau_r is not known before
 the fit, the release transient starts at 10 ns with a 10 ps step and grows tenfold, step with it,
 until the pair has passed 48 mV, at most four times. The table gives the figures of run
-``sky130_bitcell_ci-b3ddd05d``.
+``sky130_bitcell_ci-cec7c82b``.
 
 ======== ========= ============ ============ ========== =========== ============
 Point    VDD (V)   Write 0 (ps) Write 1 (ps) tau_r      Node C (fF) Balance (V)
@@ -328,7 +328,7 @@ where they force fewer points than the ceiling applied as the maximum step from 
 over the write, the settling and the longest window after the strike. Elsewhere the ceiling is
 the maximum step of the whole transient, as in the first decks. In the CI study the breakpoints
 are used at V_NOM (tau_r / 20 = 1.92 ps against a write step of 44 ps), and V_MID and V_NT keep
-the ceiling as the maximum step. At V_NOM the nominal deck of run ``sky130_bitcell_ci-b3ddd05d``
+the ceiling as the maximum step. At V_NOM the nominal deck of run ``sky130_bitcell_ci-cec7c82b``
 takes 2,007 time points per strike transient, where the same deck with the ceiling from t = 0
 (commit ec57f2d) took 3,088 (ngspice's ``rusage tranpoints``), and every nominal Qcrit is the same
 to the last digit. Of the 600 sample cases of that run, two at V_NOM moved, each by less than one
@@ -378,7 +378,7 @@ Each timestep rerun also records the hit-side peak of the struck node from t0 to
 window, the minimum for an NMOS hit and the maximum for a PMOS hit. The hold peak comes from the
 run at q_lo (1 - e), which holds, and the upset peak from the run at q_hi (1 + e), which upsets.
 ``qcrit_nominal.csv`` carries them as ``hold_peak_v`` and ``upset_peak_v``, empty for a failed case.
-The table gives them for the cases on Q in run ``sky130_bitcell_ci-b3ddd05d``. The cases on Q_bar agree within 0.1 mV.
+The table gives them for the cases on Q in run ``sky130_bitcell_ci-cec7c82b``. The cases on Q_bar agree within 0.1 mV.
 
 ======== ======== ==================== ==================== ==================== ====================
 Point    VDD (V)  NMOS hold peak (V)   NMOS upset peak (V)  PMOS hold peak (V)   PMOS upset peak (V)
@@ -450,7 +450,7 @@ sample with the reason ``direct``. A case with more than 2% failed samples is a 
 
 For each case the stage writes the sample mean, the standard deviation over N - 1, sigma/mu and the
 adjusted skewness G1 to ``qcrit_moments.csv``, beside ``qcrit_samples.csv`` and
-``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-b3ddd05d``.
+``cell_timing.csv``. The table gives the moments of run ``sky130_bitcell_ci-cec7c82b``.
 
 ======== ======== ============ ============ ========== ========== ============ ========
 Point    VDD (V)  Case         Nominal (fC) Mean (fC)  Sigma (fC) Sigma/mu     Skewness
@@ -482,7 +482,7 @@ nom      9 of 100          44 of 100         90 of 100
 No direct strike contradicted its sample's bracket.
 
 The hold leakage of the nominal cell (section ``tt``) agrees with the sum of the device tables'
-off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-b3ddd05d``, section 8 of its report). The sum adds the
+off currents at the same biases and gmin, taps included, within 0.04% (run ``sky130_bitcell_ci-cec7c82b``, section 8 of its report). The sum adds the
 fixed 1e-14 A of each reverse-biased junction of the devices that sit at Vds = 0 in hold (X0, X3
 and X12 when Q stores 1, X4, X7 and X13 when it stores 0), without which the core figure misses by
 34.8% at V_NT.
@@ -520,7 +520,7 @@ acceptance region of the fitted P(Q) at its charge for that number of samples, a
 level of 0.27% over the nine charges, split evenly over both tails of each. A count outside is a
 miss with both values, in ``direct_counts.csv`` and on the pending list.
 
-The table gives the fit of run ``sky130_bitcell_ci-b3ddd05d``. Every case agrees with its moments
+The table gives the fit of run ``sky130_bitcell_ci-cec7c82b``. Every case agrees with its moments
 and every direct count lies in its region. The fit stage took 1.1 s on 2 cores (``taskset -c 0,1``)
 in the timed run of this build, and the six fits took 0.08 s of the 2.6 s of an earlier one, the
 plots the rest (sections 8 and 9 of the design review name both runs).
@@ -538,7 +538,7 @@ nom      pmos_q       100     56.37     56.45     0.14    2.42       2.41       
 ======== ============ ======= ========= ========= ======= ========== ========== ======= ========
 
 The default study runs 200 samples of all four cases at each supply. Its run
-``sky130_bitcell-acdafcb0`` has its report committed beside the CI study's. Its sample decks were
+``sky130_bitcell-df4ddd33`` has its report committed beside the CI study's. Its sample decks were
 simulated once in this build, on 6 of the machine's 8 cores while other work held the rest, in
 1,763 s for the whole study (1,271 s for the samples and 440 s for stage 8), and the present run
 read every deck from the cache. Its sections 1 to 10 equal those of the report that the previous
@@ -616,7 +616,7 @@ cases that pass the playback gate of stage 9 (section 12).
 
 The CI study runs the three CI cases, the NMOS hit on Q at V_NT and at V_NOM and the PMOS hit on Q at
 V_MID, with the sweeps on the first. The table gives the restoring device of each in run
-``sky130_bitcell_ci-b3ddd05d``, with the Qcrit change over the design's half range (K a_i x 0.15
+``sky130_bitcell_ci-cec7c82b``, with the Qcrit change over the design's half range (K a_i x 0.15
 and K b_i x sigma_vth0, fingers summed) and the one-at-a-time error.
 
 ======== ======== ========= ========= ========== ========= ========== ========= ========
@@ -644,7 +644,7 @@ the fitted length line, and at +3 sigma_vth0 it lies 4.0% above the fitted thres
 0.3% at +1 sigma, so the linear model holds over the design's range and bends beyond it. Section 11
 of the design review gives the time of the stage on 2 cores.
 
-The default study runs all 12 cases with their sweeps (run ``sky130_bitcell-acdafcb0``). Every
+The default study runs all 12 cases with their sweeps (run ``sky130_bitcell-df4ddd33``). Every
 one-at-a-time check passes, the largest error being 1.55% (PMOS hit on Q_bar at V_NOM, threshold),
 and the length factor moves Qcrit more than the threshold factor in every case. A case on Q_bar
 gives the coefficients of its mirror case on Q within the bisection's resolution (the restoring
@@ -707,7 +707,7 @@ two values must agree within one resolution step plus e. A miss holds back every
 ``sensitivity.csv``, because every case shifts its devices the same way. ``playback_route.csv``
 holds the comparison.
 
-The table gives the worst point of each CI case in run ``sky130_bitcell_ci-b3ddd05d``.
+The table gives the worst point of each CI case in run ``sky130_bitcell_ci-cec7c82b``.
 
 ======== ======== ======== ========= ========== ========== ========== ======
 Point    Case     Worst    Kind      Predicted  Direct     Error (%)  Ratio
@@ -728,7 +728,7 @@ power of 2, so the errors fall on a grid of about 0.06% and equal errors recur b
 second route at point p20 of the NMOS hit at V_NT, with the nfets at 85.6% to 98.1% of drawn length and
 every device shifted, gave 2.11023 fC, the session's value.
 
-The default study (run ``sky130_bitcell-acdafcb0``) judged the 360 points of its 12 cases. All
+The default study (run ``sky130_bitcell-df4ddd33``) judged the 360 points of its 12 cases. All
 converged and every case passed, the worst being 2.09% (ratio 0.419) for the NMOS hit on Q_bar at
 V_NT, at a combined point, so ``sensitivity.csv`` holds all 12 cases. The error histogram of that
 run has 335 of the 360 points within 1% of the direct value and one point from 2% to 3%. Its
@@ -808,7 +808,7 @@ with its figures. ``variance_split.csv`` holds one row per case and ``variance_s
 row per run, sample and case, with the shift vector, its source, the prediction, the bracket and
 the value.
 
-The tables give the split of the CI case in run ``sky130_bitcell_ci-b3ddd05d``, 50 samples per run.
+The tables give the split of the CI case in run ``sky130_bitcell_ci-cec7c82b``, 50 samples per run.
 
 ======== ======== ========== ======== ========== ============ ========== ======
 Point    Case     Run        Passing  Mean (fC)  Sigma (fC)   Sigma/mu   Share
@@ -844,7 +844,7 @@ two routes agree where both converge. The pull-up's ``|vth0|`` of 0.918 V agains
 0.94 V puts this sample where the coarse step decides an upset that the finer step does not. The case stands in
 ``signoff/pending`` with these figures.
 
-The default study (run ``sky130_bitcell-acdafcb0``) splits all 12 cases with 100 samples per run.
+The default study (run ``sky130_bitcell-df4ddd33``) splits all 12 cases with 100 samples per run.
 Every sample of both runs converged, and every cross-check passed, with sigma ratios from 0.989 to
 1.020 and correlations of at least 0.9966. Eleven replay checks gave the Vth-only value to the last
 digit. The twelfth is the NMOS hit on Q at V_NT, whose first sample past 1 sigma is again s0004 and

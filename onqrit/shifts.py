@@ -51,13 +51,16 @@ def mismatch_section(study):
     return f'.lib "{study.models}" {section}'
 
 
-def _vth0_statement(model_file, model, index):
+def bin_expression(model_file, model, index, key):
+    """The one value that bin <model>__model.<index> of model_file gives to key: a braced or quoted expression,
+    or a plain token."""
     head = re.compile(rf"^\.model\s+{re.escape(model)}__model\.{index}\s", re.IGNORECASE)
     for statement in devices._model_statements(read_text(model_file, "model file")):
         if head.match(statement):
-            found = re.findall(r"(?<![\w.])vth0\s*=\s*(\{[^}]*\}|\S+)", statement, re.IGNORECASE)
+            found = re.findall(rf"(?<![\w.]){re.escape(key)}\s*=\s*(\{{[^}}]*\}}|'[^']*'|\S+)", statement,
+                               re.IGNORECASE)
             if len(found) != 1:
-                raise OnqritError(f"model file {model_file}: bin {model}__model.{index} gives vth0 "
+                raise OnqritError(f"model file {model_file}: bin {model}__model.{index} gives {key} "
                                   f"{len(found)} times")
             return found[0]
     raise OnqritError(f"model file {model_file}: no bin {model}__model.{index}")
@@ -98,7 +101,7 @@ def route_of(model_file, model, l_um, w_um, files, reached_by):
     """
     bins = devices.model_bins(model_file, model)
     bound = devices.bound_bin(bins, l_um, w_um)
-    expression = _vth0_statement(model_file, model, bound.index)
+    expression = bin_expression(model_file, model, bound.index, "vth0")
     terms = _AGAUSS_TERM.findall(expression)
     if len(terms) != 1:
         raise OnqritError(f"model {model}, bin {bound.index}: vth0 = {expression} holds {len(terms)} mismatch "

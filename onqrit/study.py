@@ -327,10 +327,15 @@ def _playback(table, where):
     unknown = sorted(set(table) - {"seed"})
     if unknown:
         raise OnqritError(f"{where}: unknown keys {unknown}")
+    return Playback(seed=_seed(table, where))
+
+
+def _seed(table, where):
+    """A numpy seed of the study: a positive integer below 2^63."""
     seed = _get(table, "seed", int, where)
     if not 0 < seed < 2 ** 63:
         raise OnqritError(f"{where}: seed must be a positive integer below 2^63, got {seed}")
-    return Playback(seed=seed)
+    return seed
 
 
 def _variance(table, nodes, supplies, montecarlo, sensitivity, where):
@@ -345,9 +350,7 @@ def _variance(table, nodes, supplies, montecarlo, sensitivity, where):
     if samples > montecarlo.samples:
         raise OnqritError(f"{where}: samples = {samples}, more Vth-only samples than the {montecarlo.samples} full "
                           f"samples of [montecarlo] that they replay")
-    seed = _get(table, "seed", int, where)
-    if not 0 < seed < 2 ** 63:
-        raise OnqritError(f"{where}: seed must be a positive integer below 2^63, got {seed}")
+    seed = _seed(table, where)
     cases = _case_pairs(_get(table, "cases", list, where), case_names(nodes), supplies, "cases", where)
     if not cases:
         raise OnqritError(f"{where}: cases is empty")

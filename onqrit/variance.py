@@ -47,7 +47,6 @@ LEFF_KEY       = 1
 BOOTSTRAP_KEY  = 2
 
 _NUMBER        = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-_LINT          = re.compile(r"(?<![\w.])lint\s*=\s*(\{[^}]*\}|'[^']*'|\S+)", re.IGNORECASE)
 _LINT_FORM     = re.compile(rf"^[{{']?\s*({_NUMBER})\s*\+\s*([A-Za-z_]\w*)\s*[}}']?$")
 _LINEAR        = re.compile(rf"^'?\s*({_NUMBER})\s*\*\s*([A-Za-z_]\w*)\s*'?$")
 _CONSTANT      = re.compile(rf"^'?\s*({_NUMBER})\s*'?$")
@@ -92,16 +91,10 @@ def length_spread(model_file, model, l_um, w_um, process_files, process_section,
     """
     bins = devices.model_bins(model_file, model)
     bound = devices.bound_bin(bins, l_um, w_um)
-    head = re.compile(rf"^\.model\s+{re.escape(model)}__model\.{bound.index}\s", re.IGNORECASE)
-    statements = [item for item in devices._model_statements(read_text(model_file, "model file")) if head.match(item)]
-    if len(statements) != 1:
-        raise OnqritError(f"model file {model_file}: {len(statements)} statements of bin {model}__model.{bound.index}")
-    found = _LINT.findall(statements[0])
-    if len(found) != 1:
-        raise OnqritError(f"model {model}, bin {bound.index}: lint is given {len(found)} times")
-    form = _LINT_FORM.match(found[0])
+    lint = shifts.bin_expression(model_file, model, bound.index, "lint")
+    form = _LINT_FORM.match(lint)
     if not form or not form.group(2).lower().endswith("__lint_diff"):
-        raise OnqritError(f"model {model}, bin {bound.index}: lint = {found[0]} is not a constant plus one lint_diff "
+        raise OnqritError(f"model {model}, bin {bound.index}: lint = {lint} is not a constant plus one lint_diff "
                           f"term, so its length spread is unknown")
     term = form.group(2)
     expression = _one_expression(process_files, term, process_section)
@@ -500,13 +493,6 @@ def _full_values(samples, point, case):
             if row["point"] == point and row["case"] == case and row["status"] == "ok"}
 
 
-def _nominal(qcrit_rows, point, case):
-    for row in qcrit_rows:
-        if row["point"] == point and row["case"] == case:
-            return row["qcrit_fc"] if row["status"] == "ok" else None
-    raise OnqritError(f"no nominal Qcrit of {case} at {point}: run stage 5 (nominal) first")
-
-
 def _brackets(item, run, factor_list):
     """Starting bracket of each sample in fC: from the written model's prediction, or from the nominal Qcrit."""
     devices_named = [factor.device for factor in factor_list]
@@ -550,7 +536,7 @@ def stage(study, cell, netlist, write_rows, qcrit_rows, montecarlo_found, coeffi
         if point not in write_rows:
             raise OnqritError(f"write table has no row for {point}: run stage 4 (write) first")
         item = CaseResult(point=point, vdd_v=write_rows[point]["vdd_v"], case=known[name],
-                          nominal_fc=_nominal(qcrit_rows, point, name))
+                          nominal_fc=sensitivity._nominal(qcrit_rows, point, known[name]))
         cases_found.append(item)
         item.full = _full_values(montecarlo_found.samples, point, name)
         if (point, name) in held:
