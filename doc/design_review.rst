@@ -112,9 +112,9 @@ P-07   high     the write transient of the strike deck        the write transien
 P-08   medium   at -40 C and 1.40, 1.43 and 1.50 V the        the operating point ties Q and Q_bar        ``test_write.py::test_cold_balance_point``
                 operating point of the write deck landed on   through a closed switch; the capacitance    (tau_r 2.26 ns at 1.43 V in a one-off run
                                                                                                           of that test's deck); ``test_balance_``
-                a stored state, so the balance point, the     is taken with both nodes held there; a      ``point_must_be_found``
-                node capacitance and tau_r were wrong or      point more than 0.1 mV apart or outside
-                the stage failed                              the rails fails
+                a stored state, so the balance point, the     is taken at that point; a point more than   ``point_must_be_found``
+                node capacitance and tau_r were wrong or      0.1 mV apart or outside the rails fails
+                the stage failed
 P-09   medium   tau_r was fitted to V(Q) - V(Q_bar), not to   the fit takes the magnitude of the pair     ``test_write.py::test_fit_recovers_tau_r`` and
                 its offset from the balance point, which      less its balance offset                     ``test_fit_refuses_growth_that_is_not_``
                 fails or misleads on an asymmetric cell                                                   ``exponential``

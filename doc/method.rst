@@ -255,11 +255,15 @@ writes ``write_nominal.csv``. The table gives its measurements.
 Figure                  Measurement
 ======================= ===================================================================
 balance point           ``op`` with port 0 off and Q tied to Q_bar through a closed switch
-node capacitance        1 A of AC current at 1 THz into Q, both nodes held at the balance
-                        point, Im(1 / V(Q)) / (2 pi f)
+node capacitance        1 A of AC current at 1 THz into Q at the balance point,
+                        Im(1 / V(Q)) / (2 pi f). The hold switches set the operating point
+                        but carry no AC current, so Q_bar is free in the AC analysis and
+                        the figure is the capacitance of Q with Q_bar free.
 write-0, write-1 delay  wordline of port 0 through VDD/2 on its rise to Q through VDD/2,
                         in one transient at a 1 ps step that writes 1, 0 and 1 in 5 ns
-                        pulses
+                        pulses 1 ns apart. At V_NT a slow sample's previous write has not
+                        settled when the next pulse starts, so that sample's delay is taken
+                        from a state not yet held and comes out short.
 tau_r                   both nodes held 1 mV apart at balance and released, the times at which
                         the pair reaches 2, 4, 8, 16 and 32 mV fitted as ln(level) in time
 ======================= ===================================================================
